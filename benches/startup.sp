@@ -1,0 +1,64 @@
+scord power-up from a 1 us supply and reference ramp
+.include spice/scord.spice
+
+* supply and reference ramp together, trim code 32 follows the supply
+vdd VDD 0 dc {vdd} pwl(0 0 1u {vdd})
+iiref 0 IREF dc {iref} pwl(0 0 1u {iref})
+rref IREF 0 1meg
+rt0 0 T0 1k
+rt1 0 T1 1k
+rt2 0 T2 1k
+rt3 0 T3 1k
+rt4 0 T4 1k
+rt5 VDD T5 1k
+
+* zero RF through the 100 ohm source
+rsp 0 RFP 50
+rsn 0 RFN 50
+
+xdut VDD 0 RFP RFN IREF T0 T1 T2 T3 T4 T5 OUT scord
+cload OUT 0 2p
+
+.control
+* the settled state is the dc operating point at full supply
+op
+let op_out = v(OUT)
+let op_vr = v(xdut.vr)
+let op_vs = v(xdut.vs)
+let op_gp = v(xdut.gp)
+let op_gn = v(xdut.gn)
+let op_grp = v(xdut.grp)
+let op_grn = v(xdut.grn)
+set dc = $curplot
+
+save v(VDD) v(OUT) v(xdut.vr) v(xdut.vs) v(xdut.gp) v(xdut.gn) v(xdut.grp) v(xdut.grn) i(vdd)
+tran 2n 20u 0 5n
+set run = $curplot
+let vdd_start_v = v(VDD)[0]
+print vdd_start_v
+
+* last time each node is more than 2 mV from its operating point
+let band = 2m
+let off_out = abs(v(OUT) - {$dc}.op_out) gt band
+let off_vr = abs(v(xdut.vr) - {$dc}.op_vr) gt band
+let off_vs = abs(v(xdut.vs) - {$dc}.op_vs) gt band
+let off_gp = abs(v(xdut.gp) - {$dc}.op_gp) gt band
+let off_gn = abs(v(xdut.gn) - {$dc}.op_gn) gt band
+let off_grp = abs(v(xdut.grp) - {$dc}.op_grp) gt band
+let off_grn = abs(v(xdut.grn) - {$dc}.op_grn) gt band
+let off_gates = (off_gp + off_gn + off_grp + off_grn) gt 0
+let off_any = (off_out + off_vr + off_vs + off_gates) gt 0
+let settle_out_us = (vecmax(time*off_out) - 1u)*1e6
+let settle_vr_us = (vecmax(time*off_vr) - 1u)*1e6
+let settle_gates_us = (vecmax(time*off_gates) - 1u)*1e6
+let settle_us = (vecmax(time*off_any) - 1u)*1e6
+print settle_out_us settle_vr_us settle_gates_us settle_us
+
+* supply current once everything has settled
+meas tran idd avg i(vdd) from=15u to=20u
+let idd_ma = -idd*1e3
+let out_20us_v = v(OUT)[length(time) - 1]
+let op_out_v = {$dc}.op_out
+print idd_ma out_20us_v op_out_v
+.endc
+.end

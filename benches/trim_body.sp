@@ -1,0 +1,39 @@
+vdd VDD 0 {vdd}
+xdut VDD 0 RFP RFN IREF T0 T1 T2 T3 T4 T5 OUT scord
+
+* rf source at zero amplitude
+rsp RFP 0 50
+rsn RFN 0 50
+
+iiref 0 IREF {iref}
+rref IREF 0 1meg
+cl OUT 0 2p
+
+* trim pins from the code
+.param bit0 = {code - 2 * floor(code / 2)}
+.param bit1 = {floor(code / 2) - 2 * floor(code / 4)}
+.param bit2 = {floor(code / 4) - 2 * floor(code / 8)}
+.param bit3 = {floor(code / 8) - 2 * floor(code / 16)}
+.param bit4 = {floor(code / 16) - 2 * floor(code / 32)}
+.param bit5 = {floor(code / 32)}
+rt0 T0 drive0 1k
+rt1 T1 drive1 1k
+rt2 T2 drive2 1k
+rt3 T3 drive3 1k
+rt4 T4 drive4 1k
+rt5 T5 drive5 1k
+vt0 drive0 0 {vdd * bit0}
+vt1 drive1 0 {vdd * bit1}
+vt2 drive2 0 {vdd * bit2}
+vt3 drive3 0 {vdd * bit3}
+vt4 drive4 0 {vdd * bit4}
+vt5 drive5 0 {vdd * bit5}
+
+.control
+* no transient fallback, so a failed operating point stops the run
+optran 1 1 1 0 10u 0
+op
+let out_v = v(out)
+print out_v
+.endc
+.end

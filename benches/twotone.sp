@@ -1,0 +1,44 @@
+scord 2fm and 4fm products, two tones of -20 dBm at fm = 1 MHz
+.include spice/scord.spice
+.func half_emf(p) = {sqrt(0.8*pow(10, p/10))/2}
+
+* supply, reference, trim code 32
+vdd VDD 0 {vdd}
+iiref 0 IREF {iref}
+rref IREF 0 1meg
+vhi hi 0 {vdd}
+rt0 0 T0 1k
+rt1 0 T1 1k
+rt2 0 T2 1k
+rt3 0 T3 1k
+rt4 0 T4 1k
+rt5 hi T5 1k
+
+* tones at 1.9 GHz +- 1 MHz from 10 ns, 1 ns edge
+vamp amp 0 pwl(0 0 10n 0 11n {half_emf(-20)})
+bsp spx 0 v = v(amp)*(sin(2*pi*1.899e9*time) + sin(2*pi*1.901e9*time))
+bsn sn 0 v = -v(amp)*(sin(2*pi*1.899e9*time) + sin(2*pi*1.901e9*time))
+vnoise spx sp 0
+rsp sp RFP 50
+rsn sn RFN 50
+
+xdut VDD 0 RFP RFN IREF T0 T1 T2 T3 T4 T5 OUT scord
+cload OUT 0 2p
+
+.control
+* exactly 1 us of output after 250 ns of settling
+save v(OUT)
+tran 25p 1250n 0 25p
+set run = $curplot
+setplot new
+let idx = vector(1)
+let t0 = 250n
+let t1 = 1250n
+set wr_vecnames
+set wr_singlescale
+wrdata twotone_window.txt t0 t1
+setplot {$run}
+wrdata twotone_out.txt v(OUT)
+rusage totcputime
+.endc
+.end

@@ -1,0 +1,25 @@
+.subckt scord VDD VSS RFP RFN IREF T0 T1 T2 T3 T4 T5 OUT
+xbias VDD VSS IREF vp vbn vbnc scord_bias
+xterm VSS RFP RFN vp gp gn grp grn scord_term
+xdet VDD VSS gp gn grp grn vs vr scord_det
+xdac VDD VSS T0 T1 T2 T3 T4 T5 vbn vbnc vs vr scord_dac
+xamp VDD VSS vs vr inp inn otaout OUT scord_amp
+xota VDD VSS inp inn otaout vbn vbnc scord_ota
+
+* wire estimates
+cwrfp RFP VSS 40f
+cwrfn RFN VSS 40f
+cwgp gp VSS 15f
+cwgn gn VSS 15f
+cwgrp grp VSS 15f
+cwgrn grn VSS 15f
+cwvs vs VSS 30f
+cwvr vr VSS 30f
+cwinp inp VSS 20f
+cwinn inn VSS 20f
+cwota otaout VSS 30f
+cwout OUT VSS 50f
+cwvp vp VSS 40f
+cwvbn vbn VSS 60f
+cwvbnc vbnc VSS 60f
+.ends

@@ -1,0 +1,15 @@
+.subckt scord_det VDD VSS GP GN GRP GRN VS VR
+* pair and replica, w*l = 27.5 um^2 for 0.74 mV sigma(vt)
+xm1 VS GP VSS VSS sg13_lv_nmos w=55u l=0.5u ng=11
+xm2 VS GN VSS VSS sg13_lv_nmos w=55u l=0.5u ng=11
+xm3 VR GRP VSS VSS sg13_lv_nmos w=55u l=0.5u ng=11
+xm4 VR GRN VSS VSS sg13_lv_nmos w=55u l=0.5u ng=11
+
+* loads, vs near vdd - 0.3 v at zero input
+xrls VDD VS VSS rppd w=4u l=17u
+xrlr VDD VR VSS rppd w=4u l=17u
+
+* carrier filter, detector pole above 100 MHz
+xcfs VS VSS cap_cmim w=22u l=22u
+xcfr VR VSS cap_cmim w=22u l=22u
+.ends
