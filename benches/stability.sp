@@ -47,26 +47,30 @@ rt3 T3 codelo 1k
 rt4 T4 codelo 1k
 rt5 T5 codehi 1k
 
-* tian probe: series voltage, then shunt current into the amp side
+* loop probe: a series voltage run, then a shunt current run into the amp side
 vprobe otafb otaout dc 0 ac 1
 iprobe 0 otafb dc 0 ac 0
 
 .control
 ac dec 20 1 10g
 let tv = -v(otaout)/v(otafb)
+set voltage_run = $curplot
 alter @vprobe[acmag] = 0
 alter @iprobe[acmag] = 1
 ac dec 20 1 10g
 let idrive = -i(vprobe)
 let ti = -idrive/(idrive + 1)
-let loop = (ac1.tv*ti - 1)/(2 + ac1.tv + ti)
+let tvolt = {$voltage_run}.tv
+let loop = (tvolt*ti - 1)/(2 + tvolt + ti)
 let loop_db = db(loop)
 let loop_deg = 180*cph(loop)/pi
-meas ac ugf when loop_db=0 cross=last
-meas ac phase_ugf find loop_deg when loop_db=0 cross=last
-meas ac gain_low find loop_db at=1
-let pm_deg = 180 + phase_ugf
-let ugf_mhz = ugf/1e6
-let dc_gain_db = gain_low
-print pm_deg ugf_mhz dc_gain_db
+meas ac ugf_hz when loop_db=0 cross=last
+meas ac phase_deg find loop_deg when loop_db=0 cross=last
+meas ac dc_gain_db find loop_db at=1
+
+* The phase is unwrapped from 1 Hz, where it is near zero. A lead past +180 deg
+* at the crossing is as unstable as a lag past -180 deg, so the margin uses both.
+let pm_deg = 180 - abs(phase_deg)
+let ugf_mhz = ugf_hz/1e6
+print pm_deg ugf_mhz
 .endc

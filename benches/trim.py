@@ -8,12 +8,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from scord.trim import TrimError, record, search  # noqa: E402
+from scord.trim import TARGET_FRACTION, TrimError, record, search  # noqa: E402
 
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.2
 UNTRIMMED_CODE = 32
-TARGET_FRACTION = 0.2
 
 BODY = ROOT / "benches" / "trim_body.sp"
 TOP = ROOT / "spice" / "scord.spice"
@@ -102,7 +101,7 @@ def run():
     trim_conditions.write_text(trim_header(header.read_text()))
 
     part = Part(folder, netlist, BODY.read_text())
-    result = search(part.reader("trim", trim_conditions), TARGET_FRACTION * TRIM_VDD)
+    result = search(part.reader("trim", trim_conditions), TRIM_VDD)
     name = f"{corner}_sample_{seed}" if seed else corner
     record(folder / "trim_record.txt", name, result)
 

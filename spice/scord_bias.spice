@@ -7,9 +7,9 @@ xmnc0 IREF VBNC nref0 VSS sg13_lv_nmos w=2u l=1u ng=1
 xrf IREF VBN VSS rppd w=0.5u l=10u
 xcf VBN VSS cap_cmim w=20u l=20u
 
-* cascode gate: quarter-width diode gives vgs + vdsat
-xmn1 n1 VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-xmnc1 pb VBNC n1 VSS sg13_lv_nmos w=2u l=1u ng=1
+* cascode gate: plain mirror into pb, since a cascode here under vbnc
+* makes a loop with a zero-current state that the operating point can find
+xmn1 pb VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
 xmp0 pb pb VDD VDD sg13_lv_pmos w=4u l=1u ng=1
 xmp1 VBNC pb VDD VDD sg13_lv_pmos w=4u l=1u ng=1
 xmn2 VBNC VBNC VSS VSS sg13_lv_nmos w=1u l=2u ng=1

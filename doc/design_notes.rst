@@ -1,0 +1,72 @@
+Design notes
+============
+
+Each entry is a failure met while designing SCORD, with its cause and the fix.
+Figures name the run that showed them: ``signoff sim signoff/scord.toml BENCH
+--corner CORNER`` on the schematic unless stated otherwise.
+
+Slow gate bias read as law error
+--------------------------------
+
+The first gate network had 20 kOhm bias resistors, so the gates of the pair and
+the replica settled with Rb·(Cc + Cg) = 0.15 us. The gate capacitance is
+nonlinear, so each step of RF amplitude pumps charge onto the AC-coupled gate,
+and Vp moves by some tens of microvolts through the common-mode second
+harmonic. With 110 ns steps the output was still drifting when it was averaged
+(0.12 mV of drift against 0.72 mV of rise at -36 dBm, seen in a 1.5 us run at
+one level), and the law error read up to +0.75 dB at -38 dBm. The bias
+resistors are now 2 kOhm (15 ns). The gate noise is unchanged, because it is
+kT/(Cc + Cg) in band either way, and 2 kOhm beside the 50 Ohm termination costs
+nothing at 1.9 GHz.
+
+Transient tolerance rectifies the carrier
+-----------------------------------------
+
+With ``reltol=1e-4`` the rise at -40 dBm read 0.257 mV, 0.037 mV above the
+square law through -30 dBm, which gave +0.7 dB of law error at the bottom of
+the sweep. A 400 ns run at -40 dBm gave 0.2567 mV at 25 ps and 1e-4, 0.2548 mV
+at 10 ps and 1e-4, and 0.2206 mV at 25 ps and 1e-5, which is the square law to
+within 0.3 %. The error is the integration's, not the circuit's. Every
+configuration now runs with ``reltol=1e-5``, which cost 7 % more CPU time in
+that run.
+
+Zero-current state in the bias
+------------------------------
+
+The cascode gate VBNC was made from a PMOS mirror fed by a cascoded NMOS whose
+own cascode gate was VBNC. That loop has a state with no current, and at
+ss_cold the transient's operating point found it: VS sat at 1.00 V with 1.08 V
+supply and OUT at 13 mV, so the sqlaw post script stopped with no rise above
+the noise. The mirror into the PMOS diode is now a plain NMOS, so VBNC follows
+IREF with no loop. The start-up bench then settled in 0.44 to 0.67 us at the
+three corners.
+
+Mirror gate tied to the pin
+---------------------------
+
+The first bias cell used the IREF pin itself as the mirror gate and left the
+VBN port floating, so every sink in the macro carried 50 nA. VBN is now taken
+from IREF through an rppd and cmim filter (2 MHz), which also keeps pin noise
+off the mirrors.
+
+Start-up judged on OUT alone
+----------------------------
+
+At zero input OUT sits at V0 whether or not the gates have reached Vp, because
+the pair and the replica have identical gate networks. A start-up figure taken
+from OUT alone passes while the detector is still unbiased. The start-up bench
+now takes the latest time at which OUT, VR, VS or any of the four gates is more
+than 2 mV from its DC operating point, and reads the supply current from 15 to
+20 us, after all of them have settled. A planted fault with 1 MOhm gate bias
+resistors reads 19 us (the whole run) and a supply current of 0.66 mA against
+0.89 mA in the same run at tt.
+
+Noise contributors of OSDI devices
+----------------------------------
+
+In ngspice's integrated noise listing, the per-device total of an OSDI device
+(PSP and r3_cmc) is far above the circuit total (1.35 mV for one resistor whose
+body noise is 63 uV in a kT/C test, and 11 mV summed over the macro against a
+total of 0.51 mV). The components of each device do add up to the total
+(506.0 uV against 505.8 uV at tt), so the sqlaw bench lists contributors from
+their components only.
