@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SQLAW_RUN := build/signoff/scord.sim.sqlaw/spec/sqlaw/tt
 
-.PHONY: all sqlaw test unit signoff clean
+.PHONY: all sqlaw test unit signoff cputime clean
 
 all: sqlaw
 
@@ -23,3 +23,16 @@ signoff:
 
 clean:
 	rm -rf build
+
+# ngspice analysis time and time points of each RF bench at tt, from its log
+RF_BENCHES := sqlaw envelope twotone
+cputime:
+	@mkdir -p build
+	@for bench in $(RF_BENCHES); do \
+	  $(SIGNOFF) sim signoff/scord.toml $$bench --corner tt > /dev/null || exit 1; \
+	  log=build/signoff/scord.sim.$$bench/spec/$$bench/tt/run.log; \
+	  seconds=$$(sed -n 's/^Transient analysis time = *//p' $$log); \
+	  points=$$(sed -n 's/^Transient timepoints = *//p' $$log); \
+	  [ -n "$$seconds" ] && [ -n "$$points" ] || { echo "no timing in $$log" >&2; exit 1; }; \
+	  echo "$$bench $$seconds s $$points points"; \
+	done | tee build/cputime.txt

@@ -42,6 +42,6 @@ let t1 = 310n + 4/15e6
 wrdata envelope_window.txt t0 t1
 setplot {$run}
 wrdata envelope_out.txt v(OUT)
-rusage totcputime
+rusage trantime tranpoints
 .endc
 .end

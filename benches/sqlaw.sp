@@ -94,6 +94,6 @@ let out_v = {$sweep}.zero_out
 let vs_v = {$sweep}.zero_vs
 let vr_v = {$sweep}.zero_vr
 wrdata sqlaw_zero.txt out_v vs_v vr_v
-rusage totcputime
+rusage trantime tranpoints
 .endc
 .end

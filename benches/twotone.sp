@@ -39,6 +39,6 @@ set wr_singlescale
 wrdata twotone_window.txt t0 t1
 setplot {$run}
 wrdata twotone_out.txt v(OUT)
-rusage totcputime
+rusage trantime tranpoints
 .endc
 .end

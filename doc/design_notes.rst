@@ -70,3 +70,50 @@ body noise is 63 uV in a kT/C test, and 11 mV summed over the macro against a
 total of 0.51 mV). The components of each device do add up to the total
 (506.0 uV against 505.8 uV at tt), so the sqlaw bench lists contributors from
 their components only.
+
+OTA gain at low output voltage
+------------------------------
+
+A plain two-stage Miller OTA (NMOS pair, PMOS mirror, PMOS second stage) gave
+about 44 dB of open-loop gain, because at the low drain voltages it runs at the
+NMOS pair and the second-stage sink each give an intrinsic gain of only 15 to
+25. The pair now has NMOS cascodes whose gate rides one Vgs above the tail, so
+they follow the input common mode, and the tail and the second-stage sink run
+from a local low-overdrive mirror, since a sink gated from VBN needs about
+0.25 V and OTAOUT sits at 0.216 V at zero input at ss_cold. The open-loop gain
+is then 59.3 dB at 0.22 V output at tt and 54 to 56 dB at ff_hot and at ss
+with bcs passives, 85 °C and 1.08 V (plain ngspice runs of the OTA loaded with
+R2 and Ro), short of the plan's 60 dB. The closed-loop error this leaves is a
+gain error common to every input level, so it moves the responsivity and not
+the law error.
+
+Phase margin read through a wrapped phase
+-----------------------------------------
+
+The stability bench first took the margin as 180° plus the loop phase. With the
+phase unwrapped from 1 Hz, the planted compensation fault read +362° and
+passed. The margin is now 180° less the magnitude of the unwrapped phase at the
+crossing; the fault reads −2.5° at tt.
+
+Operating point of the whole circuit at ss_cold
+-----------------------------------------------
+
+With minimum-length pin inverters in the DAC and ``reltol=1e-5``, the operating
+point of the whole circuit failed at ss_cold, and ngspice falls back to a
+transient operating point without saying so in any figure. The inverters are
+now longer, and the trim decks switch the fallback off (``optran``), so a
+failed operating point stops the run. All 64 codes converge at tt, ss_cold and
+ff_hot, and on three ss_cold mismatch samples.
+
+Output noise over its budget
+----------------------------
+
+The plan budgets 0.6 mV rms at OUT at tt, by contributor. The sqlaw bench at
+tt (``make cputime`` run, schematic) reads 606 uV: gate networks 373 uV
+(budget 300), the pair's channels 300 uV (250), R1 and R2 250 uV (250), and the
+OTA, loads and DAC together 270 uV (200). The pair now carries more current
+than the first cut, after the bias change above, so the gate-to-output gain is
+higher and every gate-side contributor grows with it. The rows still hold: P_lo
+is −30.9 dBm at tt and the range 27.7 dB. The ways back into the budget are
+larger couplers (kT/C on each gate), a lower gate-to-output gain at the same
+rise, and a lower-noise OTA input pair; they are left for the corner work.
