@@ -19,6 +19,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
+	@echo "open items (signoff/pending):"; cat signoff/pending
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
 clean:
