@@ -6,8 +6,8 @@ and a second time, by reading only, after the first plan fixes. Each finding
 below was worked as a concrete failing case. The table keeps the case, its
 severity, the fix and the test or run that covers it. Runs are on the
 schematic unless stated, and named as the sign-off command that made them.
-Figures quoted from the whole run are from ``signoff run signoff/scord.toml``
-(report in ``build/signoff/scord/report.json``).
+Figures quoted from the whole run are from ``.ci/run`` on commit 7f7ccc2 in a
+clean clone, which runs ``signoff run`` on both configurations.
 
 First review
 ------------
@@ -43,10 +43,11 @@ First review
      - With 0.35 V of rise at −10 dBm at tt, OUT reached 0.91 to 0.94 V at
        ss_cold, above VDD − 0.25 V, and VS fell below its 0.4 V floor.
      - serious
-     - Rise of 0.22 V at −10 dBm at tt (below the plan's 0.26 V, see the
-       notes), G about 3.4.
+     - Rise of 0.23 V at −10 dBm at tt (below the plan's 0.26 V) and G about
+       3.4, so the ×1.6 spread to ss_cold stays inside the swing.
      - Bench sqlaw at every corner prints out_m10_v, vs_zero_v and e_m10_db.
-       At ss_cold OUT(−10 dBm) is 0.575 V and e(−10 dBm) −0.12 dB. Met.
+       At ss_cold OUT(−10 dBm) is 0.574 V, VS at zero input 0.658 V and
+       e(−10 dBm) −0.12 dB. Met.
    * - R4
      - Noise lifts the bottom of the range above −30 dBm at ff_hot when the
        gate networks and R1, R2 are left out of the budget.
@@ -55,16 +56,17 @@ First review
        within a step, pair current 4 × 150 uA.
      - Bench sqlaw: ``.noise`` from 1 kHz to 1 GHz with noise by block
        (noise_*_uv) and the six largest contributors, rppd noise shown non-zero
-       (noise_rppd_uv), P_lo printed. P_lo −31.4 dBm at tt and −29.3 dBm at
-       ff_hot. Met; the OTA takes more than its share (see the notes).
+       (noise_rppd_uv), P_lo printed. P_lo −30.9 dBm at tt and −28.8 dBm at
+       ff_hot. The rows are met; the noise is 606 uV at tt and 632 uV at
+       ff_hot, over the plan's budget (see the notes).
    * - R5
      - |α4/α2| ≤ 13.8 V⁻² gave exactly 1 dB at −10 dBm with no room for the
        wcs termination.
      - moderate
      - Bias in moderate inversion, where the device's fourth derivative is
        small.
-     - alpha_ratio printed by sqlaw at every corner: −0.94 V⁻² at ss_cold,
-       0.04 V⁻² at tt, 0.25 V⁻² at ff_hot. Met.
+     - alpha_ratio printed by sqlaw at every corner: −0.22 V⁻² at tt,
+       −0.95 V⁻² at ss_cold, −0.14 V⁻² at ff_hot. Met.
    * - R6
      - At ff_hot |e| may stay under 1 dB to the sweep top, and the range would
        be printed as if measured.
@@ -72,7 +74,7 @@ First review
      - Sweep to 0 dBm; a sweep with no crossing prints the top as a lower
        bound with a note.
      - Short test of a sweep that never crosses 1 dB; sqlaw at ff_hot crosses
-       at −0.9 dBm. Met.
+       at −1.0 dBm. Met.
    * - R7
      - A model fitted against the pin voltage loses 0.35 to 0.40 dB of the
        0.5 dB agreement limit to the termination's corners.
