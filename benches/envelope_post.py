@@ -5,20 +5,19 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from scord.errors import ScordError
-from scord.post import print_figures, run, run_folder
+from scord.post import output_window, print_figures, run, run_folder
 from scord.spectrum import amplitudes
-from scord.tables import read_row, read_waveform
+from scord.tables import read_row
 
 BEAT_HZ = 15e6
 
 
 def main():
     run_dir = run_folder()
-    time, out = read_waveform(run_dir / "envelope_out.txt", "v(out)")
-    window = read_row(run_dir / "envelope_window.txt", ("t0", "t1"))
+    time, out, start, stop = output_window(run_dir, "envelope")
     out_zero = read_row(run_dir / "envelope_zero.txt", ("out_v",))["out_v"]
 
-    mean, beat = amplitudes(time, out, [0.0, BEAT_HZ], window["t0"], window["t1"])
+    mean, beat = amplitudes(time, out, [0.0, BEAT_HZ], start, stop)
     rise = mean - out_zero
     if rise <= 0:
         raise ScordError(f"mean OUT under the two tones is {1e3 * rise:.4g} mV from zero input, "

@@ -5,20 +5,18 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from scord.errors import ScordError
-from scord.post import print_figures, run, run_folder
+from scord.post import output_window, print_figures, run, run_folder
 from scord.spectrum import amplitudes
-from scord.tables import read_row, read_waveform
 
 OFFSET_HZ = 1e6
 
 
 def main():
     run_dir = run_folder()
-    time, out = read_waveform(run_dir / "twotone_out.txt", "v(out)")
-    window = read_row(run_dir / "twotone_window.txt", ("t0", "t1"))
+    time, out, start, stop = output_window(run_dir, "twotone")
 
     second, fourth = amplitudes(time, out, [2 * OFFSET_HZ, 4 * OFFSET_HZ],
-                                window["t0"], window["t1"])
+                                start, stop)
     if second == 0 or fourth == 0:
         raise ScordError(f"2fm at {1e3 * second:.4g} mV and 4fm at {1e3 * fourth:.4g} mV, "
                          f"a zero product gives no ratio")
