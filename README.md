@@ -68,6 +68,11 @@ Other figures that the sqlaw bench prints in that run:
 | rms output noise, 1 kHz to 1 GHz | 606 µV | 573 µV | 632 µV |
 | α4/α2, referred to EMF/2 of the source | −0.22 V⁻² | −0.95 V⁻² | −0.14 V⁻² |
 
+![Output rise and law error against input power at tt](doc/img/sqlaw_tt.png)
+
+The plot is drawn by `make` (`scord/plots.py`) from the sqlaw bench's table;
+the one committed is from the run named above.
+
 The trim codes chosen at tt run from 24 to 44 over the 20 samples, so no
 sample needs code 0 or 63.
 
