@@ -117,3 +117,18 @@ higher and every gate-side contributor grows with it. The rows still hold: P_lo
 is −30.9 dBm at tt and the range 27.7 dB. The ways back into the budget are
 larger couplers (kT/C on each gate), a lower gate-to-output gain at the same
 rise, and a lower-noise OTA input pair; they are left for the corner work.
+
+Rise and DAC current against the plan
+-------------------------------------
+
+The plan asks for 0.26 to 0.30 V of rise at −10 dBm at tt, and the first cut
+gives 0.23 V (sqlaw at tt, ``.ci/run`` on commit 7f7ccc2). The spread to
+ss_cold is ×1.56 (0.36 V), not the ×2.0 the plan allowed for, so OUT at
+−10 dBm stays at 0.57 V at ss_cold, and the range holds at every corner. The
+gain can be raised once the corners are closed.
+
+The DAC dumps every cleared bit to VDD so that each bit draws its current at
+every code, which keeps the bias steady as the code changes. It draws
+95 × ILSB, about 54 uA, and with the V0 divider (about 16 uA) that is 70 uA
+against the plan's 60 uA. The supply current is 1.20 mA at tt against the
+2.0 mA limit.
