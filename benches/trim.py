@@ -8,11 +8,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from scord.trim import TARGET_FRACTION, TrimError, record, search  # noqa: E402
+from scord.trim import TARGET_FRACTION, UNTRIMMED_CODE, TrimError, record, search  # noqa: E402
 
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.2
-UNTRIMMED_CODE = 32
 
 BODY = ROOT / "benches" / "trim_body.sp"
 TOP = ROOT / "spice" / "scord.spice"
