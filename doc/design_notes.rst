@@ -13,8 +13,8 @@ the replica settled with Rb·(Cc + Cg) = 0.15 us. The gate capacitance is
 nonlinear, so each step of RF amplitude pumps charge onto the AC-coupled gate,
 and Vp moves by some tens of microvolts through the common-mode second
 harmonic. With 110 ns steps the output was still drifting when it was averaged
-(0.12 mV of drift against 0.72 mV of rise at -36 dBm, seen in a 1.5 us run at
-one level), and the law error read up to +0.75 dB at -38 dBm. The bias
+(0.12 mV of drift against 0.72 mV of rise at -36 dBm, in a plain ngspice run
+of the whole schematic at tt held 1.5 us at that one level), and the law error read up to +0.75 dB at -38 dBm. The bias
 resistors are now 2 kOhm (15 ns). The gate noise is unchanged, because it is
 kT/(Cc + Cg) in band either way, and 2 kOhm beside the 50 Ohm termination costs
 nothing at 1.9 GHz.
@@ -24,7 +24,7 @@ Transient tolerance rectifies the carrier
 
 With ``reltol=1e-4`` the rise at -40 dBm read 0.257 mV, 0.037 mV above the
 square law through -30 dBm, which gave +0.7 dB of law error at the bottom of
-the sweep. A 400 ns run at -40 dBm gave 0.2567 mV at 25 ps and 1e-4, 0.2548 mV
+the sweep. Plain ngspice runs of the whole schematic at tt, 400 ns at -40 dBm, gave 0.2567 mV at 25 ps and 1e-4, 0.2548 mV
 at 10 ps and 1e-4, and 0.2206 mV at 25 ps and 1e-5, which is the square law to
 within 0.3 %. The error is the integration's, not the circuit's. Every
 configuration now runs with ``reltol=1e-5``, which cost 7 % more CPU time in
