@@ -51,7 +51,7 @@ set wr_singlescale
 wrdata sqlaw_noise.txt onoise_v
 
 * each step settles 60 ns, then averages 95 carrier periods
-save v(OUT) v(xdut.vs) v(xdut.vr)
+save v(OUT) v(xdut.xloop.vs) v(xdut.xloop.vr)
 tran 25p 2420n 0 25p
 set sweep = $curplot
 let steps = 22
@@ -65,8 +65,8 @@ while k < steps
   let t2 = k*110n + 110n
   unlet mout mvs mvr
   meas tran mout avg v(OUT) from=$&t1 to=$&t2
-  meas tran mvs avg v(xdut.vs) from=$&t1 to=$&t2
-  meas tran mvr avg v(xdut.vr) from=$&t1 to=$&t2
+  meas tran mvs avg v(xdut.xloop.vs) from=$&t1 to=$&t2
+  meas tran mvr avg v(xdut.xloop.vr) from=$&t1 to=$&t2
   if k = 0
     let zero_out = mout
     let zero_vs = mvs

@@ -1,29 +1,8 @@
 scord difference amplifier loop gain, loop broken at otaout
 
-* blocks, wired as in scord
-xbias VDD 0 IREF vp vbn vbnc scord_bias
-xterm 0 RFP RFN vp gp gn grp grn scord_term
-xdet VDD 0 gp gn grp grn vs vr scord_det
-xdac VDD 0 T0 T1 T2 T3 T4 T5 vbn vbnc vs vr scord_dac
-xamp VDD 0 vs vr inp inn otafb OUT scord_amp
-xota VDD 0 inp inn otaout vbn vbnc scord_ota
+.include spice/scord.spice
 
-* wire estimates
-cwrfp RFP 0 40f
-cwrfn RFN 0 40f
-cwgp gp 0 15f
-cwgn gn 0 15f
-cwgrp grp 0 15f
-cwgrn grn 0 15f
-cwvs vs 0 30f
-cwvr vr 0 30f
-cwinp inp 0 20f
-cwinn inn 0 20f
-cwota otaout 0 30f
-cwout OUT 0 50f
-cwvp vp 0 40f
-cwvbn vbn 0 60f
-cwvbnc vbnc 0 60f
+xdut VDD 0 RFP RFN IREF T0 T1 T2 T3 T4 T5 OUT otaout otafb scord_loop
 
 * supply, reference and load
 vdd VDD 0 {vdd}

@@ -23,15 +23,15 @@ cload OUT 0 2p
 * the settled state is the dc operating point at full supply
 op
 let op_out = v(OUT)
-let op_vr = v(xdut.vr)
-let op_vs = v(xdut.vs)
-let op_gp = v(xdut.gp)
-let op_gn = v(xdut.gn)
-let op_grp = v(xdut.grp)
-let op_grn = v(xdut.grn)
+let op_vr = v(xdut.xloop.vr)
+let op_vs = v(xdut.xloop.vs)
+let op_gp = v(xdut.xloop.gp)
+let op_gn = v(xdut.xloop.gn)
+let op_grp = v(xdut.xloop.grp)
+let op_grn = v(xdut.xloop.grn)
 set dc = $curplot
 
-save v(VDD) v(OUT) v(xdut.vr) v(xdut.vs) v(xdut.gp) v(xdut.gn) v(xdut.grp) v(xdut.grn) i(vdd)
+save v(VDD) v(OUT) v(xdut.xloop.vr) v(xdut.xloop.vs) v(xdut.xloop.gp) v(xdut.xloop.gn) v(xdut.xloop.grp) v(xdut.xloop.grn) i(vdd)
 tran 2n 20u 0 5n
 set run = $curplot
 let vdd_start_v = v(VDD)[0]
@@ -40,12 +40,12 @@ print vdd_start_v
 * last time each node is more than 2 mV from its operating point
 let band = 2m
 let off_out = abs(v(OUT) - {$dc}.op_out) gt band
-let off_vr = abs(v(xdut.vr) - {$dc}.op_vr) gt band
-let off_vs = abs(v(xdut.vs) - {$dc}.op_vs) gt band
-let off_gp = abs(v(xdut.gp) - {$dc}.op_gp) gt band
-let off_gn = abs(v(xdut.gn) - {$dc}.op_gn) gt band
-let off_grp = abs(v(xdut.grp) - {$dc}.op_grp) gt band
-let off_grn = abs(v(xdut.grn) - {$dc}.op_grn) gt band
+let off_vr = abs(v(xdut.xloop.vr) - {$dc}.op_vr) gt band
+let off_vs = abs(v(xdut.xloop.vs) - {$dc}.op_vs) gt band
+let off_gp = abs(v(xdut.xloop.gp) - {$dc}.op_gp) gt band
+let off_gn = abs(v(xdut.xloop.gn) - {$dc}.op_gn) gt band
+let off_grp = abs(v(xdut.xloop.grp) - {$dc}.op_grp) gt band
+let off_grn = abs(v(xdut.xloop.grn) - {$dc}.op_grn) gt band
 let off_gates = (off_gp + off_gn + off_grp + off_grn) gt 0
 let off_any = (off_out + off_vr + off_vs + off_gates) gt 0
 let settle_out_us = (vecmax(time*off_out) - 1u)*1e6
