@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SQLAW_RUN := build/signoff/scord.sim.sqlaw/spec/sqlaw/tt
 
-.PHONY: all sqlaw test unit signoff cputime clean
+.PHONY: all sqlaw test unit signoff cputime crossings clean
 
 all: sqlaw
 
@@ -37,3 +37,18 @@ cputime:
 	  [ -n "$$seconds" ] && [ -n "$$points" ] || { echo "no timing in $$log" >&2; exit 1; }; \
 	  echo "$$bench $$seconds s $$points points"; \
 	done | tee build/cputime.txt
+
+# each block's shortest bench once at the seven crossings, outside CI
+CROSSINGS := $(shell $(PYTHON) -c "import tomllib; print(*(c['name'] for c in tomllib.load(open('signoff/scord_crossings.toml', 'rb'))['corner']))")
+CROSSING_BENCHES := sqlaw zero stability startup
+crossings: $(CROSSINGS:%=build/crossings/%.txt)
+	@for corner in $(CROSSINGS); do \
+	  grep -h -E "^($(subst $(space),|,$(CROSSING_BENCHES))) |^row " build/crossings/$$corner.txt \
+	    || echo "$$corner: no figures, see build/crossings/$$corner.txt"; \
+	done | tee build/crossings.txt
+	@! grep -v -E "^row .*, met |^[a-z]+ [a-z_]+: [a-z_0-9]+=" build/crossings.txt
+
+space := $(subst ,, )
+build/crossings/%.txt:
+	@mkdir -p build/crossings
+	-$(SIGNOFF) sim signoff/scord_crossings.toml $(CROSSING_BENCHES) --corner $* --out build/crossings/$* > $@ 2>&1
