@@ -1,11 +1,22 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SQLAW_RUN := build/signoff/scord.sim.sqlaw/spec/sqlaw/tt
 
-.PHONY: all sqlaw test unit signoff cputime crossings clean
+.PHONY: all layout layout-plots sqlaw test unit signoff cputime crossings clean
 
-all: sqlaw
+all: layout sqlaw
+
+# drawn core, one GDS a cell, and its pictures
+DRAWN := det dac
+layout: $(DRAWN:%=build/gds/scord_%.gds)
+
+build/gds/scord_%.gds: layout/%.py layout/common.py
+	$(PYTHON_EXE) layout/$*.py
+
+layout-plots: layout
+	for cell in $(DRAWN); do $(PYTHON_EXE) layout/plot.py build/gds/scord_$$cell.gds doc/img/layout_scord_$$cell.png || exit 1; done
 
 # detector at tt: response, law error and the plot
 sqlaw:
@@ -13,7 +24,7 @@ sqlaw:
 	$(SIGNOFF) sim signoff/scord.toml sqlaw --corner tt | tee build/sqlaw_tt.txt
 	$(PYTHON) -m scord.plots sqlaw $(SQLAW_RUN)/sqlaw_table.csv doc/img/sqlaw_tt.png
 
-test: unit signoff
+test: unit layout signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
