@@ -4,7 +4,9 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SQLAW_RUN := build/signoff/scord.sim.sqlaw/spec/sqlaw/tt
 
-.PHONY: all layout layout-plots sqlaw test unit signoff cputime crossings clean
+.SECONDARY:
+
+.PHONY: all layout extracted layout-plots sqlaw test unit signoff cputime crossings clean
 
 all: layout sqlaw
 
@@ -15,6 +17,16 @@ layout: $(DRAWN:%=build/gds/scord_%.gds)
 build/gds/scord_%.gds: layout/%.py layout/common.py
 	$(PYTHON_EXE) layout/$*.py
 
+# Magic's netlist of each drawn cell, with its parallel fingers joined: the
+# finger-by-finger netlist made the RF benches several times slower
+extracted: $(DRAWN:%=build/extracted/scord_%.merged.spice)
+
+build/extracted/scord_%.spice: build/gds/scord_%.gds spice/scord_%.spice
+	$(SIGNOFF) extract -D merged= signoff/scord_$*.toml
+
+build/extracted/scord_%.merged.spice: build/extracted/scord_%.spice scord/netlist.py
+	$(PYTHON) -m scord.netlist $< $@
+
 layout-plots: layout
 	for cell in $(DRAWN); do $(PYTHON_EXE) layout/plot.py build/gds/scord_$$cell.gds doc/img/layout_scord_$$cell.png || exit 1; done
 
@@ -24,7 +36,7 @@ sqlaw:
 	$(SIGNOFF) sim signoff/scord.toml sqlaw --corner tt | tee build/sqlaw_tt.txt
 	$(PYTHON) -m scord.plots sqlaw $(SQLAW_RUN)/sqlaw_table.csv doc/img/sqlaw_tt.png
 
-test: unit layout signoff
+test: unit layout extracted signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
