@@ -11,11 +11,11 @@ SQLAW_RUN := build/signoff/scord.sim.sqlaw/spec/sqlaw/tt
 all: layout sqlaw
 
 # drawn core, one GDS a cell, and its pictures
-DRAWN := det dac
+DRAWN := term det dac
 layout: $(DRAWN:%=build/gds/scord_%.gds)
 
-build/gds/scord_%.gds: layout/%.py layout/common.py
-	$(PYTHON_EXE) layout/$*.py
+$(DRAWN:%=build/gds/scord_%.gds) &: layout/scord_core.py
+	$(PYTHON_EXE) layout/scord_core.py build/gds
 
 # Magic's netlist of each drawn cell, with its parallel fingers joined: the
 # finger-by-finger netlist made the RF benches several times slower

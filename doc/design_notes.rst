@@ -58,8 +58,10 @@ from OUT alone passes while the detector is still unbiased. The start-up bench
 now takes the latest time at which OUT, VR, VS or any of the four gates is more
 than 2 mV from its DC operating point, and reads the supply current from 15 to
 20 us, after all of them have settled. A planted fault with 1 MOhm gate bias
-resistors reads 19 us (the whole run) and a supply current of 0.66 mA against
-0.89 mA in the same run at tt.
+resistors read 19 us (the whole run) and a supply current of 0.66 mA against
+0.89 mA in the same run at tt. That fault went with the bias resistors when
+the gates were moved onto the termination (below), and its place is taken by a
+Vp generator source drawn a twentieth of its width.
 
 Noise contributors of OSDI devices
 ----------------------------------
@@ -132,3 +134,81 @@ every code, which keeps the bias steady as the code changes. It draws
 95 × ILSB, about 54 uA, and with the V0 divider (about 16 uA) that is 70 uA
 against the plan's 60 uA. The supply current is 1.20 mA at tt against the
 2.0 mA limit.
+
+Gate noise and the bottom of the range
+--------------------------------------
+
+The first landing read 606 uV rms at OUT at tt and 632 uV at ff_hot, so P_lo
+was −28.8 dBm at ff_hot, above the −30 dBm bottom of the law-error window. The
+largest share was the four gate networks (365 uV at ff_hot): with 2 kOhm bias
+resistors each gate carried kT/(Cc + Cg) in band. Three attempts were made,
+each a ``signoff sim signoff/scord.toml sqlaw`` run on the schematic in a
+scratch copy of the project:
+
+1. The two 50 Ohm halves of the termination moved behind the couplers, with
+   their centre tap on the decoupled Vp, and the bias resistors removed. Each
+   gate then sees 50 Ohm in band. The replica's gates got the same network,
+   with their couplers to VSS. Noise 526 uV and P_lo −29.8 dBm at ff_hot.
+2. R1 halved (2.3 to 1.2 kOhm) and R2 and the V0 divider cut with it, so
+   G = R2/(R1 + RL) stays at 3.55 while R1's noise, which G multiplies,
+   falls. Noise 464, 428 and 493 uV and P_lo −32.3, −34.7 and −30.2 dBm at
+   tt, ss_cold and ff_hot.
+3. Ro lengthened from 5.5 to 6.6 um, which moves the output pole from 35 to
+   29 MHz at tt and narrows the noise bandwidth. Noise 437 and 465 uV and P_lo
+   −32.6 and −30.4 dBm at tt and ff_hot. The envelope response at 15 MHz went
+   from −1.11 to −1.35 dB at ss_cold.
+
+The change of the gate network was reviewed before it was built (see the
+design review). The project's own row range_bottom now holds P_lo at or below
+−30 dBm at every corner. The pair's channels (290 uV at ff_hot) and the OTA
+(259 uV) are now the largest contributors. The output pole sits just below the
+plan's 30 to 40 MHz.
+
+Input match with one coupler a side
+-----------------------------------
+
+Behind one 6.9 pF coupler the termination read 108 − j40 Ohm differential at
+1.9 GHz at tt, a return loss of 14 dB against the 22 dB of the first landing.
+The coupler's reactance (about 12 Ohm a side) and the gate's shunt capacitance
+are in series with the termination now. Each coupler is now two cmim in
+parallel (13.8 pF), and the 50 Ohm halves are 1.3 um long, because the heads
+add about 5 Ohm to the 1.45 um body. The extracted termination then reads 16.5
+to 17.0 dB over the three corners (``signoff run signoff/scord_term.toml``).
+The replica's couplers were first drawn with their top plates on the gates,
+which left GRP and GRN with 29 fF to VSS against 96 fF on GP and GN. Their
+plates are now turned as in the pair.
+
+Extracted cells simulated finger by finger
+------------------------------------------
+
+Magic writes every finger of a drawn cell as a device of its own: 46 in the
+detector core and 408 in the DAC, against 8 and 39 in the schematics. With
+those netlists a sqlaw run at tt had not finished after 13 minutes of CPU,
+against 3.5 minutes with the fingers joined (plain ``signoff sim`` runs in a
+scratch copy). ``scord.netlist`` joins parallel fingers into one device with
+its widths, junction areas and perimeters summed, as LVS does, and drops the
+shorted dummies; every extracted capacitor is kept. The configurations of the
+drawn cells sign off that joined netlist, so LVS and the capacitance check
+run on it, and the whole circuit simulates the same file.
+
+Layout
+------
+
+``Sheet.wire`` first drew a box shortened by the wire's width when its end
+points were given from high to low, which left via pads unconnected in the
+DAC (LVS opens and M2.b, M3.b, M2.d and M3.d markers). It now orders the end
+points. The kit's extra rules include the minimum areas M2.d and M3.d, which
+flagged the small pads that a via stack leaves on the metals it passes
+through, single-strip terminals and short straps. Intermediate metals are now
+padded and straps are at least 0.5 um long.
+
+In the detector core the first drawing had 14.4 fF from VS to VSS against
+13.3 fF from VR, from the load lines rather than the drain straps; the two
+lines now have the same length and the totals are 21.6 and 21.7 fF. The first
+gate-bus order (GP, GN, GRP, GRN) coupled only GN to a replica gate. The order
+GRP, GP, GN, GRN couples each pair gate to one replica gate.
+
+An exact common centroid is not possible for M1 to M4 with eleven drain-sharing
+fingers each in one row. The pair's centroid sits 0.16 um from the replica's,
+on a 41 um row.
+

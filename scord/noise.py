@@ -9,12 +9,12 @@ from scord.errors import TableError
 _LINE = re.compile(r"^onoise_total(?:_(?P<part>\S.*?))?\s*=\s*(?P<value>\S+)\s*$")
 _INSTANCE = re.compile(r"^(?P<instance>.*?\.(?:nr1|n\w*mos))(?P<component>[_ ].+)$")
 
+# by device kind inside a block, since an extracted block renumbers its devices
 GROUPS = (
-    ("gate_bias", r"\.xterm\.xrb"),
-    ("termination", r"\.xterm\.xrt"),
+    ("gate_networks", r"\.xterm\."),
     ("source", r"^rs[pn]_"),
-    ("pair", r"\.xdet\.xm"),
-    ("load", r"\.xdet\.xrl"),
+    ("pair", r"\.xdet\.\w+\.n\w*mos$"),
+    ("load", r"\.xdet\.\w+\.nr1$"),
     ("gain_resistors", r"\.xamp\.xr(1|2|top|bot)"),
     ("output_resistor", r"\.xamp\.xro"),
     ("ota", r"\.xota\."),

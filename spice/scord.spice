@@ -13,13 +13,8 @@ xdac VDD VSS T0 T1 T2 T3 T4 T5 vbn vbnc vs vr scord_dac
 xamp VDD VSS vs vr inp inn OTAFB OUT scord_amp
 xota VDD VSS inp inn OTAOUT vbn vbnc scord_ota
 
-* wire estimates
-cwrfp RFP VSS 40f
-cwrfn RFN VSS 40f
-cwgp gp VSS 15f
-cwgn gn VSS 15f
-cwgrp grp VSS 15f
-cwgrn grn VSS 15f
+* wire estimates on the nets that reach a block still in schematic; the
+* pins and the gates run only into drawn cells, whose extraction holds them
 cwvs vs VSS 30f
 cwvr vr VSS 30f
 cwinp inp VSS 20f

@@ -1,14 +1,15 @@
 .subckt scord_amp VDD VSS VS VR INP INN OTAOUT OUT
 * inverting side, g = r2 / (r1 + rl)
-xr1n VS INN VSS rppd w=1u l=8.5u
-xr2n INN OTAOUT VSS rppd w=1u l=46u
+* r1 short against rl, since g multiplies its noise
+xr1n VS INN VSS rppd w=1u l=4.25u
+xr2n INN OTAOUT VSS rppd w=1u l=30.9u
 
 * non-inverting side, divider is the + side r2 (5 r2 over 1.25 r2)
-xr1p VR INP VSS rppd w=1u l=8.5u
-xrtop VDD INP VSS rppd w=1u l=230u
-xrbot INP VSS VSS rppd w=1u l=57.5u
+xr1p VR INP VSS rppd w=1u l=4.25u
+xrtop VDD INP VSS rppd w=1u l=154.5u
+xrbot INP VSS VSS rppd w=1u l=38.6u
 
-* output pole with the 2 pF load
-xro OTAOUT OUT VSS rppd w=1u l=5.5u
+* output pole with the 2 pF load, 29 MHz, for noise bandwidth
+xro OTAOUT OUT VSS rppd w=1u l=6.6u
 xco OUT VSS cap_cmim w=26u l=26u
 .ends

@@ -28,7 +28,7 @@ xm4 d2 d1 VDD VDD sg13_lv_pmos w=38u l=0.42u ng=8 ; low vsg for cascode headroom
 
 * second stage
 * xm5 has the mirror's current density at 190 uA, which keeps d2 at d1 and the
-* systematic offset near zero. The sink also takes about 40 uA that R2 feeds in.
+* systematic offset near zero. The sink also takes about 54 uA that R2 feeds in.
 xm5 OTAOUT d2 VDD VDD sg13_lv_pmos w=124u l=0.42u ng=26 ; mirror density at 190 uA
 xm6 OTAOUT nb VSS VSS sg13_lv_nmos w=100u l=2u ng=25 ; 25 fingers, 230 uA
 

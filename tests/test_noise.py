@@ -7,9 +7,9 @@ from scord.noise import by_group, read_parts
 
 LISTING = """\
 onoise_total = 5.0000000000e-04
-onoise_total_n.xdut.xterm.xrbp.nr1 = 9.9000000000e-03
-onoise_total_n.xdut.xterm.xrbp.nr1_body thermal noise = 3.0000000000e-04
-onoise_total_n.xdut.xterm.xrbp.nr1_end 1 resistance thermal noise = 0.0000000000e+00
+onoise_total_n.xdut.xterm.xrtp.nr1 = 9.9000000000e-03
+onoise_total_n.xdut.xterm.xrtp.nr1_body thermal noise = 3.0000000000e-04
+onoise_total_n.xdut.xterm.xrtp.nr1_end 1 resistance thermal noise = 0.0000000000e+00
 onoise_total_n.xdut.xdet.xm1.nsg13_lv_nmos = 8.0000000000e-03
 onoise_total_n.xdut.xdet.xm1.nsg13_lv_nmos_flicker = 0.0000000000e+00
 onoise_total_n.xdut.xdet.xm1.nsg13_lv_nmos_flicker = 3.0000000000e-04
@@ -27,14 +27,14 @@ def write(tmp_path, text):
 def test_parts_add_as_squares_and_skip_device_totals(tmp_path):
     parts, total = read_parts(write(tmp_path, LISTING))
     assert total == pytest.approx(5e-4)
-    assert parts["n.xdut.xterm.xrbp.nr1"] == pytest.approx(3e-4)
+    assert parts["n.xdut.xterm.xrtp.nr1"] == pytest.approx(3e-4)
     assert parts["n.xdut.xdet.xm1.nsg13_lv_nmos"] == pytest.approx(math.hypot(3e-4, 2e-4))
     assert parts["rsp_"] == pytest.approx(1e-5)
 
 
 def test_groups(tmp_path):
     groups = by_group(read_parts(write(tmp_path, LISTING))[0])
-    assert groups["gate_bias"] == pytest.approx(3e-4)
+    assert groups["gate_networks"] == pytest.approx(3e-4)
     assert groups["pair"] == pytest.approx(math.hypot(3e-4, 2e-4))
     assert groups["source"] == pytest.approx(1e-5)
 
