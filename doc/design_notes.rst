@@ -159,10 +159,23 @@ scratch copy of the project:
    from −1.11 to −1.35 dB at ss_cold.
 
 The change of the gate network was reviewed before it was built (see the
-design review). The project's own row range_bottom now holds P_lo at or below
-−30 dBm at every corner. The pair's channels (290 uV at ff_hot) and the OTA
-(259 uV) are now the largest contributors. The output pole sits just below the
-plan's 30 to 40 MHz.
+design review). On the extracted core, with the termination matched to 100 Ohm
+(below), the rise fell by 0.4 dB, and P_lo read −30.1 dBm at ff_hot in the
+whole ``signoff run signoff/scord.toml``. The first ``make crossings`` run, on
+the extracted core, then found P_lo at −29.85 dBm with ss transistors, bcs
+passives, 85 °C and 1.08 V, and −30.12 dBm with ff, bcs, 85 °C and 1.08 V.
+
+4. Ro lengthened again to 8 um, which moves the output pole to 24 MHz at tt.
+   P_lo −30.11 and −30.39 dBm at those two crossings and −30.39 dBm at
+   ff_hot, and the envelope response at 15 MHz −1.83 dB at ss_cold (plain
+   ``signoff sim`` runs of the extracted core in a scratch copy).
+
+The project's own rows range_bottom and range_bottom_crossings now hold P_lo
+at or below −30 dBm at every corner and crossing, with about 0.1 dB to spare
+at the hot, low-supply crossing. The pair's channels (about 290 uV) and the
+OTA (about 260 uV at the hot corners) are the largest contributors left. The
+output pole sits below the plan's 30 to 40 MHz, which the envelope row
+allows.
 
 Input match with one coupler a side
 -----------------------------------

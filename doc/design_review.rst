@@ -58,7 +58,7 @@ First review
        (noise_*_uv) and the six largest contributors, rppd noise shown non-zero
        (noise_rppd_uv), P_lo printed. P_lo −30.9 dBm at tt and −28.8 dBm at
        ff_hot. The rows are met; the noise is 606 uV at tt and 632 uV at
-       ff_hot, over the plan's budget (see the notes).
+       ff_hot, over the plan's budget (see the notes). Reopened as C1 below.
    * - R5
      - |α4/α2| ≤ 13.8 V⁻² gave exactly 1 dB at −10 dBm with no room for the
        wcs termination.
@@ -128,7 +128,9 @@ Second review
        against the DC operating point; the supply current is read from 15 to
        20 us, after they settle.
      - Planted fault with 1 MOhm gate bias resistors, caught by the row
-       startup (19 us, supply current 0.66 mA against 0.89 mA). Fixed.
+       startup (19 us, supply current 0.66 mA against 0.89 mA). Fixed. The
+       bias resistors went with C1, and the fault is now a Vp generator
+       source a twentieth of its width (Q1).
    * - S3
      - Passives are never crossed against transistors. Slow transistors with
        fast passives cut the OTA's phase margin, and the plan leaves only 5°
@@ -141,3 +143,127 @@ Second review
        extremes, each with phase margin and start-up.
      - Phase margin 67.5° to 81.8° and start-up 0.29 to 0.70 us at the seven
        crossings. Met.
+
+Review of the first landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 32
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - C1
+     - P_lo was −28.8 dBm at ff_hot, so the lowest 1.2 dB of the −30 to
+       −10 dBm window lay less than 10 dB above the output noise. The noise
+       was 606 uV at tt and 632 uV at ff_hot against the plan's 600 and
+       500 uV, with the four gate networks the largest share. sqlaw_error
+       reads a noiseless transient and cannot see this.
+     - moderate
+     - Each gate driven from the termination (50 Ohm behind the coupler, to a
+       decoupled Vp) in place of a 2 kOhm bias resistor, R1 halved at the same
+       G, output pole from 35 to 24 MHz. Four recorded attempts, in the
+       design notes.
+     - Row range_bottom (sqlaw.p_lo_dbm at most −30 dBm) at every corner on
+       the extracted core. Met; figures in the README.
+   * - C2
+     - ``benches/stability.sp`` repeated the top's instances and wire
+       estimates, so an edit missed in one copy would leave the phase margin
+       judged on another circuit.
+     - moderate
+     - One wiring, ``scord_loop`` in ``spice/scord.spice``, brings the OTA's
+       output and the amplifier's side of it out apart. ``scord`` ties them,
+       and the stability bench opens them through its probe.
+     - Row ota_phase_margin at every corner: 76.148, 73.896 and 73.216° at
+       tt, ss_cold and ff_hot before and after the change, on the schematic
+       (``signoff sim signoff/scord.toml stability``). Fixed.
+   * - C3
+     - The crossings configuration ran only the loop and start-up. The
+       termination, the detector and the DAC had not been run at the
+       crossings.
+     - moderate
+     - ``make crossings`` runs the sqlaw, zero, stability and start-up benches
+       once at each of the seven crossings, outside CI, into
+       ``build/crossings.txt``.
+     - The crossings run quoted in the design notes. Its one miss, P_lo at
+       −29.85 dBm with ss, bcs, 85 °C and 1.08 V, was mended (attempt 4 of
+       C1) and kept as the row range_bottom_crossings. Fixed.
+
+Review of the gate-drive change
+-------------------------------
+
+The change of C1 (gates driven from the termination, R1 and R2, the output
+pole) was reviewed before it was built, from the requirements, the plan and
+the proposed netlists, by a reader who had no part in it. Its figures are from
+plain ``signoff sim`` runs of the proposed schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 32
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - Q1
+     - The planted start-up fault patched the 2 kOhm gate bias resistors,
+       which the change removes, so the patch could not apply and the faults
+       check would fail.
+     - moderate
+     - The fault now draws the Vp generator's source a twentieth of its
+       width, which leaves VP, the gates and VR unsettled after 10 us.
+     - Row startup under the planted fault bias_vp_source_narrow, in the
+       scord run. Fixed.
+   * - Q2
+     - The gate networks' noise was filed under "termination", and the figure
+       that the plan's budget line names was no longer printed.
+     - minor
+     - The noise groups are by block and device kind (gate_networks, pair,
+       load), which also holds on extracted netlists with renumbered devices.
+     - noise_gate_networks_uv printed by sqlaw. Fixed.
+   * - Q3
+     - With the couplers in series, the input was 108 − j40 Ohm differential
+       at 1.9 GHz at tt, a return loss of 14 dB against the first landing's
+       22 dB.
+     - minor
+     - Two cmim a coupler and the 50 Ohm halves shortened to 1.3 um.
+     - Row term_match (return loss at least 15 dB) in
+       ``signoff/scord_term.toml`` on the extracted termination: 16.5 to
+       17.0 dB. Fixed.
+   * - Q4
+     - The −30 dBm aim for P_lo is met by only 0.1 to 0.4 dB at ff_hot and at
+       the hot crossings (estimates from two-level runs).
+     - minor
+     - None for the rows. The crossings run the full sqlaw bench.
+     - Row range_bottom; the crossings run in the design notes.
+   * - Q5
+     - Comments and the plan no longer describe the circuit: the termination
+       is no longer at the pins, the output pole is 29 MHz, below the plan's
+       30 to 40 MHz, and the OTA's comment gave 40 uA from R2 where the
+       operating point gives 54 uA.
+     - minor
+     - Comments mended; the README and the design notes describe the new
+       network and the pole.
+     - Reading. Fixed in the project's documents.
+   * - Q6
+     - zero_untrimmed_sigma moves from 11.9 to about 17 mV over the same 20
+       seeds. With four resistors fewer each seed draws another sample; over
+       200 seeds the σ is 15.6 mV before and 14.0 mV after.
+     - none
+     - None.
+     - Row zero_untrimmed_sigma (reported) and zero_trimmed at tt.
+   * - Q7
+     - Checks that held: noise and P_lo as claimed, headroom at ss_cold (OUT
+       0.60 V at −10 dBm), phase margin 76.9 to 80.1° at the corners and at
+       least 72.1° at the crossings, start-up 0.24 to 0.62 us, envelope
+       −0.74 to −1.43 dB, IM4 rejection 60.4 dB or more, the zero bench, the
+       2fc ripple on Vp (the replica gate sees 54 uV p-p at −10 dBm) and the
+       10.5 GHz gate transfer.
+     - none
+     - None.
+     - The rows themselves.
+

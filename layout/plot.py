@@ -9,7 +9,7 @@ PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "kl
 HIDDEN = {(14, 0), (7, 0), (40, 0), (51, 0), (52, 0), (63, 0), (111, 0), (28, 0), (128, 0)}
 
 
-def main(gds, png, width=800):
+def main(gds, png, size=600):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -21,7 +21,8 @@ def main(gds, png, width=800):
             layer.visible = False
     view.max_hier()
     box = view.cellview(0).cell.dbbox().enlarged(2.0, 2.0)
-    height = max(1, int(width * box.height() / box.width()))
+    scale = size / max(box.width(), box.height())
+    width, height = max(1, int(box.width() * scale)), max(1, int(box.height() * scale))
     view.resize(width, height)
     view.zoom_box(box)
     view.save_image(png, width, height)
