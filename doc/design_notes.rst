@@ -225,3 +225,92 @@ An exact common centroid is not possible for M1 to M4 with eleven drain-sharing
 fingers each in one row. The pair's centroid sits 0.16 um from the replica's,
 on a 41 um row.
 
+Crossings
+---------
+
+``make crossings`` ran the sqlaw, zero, stability and start-up benches once at
+each crossing of ``signoff/scord_crossings.toml``, on the extracted core, on
+commit c26c2bf. The crossings were run after the core was drawn, not before.
+Every row held; the first run, before attempt 4 above, missed P_lo at the
+first crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - P_lo (dBm)
+     - law error (dB)
+     - range (dB)
+     - OUT at −10 dBm (V)
+     - trim step (mV)
+     - divider balance (mV)
+     - phase margin (°)
+     - start-up (us)
+   * - ss, bcs, 85 °C, 1.08 V
+     - −30.11
+     - 0.05
+     - 28.8
+     - 0.351
+     - 1.76
+     - +0.37
+     - 78.8
+     - 1.16
+   * - ff, wcs, −40 °C, 1.32 V
+     - −35.10
+     - 0.10
+     - 30.0
+     - 0.662
+     - 2.30
+     - +0.02
+     - 72.1
+     - 1.06
+   * - ss, wcs, 85 °C, 1.08 V
+     - −31.61
+     - 0.06
+     - 28.7
+     - 0.406
+     - 2.12
+     - −0.21
+     - 86.3
+     - 1.52
+   * - ff, bcs, −40 °C, 1.32 V
+     - −33.74
+     - 0.07
+     - 30.2
+     - 0.549
+     - 1.92
+     - +0.24
+     - 72.9
+     - 0.79
+   * - ff, bcs, 85 °C, 1.08 V
+     - −30.39
+     - 0.05
+     - 28.9
+     - 0.361
+     - 1.81
+     - +0.50
+     - 78.6
+     - 0.90
+   * - tt, wcs, 27 °C, 1.2 V
+     - −33.21
+     - 0.07
+     - 29.5
+     - 0.508
+     - 2.19
+     - −0.08
+     - 82.2
+     - 1.28
+   * - tt, bcs, 27 °C, 1.2 V
+     - −31.76
+     - 0.06
+     - 29.4
+     - 0.430
+     - 1.82
+     - +0.25
+     - 78.1
+     - 0.97
+
+The loop, start-up and P_lo at the crossings are rows of
+``signoff/scord_crossings.toml``, which CI runs whole. The law error, the
+trim step and the divider balance at the crossings are recorded here only.
+

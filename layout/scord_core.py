@@ -189,8 +189,8 @@ def draw_term(sheet):
 
 
 # fingers left to right, A to D are M1 to M4
-# Fingers go in twos around a shared drain, so each two is all detector or all replica.
-# Eleven twos a side cannot share one centroid exactly, so the detector's sits 0.16 um
+# fingers go in twos around a shared drain, so each two is all pair or all replica;
+# eleven twos a side cannot share one centroid exactly, so the pair's sits 0.16 um
 # left of the replica's.
 DET_ROW = "ABCDDCBAABCDDCBAABCDABDCDCBAABCDDCBAABCDDCBA"
 DET_GATES = {"A": "GP", "B": "GN", "C": "GRP", "D": "GRN"}

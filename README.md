@@ -2,110 +2,177 @@
 
 SCORD is a square-law RF power detector hard macro on IHP SG13G2 for a 1.9 GHz
 radio microcontroller. A pseudo-differential pair of sg13_lv NMOS devices,
-biased in moderate inversion and AC-coupled to a 100 Ω termination, sums its
-drain currents into an rppd load, so the even-order current, and with it the
-voltage at the detector node VS, falls in proportion to the input power. An
-identical replica with no RF sets the reference VR. A difference amplifier with
-a two-stage Miller OTA gives OUT = 0.2·VDD + G·(VR − VS) through an output pole
-that sets the envelope bandwidth, and a 6-bit current DAC trims the zero-input
-output in production. Firmware reads OUT with an ADC for transmit-power
-levelling and built-in test.
+biased in moderate inversion, sums its drain currents into an rppd load, so
+the even-order current, and with it the voltage at the detector node VS, falls
+in proportion to the input power. The RF pins are AC-coupled to the gates, and
+the two 50 Ω halves of the 100 Ω termination run from each gate to the
+decoupled bias node Vp, so each gate sees 50 Ω in band. An identical replica
+with the same gate network and no RF sets the reference VR. A difference
+amplifier with a two-stage Miller OTA gives OUT = 0.2·VDD + G·(VR − VS)
+through an output pole that sets the envelope bandwidth, and a 6-bit current
+DAC trims the zero-input output in production. Firmware reads OUT with an ADC
+for transmit-power levelling and built-in test.
 
 ```
-            scord_term                scord_det                    scord_amp + scord_ota
- RFP ──┬──┤├── gp ──┐               VDD ─ RL ─┬─ vs ── R1 ──┬── inn ─(−)
-      50Ω Cc        Rb              M1,M2 ────┘              R2           ├─ otaout ── Ro ──┬── OUT
-       ├─ VSS      vp ─ Rb ─ grp,grn  M3,M4 ────┐  vr ── R1 ──┬── inp ─(+)                   Co   (2 pF load)
-      50Ω Cc        Rb              VDD ─ RL ─┴─ vr          R2 = divider to 0.2·VDD
- RFN ──┴──┤├── gn ──┘                           ▲ code × ILSB  ▲ 32 × ILSB into vs
+            scord_term                   scord_det                    scord_amp + scord_ota
+ RFP ──┤├── gp ─┬─ 50Ω ─┐              VDD ─ RL ─┬─ vs ── R1 ──┬── inn ─(−)
+       Cc       │       vp ─ Cvp        M1,M2 ────┘              R2           ├─ otaout ── Ro ──┬── OUT
+ RFN ──┤├── gn ─┴─ 50Ω ─┘               M3,M4 ────┐  vr ── R1 ──┬── inp ─(+)                   Co   (2 pF load)
+ VSS ──┤├── grp,grn ─ 50Ω ─ vp         VDD ─ RL ─┴─ vr          R2 = divider to 0.2·VDD
+       Cc (replica)                              ▲ code × ILSB  ▲ 32 × ILSB into vs
  IREF ─▶ scord_bias ─▶ vp, vbn, vbnc         T[5:0] ─▶ scord_dac
 ```
 
+The termination, the detector core and the DAC are drawn (`layout/scord_core.py`,
+one klayout.db script); the bias, the OTA and the amplifier are schematics.
+
 ## Results
 
-Figures are from the schematic (no block is drawn yet) and come from one whole
-run of `signoff run signoff/scord.toml` and `signoff run
-signoff/scord_crossings.toml` in `.ci/run` on commit 7f7ccc2, in a clean clone on an 8-core machine. The
-circuit has not changed since. CI runs the same commands on every landing.
+The figures below are from one whole `signoff run signoff/scord.toml` on commit
+c26c2bf, on an 8-core machine, with the termination, the detector core and the
+DAC simulated from their extracted netlists (Magic's, with parallel fingers
+joined) and the bias, the OTA and the amplifier from their schematics. The
+sign-off command marks such rows "met on the schematic", since part of the
+circuit is still a schematic. CI runs the same command on every landing.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| range_typical: square-law range at 1.9 GHz, tt | ≥ 20 dB | 27.7 dB | | | met |
-| range: square-law range at 1.9 GHz | ≥ 20 dB | 27.7 dB | 27.7 dB | 27.9 dB | met |
-| range_25db (stretch) | ≥ 25 dB | 27.7 dB | 27.7 dB | 27.9 dB | met |
-| sqlaw_error: law error, −30 to −10 dBm | ≤ 1 dB | 0.08 dB | 0.12 dB | 0.07 dB | met |
-| envelope_bw: response at 15 MHz, −20 dBm | ≥ −3 dB | −0.84 dB | −1.11 dB | −0.59 dB | met |
-| im4_rejection: 2fm over 4fm, two tones of −20 dBm | ≥ 25 dB | 73.2 dB | 57.7 dB | 75.2 dB | met |
+| range_typical: square-law range at 1.9 GHz, tt | ≥ 20 dB | 29.4 dB | | | met |
+| range: square-law range at 1.9 GHz | ≥ 20 dB | 29.4 dB | 29.5 dB | 29.5 dB | met |
+| range_25db (stretch) | ≥ 25 dB | 29.4 dB | 29.5 dB | 29.5 dB | met |
+| sqlaw_error: law error, −30 to −10 dBm | ≤ 1 dB | 0.07 dB | 0.11 dB | 0.05 dB | met |
+| envelope_bw: response at 15 MHz, −20 dBm | ≥ −3 dB | −1.44 dB | −1.83 dB | −1.08 dB | met |
+| im4_rejection: 2fm over 4fm, two tones of −20 dBm | ≥ 25 dB | 79.2 dB | 63.0 dB | 77.1 dB | met |
 | zero_trimmed: after trim, 20 samples, worst | ≤ 2 mV | 0.97 mV | | | met |
-| zero_untrimmed_sigma: before trim, σ of 20 samples (reported) | none | 11.9 mV | | | reported |
-| zero_trimmed_corners: trimmed at 27 °C and 1.2 V, read at the corner, worst of 20 (reported) | none | | 4.28 mV | 3.25 mV | reported |
-| ota_phase_margin | ≥ 60° | 76.1° | 73.9° | 73.2° | met |
-| startup: OUT, VR, VS and the four gates settled | ≤ 10 µs | 0.48 µs | 0.63 µs | 0.38 µs | met |
-| supply_current, IREF excluded | ≤ 2.0 mA | 1.20 mA | | | met |
+| zero_untrimmed_sigma: before trim, σ of 20 samples (reported) | none | 16.1 mV | | | reported |
+| zero_trimmed_corners: trimmed at 27 °C and 1.2 V, read at the corner, worst of 20 (reported) | none | | 3.60 mV | 2.96 mV | reported |
+| ota_phase_margin | ≥ 60° | 80.8° | 78.1° | 78.3° | met |
+| startup: OUT, VR, VS and the four gates settled | ≤ 10 µs | 1.13 µs | 1.40 µs | 0.89 µs | met |
+| supply_current, IREF excluded | ≤ 2.0 mA | 1.21 mA | | | met |
+| response_10g5 (stretch): drop at 10.5 GHz | ≤ 3 dB | 0.85 dB | 0.93 dB | 0.80 dB | met |
 | model_agreement: model against transistors at −20 dBm | ≤ 0.5 dB | | | | pending: no model yet |
-| response_10g5 (stretch) | ≤ 3 dB | | | | pending: no bench yet |
 | logic_bench, logic_reset, flow_setup_slack, flow_hold_slack, flow_violations | as locked | | | | pending: no trim register yet |
 
 The project's own rows, from the plan's budgets, in the same run:
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| divider_balance: OUT − 0.2·VDD at code 32, no mismatch | ±4 mV | +0.03 mV | −0.30 mV | +0.61 mV |
-| divider_supply_shift: 1.08 V against 1.32 V | ≤ 2 mV | 0.34 mV | 0.26 mV | 0.40 mV |
-| trim_step at OUT | 1.5 to 2.5 mV | 1.97 mV | 2.14 mV | 1.81 mV |
-| ota_phase_margin_crossings (seven crossings) | ≥ 60° | 67.5° worst, at ff with wcs passives, −40 °C, 1.32 V | | |
-| startup_crossings (seven crossings) | ≤ 10 µs | 0.70 µs worst, at ss with wcs passives, 85 °C, 1.08 V | | |
+| range_bottom: P_lo, where the rise is 10 dB over the output noise | ≤ −30 dBm | −32.5 dBm | −34.9 dBm | −30.4 dBm |
+| divider_balance: OUT − 0.2·VDD at code 32, no mismatch | ±4 mV | +0.06 mV | −0.39 mV | +0.93 mV |
+| divider_supply_shift: 1.08 V against 1.32 V | ≤ 2 mV | 0.34 mV | 0.22 mV | 0.42 mV |
+| trim_step at OUT | 1.5 to 2.5 mV | 2.00 mV | 2.20 mV | 1.84 mV |
 
-Other figures that the sqlaw bench prints in that run:
+The same benches on the schematic of the same circuit (`signoff sim
+signoff/scord.toml BENCHES --schematic` at the three corners, commit c26c2bf,
+trim bench not run) differ most in these rows, since the couplers' bottom
+plates load the gates at 10.5 GHz:
+
+| row | source | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| response_10g5 | extracted | 0.85 dB | 0.93 dB | 0.80 dB |
+| | schematic | 0.34 dB | 0.38 dB | 0.32 dB |
+| im4_rejection | extracted | 79.2 dB | 63.0 dB | 77.1 dB |
+| | schematic | 81.0 dB | 59.9 dB | 77.0 dB |
+| range_bottom (P_lo) | extracted | −32.5 dBm | −34.9 dBm | −30.4 dBm |
+| | schematic | −32.6 dBm | −34.9 dBm | −30.4 dBm |
+| output rise at −10 dBm | extracted | 228 mV | 358 mV | 149 mV |
+| | schematic | 230 mV | 361 mV | 150 mV |
+
+Every other row moved by less than 0.5° of phase margin, 0.03 dB, 0.03 µs or
+0.01 mV.
+
+Other figures that the sqlaw bench prints in the same run:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| bottom of the range P_lo (10 dB over noise) | −30.9 dBm | −33.1 dBm | −28.8 dBm |
-| top of the range P_hi (law error passes 1 dB) | −3.2 dBm | −5.4 dBm | −1.0 dBm |
-| output rise at −10 dBm | 230 mV | 359 mV | 150 mV |
-| OUT at −10 dBm | 0.470 V | 0.574 V | 0.415 V |
-| VS at zero input | 0.760 V | 0.658 V | 0.873 V |
-| rms output noise, 1 kHz to 1 GHz | 606 µV | 573 µV | 632 µV |
-| α4/α2, referred to EMF/2 of the source | −0.22 V⁻² | −0.95 V⁻² | −0.14 V⁻² |
+| top of the range P_hi (law error passes 1 dB) | −3.1 dBm | −5.4 dBm | −0.9 dBm |
+| output rise at −10 dBm | 228 mV | 358 mV | 149 mV |
+| OUT at −10 dBm | 0.468 V | 0.573 V | 0.414 V |
+| VS at zero input | 0.744 V | 0.644 V | 0.853 V |
+| rms output noise, 1 kHz to 1 GHz | 409 µV | 376 µV | 436 µV |
+| of which the pair's channels | 273 µV | 267 µV | 274 µV |
+| of which the OTA | 209 µV | 172 µV | 244 µV |
+| of which the gate networks | 90 µV | 94 µV | 85 µV |
+| α4/α2, referred to EMF/2 of the source | −0.22 V⁻² | −0.71 V⁻² | +0.01 V⁻² |
 
 ![Output rise and law error against input power at tt](doc/img/sqlaw_tt.png)
 
 The plot is drawn by `make` (`scord/plots.py`) from the sqlaw bench's table;
 the one committed is from the run named above.
 
-The trim codes chosen at tt run from 24 to 44 over the 20 samples, so no
+The trim codes chosen at tt run from 19 to 54 over the 20 samples, so no
 sample needs code 0 or 63.
 
-Rows that are not built yet stand in `signoff/pending`, which CI prints: the
-model agreement, the trim register's bench, reset test and flow, the 10.5 GHz
-stretch row, the drawn core with its DRC, LVS and extracted runs, and the
-remaining planted faults. The run therefore ends in SIGNOFF OPEN, not PASS.
+The crossings of process, passives, supply and temperature that the corners
+leave out are in `signoff/scord_crossings.toml`, which CI runs whole on the
+same extracted core: phase margin 72.1° to 86.3°, start-up 0.79 to 1.52 µs
+and P_lo −30.1 to −35.1 dBm over the seven crossings (`make crossings` on
+commit c26c2bf, whose other figures are in the design notes).
 
-Two planted circuit faults are caught in every run: the OTA's compensation
-returned to the mirror's diode side (phase margin below 0°) and 1 MΩ gate bias
-resistors (start-up not settled within the 20 µs run).
+### Drawn cells
+
+Each drawn cell has a configuration of its own (`signoff/scord_term.toml`,
+`scord_det.toml`, `scord_dac.toml`), of kind analog, whose `signoff run`
+checks DRC with the kit's KLayout deck, LVS, extraction, one row on the block
+alone at the three corners, and the project's own measure of LU.b and the
+wide-line spacing (`scord/rules.py`). Each ended in SIGNOFF PASS in the runs
+named in the design notes.
+
+| cell | area | DRC errors | LVS | row on the extracted block | own rule measure |
+|---|---|---|---|---|---|
+| scord_term | 41,567 µm² | 0 | match | return loss against 100 Ω at 1.9 GHz ≥ 15 dB: 16.5 to 17.0 dB | no N+ area; 0 places under the spacing rule |
+| scord_det | 2,345 µm² | 0 | match | VS − VR at zero input ≤ 1 mV: 0.009 to 0.168 mV | N+ at most 5.1 µm from a tie; 0 places |
+| scord_dac | 11,369 µm² | 0 | match | largest step error ≤ 0.5 LSB: at most 1.3e-5 LSB, LSB 0.56 to 0.57 µA | N+ at most 14.4 µm from a tie; 0 places |
+
+| termination | detector core | DAC |
+|---|---|---|
+| ![scord_term](doc/img/layout_scord_term.png) | ![scord_det](doc/img/layout_scord_det.png) | ![scord_dac](doc/img/layout_scord_dac.png) |
+
+The pictures are drawn from the built GDS by `make layout-plots`
+(`layout/plot.py`).
+
+### Open items and planted faults
+
+Rows and parts that are not built yet stand in `signoff/pending`, which CI
+prints: the model and its agreement row, the trim register with its bench,
+reset test and flow, the datasheet, and the logic and model faults. The run of
+`signoff/scord.toml` therefore ends in SIGNOFF OPEN, not PASS.
+
+Three planted faults are caught in every run: the OTA's compensation returned
+to the mirror's diode side (phase margin below 0°), the Vp generator's source
+drawn a twentieth of its width (start-up over 10 µs at tt and ss_cold), and one
+DAC unit strapped to the wrong bit line in the layout (LVS).
 
 ## Pins
 
 | pin | direction | function |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
-| RFP, RFN | input | RF, 100 Ω differential termination to VSS, 1.9 GHz |
+| RFP, RFN | input | RF at 1.9 GHz, AC-coupled, no DC path; 100 Ω differential termination behind the couplers, return loss 16.5 dB or more at 1.9 GHz (extracted) |
 | IREF | input | 10 µA reference current into the pin |
 | T0 to T5 | input | trim code, T5 the MSB; code 32 is the untrimmed midpoint, a higher code lowers OUT |
 | OUT | output | 0.2·VDD at zero input, rising with input power; drives 2 pF |
 
 ## Building and testing
 
-`make` runs the detector at the typical corner, prints its response and law
-error against input power, and draws `doc/img/sqlaw_tt.png` from that run.
+`make` draws the core and runs the detector at the typical corner, prints its
+response and law error against input power, and draws `doc/img/sqlaw_tt.png`
+from that run.
+
+`make layout` draws `build/gds/scord_term.gds`, `scord_det.gds` and
+`scord_dac.gds` with `layout/scord_core.py` in `$PYTHON_EXE`, and `make
+extracted` writes Magic's netlist of each cell through `signoff extract` and
+joins its parallel fingers (`scord/netlist.py`) into the netlist that every
+configuration simulates.
 
 `make test` is the project's test command, which CI runs through `.ci/run`: the
-short tests of the Python measurements and the trim procedure (pytest), then
-`signoff run` on each configuration in `signoff/`, whole.
+short tests of the Python measurements, the trim procedure, the rule measure
+and the netlist join (pytest), the layout and its extraction, then `signoff
+run` on each configuration in `signoff/`, whole.
 
-`make cputime` prints ngspice's analysis time and time points of each RF bench
-at tt.
+`make crossings` runs the sqlaw, zero, stability and start-up benches once at
+each crossing, outside CI, and gathers their figures in
+`build/crossings.txt`. `make layout-plots` draws the layout pictures.
 
 ## Run time
 
@@ -129,11 +196,14 @@ per sample. The analysis time is ngspice's own figure for the transient analysis
 The project needs:
 
 - ngspice 45 (one thread a run);
-- the IHP SG13G2 process kit under `PDK_ROOT`;
+- the IHP SG13G2 process kit under `PDK_ROOT`, with its KLayout PCells;
+- a Python with the `klayout` module for the drawing script (`$PYTHON_EXE`,
+  by default `/opt/eda/bin/python3`);
 - `signoff`, the sign-off command, whose last line is the verdict. Only SIGNOFF
   PASS is signed off; SIGNOFF OPEN means that everything that failed is on the
   pending list;
-- Python 3 with numpy, matplotlib and pytest, which `.ci/run` installs.
+- Python 3 with numpy, matplotlib, pytest and klayout, which `.ci/run`
+  installs.
 
 ## Documents
 
