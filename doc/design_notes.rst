@@ -221,6 +221,17 @@ lines now have the same length and the totals are 21.6 and 21.7 fF. The first
 gate-bus order (GP, GN, GRP, GRN) coupled only GN to a replica gate. The order
 GRP, GP, GN, GRN couples each pair gate to one replica gate.
 
+The detector core's balance row first read 0.014 mV against its 1 mV limit,
+and the sign-off command refused it as a figure that seems to lack its unit's
+prefix. The figure is in mV, so the bench lists it in ``as_printed``; the limit
+is unchanged.
+
+The drawn cells are extracted for capacitance only, as the configurations
+sign them off. A trial extraction of the termination with wire resistance
+("rc", in a scratch configuration) cost about 0.1 dB of return loss at ss_cold
+(15.2 dB, with the 1.45 um halves of that time); it is not part of the
+signed-off netlist.
+
 An exact common centroid is not possible for M1 to M4 with eleven drain-sharing
 fingers each in one row. The pair's centroid sits 0.16 um from the replica's,
 on a 41 um row.

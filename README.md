@@ -115,8 +115,8 @@ Each drawn cell has a configuration of its own (`signoff/scord_term.toml`,
 `scord_det.toml`, `scord_dac.toml`), of kind analog, whose `signoff run`
 checks DRC with the kit's KLayout deck, LVS, extraction, one row on the block
 alone at the three corners, and the project's own measure of LU.b and the
-wide-line spacing (`scord/rules.py`). Each ended in SIGNOFF PASS in the runs
-named in the design notes.
+wide-line spacing (`scord/rules.py`). Each ended in SIGNOFF PASS in the
+`.ci/run` named under Run time.
 
 | cell | area | DRC errors | LVS | row on the extracted block | own rule measure |
 |---|---|---|---|---|---|
@@ -176,20 +176,27 @@ each crossing, outside CI, and gathers their figures in
 
 ## Run time
 
-One whole `.ci/run` (short tests and both configurations, with the two
-planted faults) took 187 s of wall time on 8 cores. ngspice's analysis time
-for each RF bench at tt, one thread, from its log (`make cputime`, on the
-circuit of commit 7f7ccc2):
+One whole `.ci/run` on commit 074cc03, in a clean clone with an empty HOME and
+a copy of the shared folder beside it, took 9 min 44 s of wall time on 8 cores
+(61 min of CPU): the short tests, the layout and its extraction, and the five
+configurations with their three planted faults. It ended green, with
+`signoff/scord.toml` in SIGNOFF OPEN (the lock compared, only the pending rows
+failing) and the other four in SIGNOFF PASS, and gave the figures above to the
+last digit.
+
+ngspice's analysis time for each RF bench at tt, one thread, with the extracted
+core (`make cputime` on commit 074cc03):
 
 | bench | analysis time | time points |
 |---|---|---|
-| sqlaw (21 levels and the zero step, 2.42 us) | 160 s | 169,702 |
-| twotone (1.25 us) | 77 s | 76,700 |
-| envelope (0.58 us) | 25 s | 30,001 |
+| sqlaw (21 levels and the zero step, 2.42 µs) | 218 s | 170,965 |
+| twotone (1.25 µs) | 96 s | 79,373 |
+| envelope (0.58 µs) | 40 s | 30,732 |
 
-The trim bench runs one operating point for each code it tries, about eight
-per sample. The analysis time is ngspice's own figure for the transient analysis
-(`rusage trantime`); `rusage totcputime` printed nothing in these runs.
+With Magic's finger-by-finger netlists in place of the joined ones, a sqlaw
+run at tt had not finished after 13 minutes of CPU. The trim bench runs one
+operating point for each code it tries, about eight per sample. The analysis
+time is ngspice's own figure for the transient analysis (`rusage trantime`).
 
 ## Tools
 
