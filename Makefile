@@ -8,7 +8,7 @@ SQLAW_RUN := build/signoff/scord.sim.sqlaw/spec/sqlaw/tt
 
 .PHONY: all layout extracted layout-plots sqlaw test unit signoff cputime crossings clean
 
-all: layout sqlaw
+all: sqlaw
 
 # drawn core, one GDS a cell, and its pictures
 DRAWN := term det dac
@@ -31,7 +31,7 @@ layout-plots: layout
 	for cell in $(DRAWN); do $(PYTHON_EXE) layout/plot.py build/gds/scord_$$cell.gds doc/img/layout_scord_$$cell.png || exit 1; done
 
 # detector at tt: response, law error and the plot
-sqlaw:
+sqlaw: extracted
 	mkdir -p build doc/img
 	$(SIGNOFF) sim signoff/scord.toml sqlaw --corner tt | tee build/sqlaw_tt.txt
 	$(PYTHON) -m scord.plots sqlaw $(SQLAW_RUN)/sqlaw_table.csv doc/img/sqlaw_tt.png
@@ -50,7 +50,7 @@ clean:
 
 # ngspice analysis time and time points of each RF bench at tt, from its log
 RF_BENCHES := sqlaw envelope twotone
-cputime:
+cputime: extracted
 	@mkdir -p build
 	@for bench in $(RF_BENCHES); do \
 	  $(SIGNOFF) sim signoff/scord.toml $$bench --corner tt > /dev/null || exit 1; \
@@ -72,6 +72,6 @@ crossings: $(CROSSINGS:%=build/crossings/%.txt)
 	@! grep -v -E "^row .*, met |^[a-z]+ [a-z_]+: [a-z_0-9]+=" build/crossings.txt
 
 space := $(subst ,, )
-build/crossings/%.txt:
+build/crossings/%.txt: | extracted
 	@mkdir -p build/crossings
 	-$(SIGNOFF) sim signoff/scord_crossings.toml $(CROSSING_BENCHES) --corner $* --out build/crossings/$* > $@ 2>&1
