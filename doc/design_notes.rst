@@ -186,7 +186,8 @@ The coupler's reactance (about 12 Ohm a side) and the gate's shunt capacitance
 are in series with the termination now. Each coupler is now two cmim in
 parallel (13.8 pF), and the 50 Ohm halves are 1.3 um long, because the heads
 add about 5 Ohm to the 1.45 um body. The extracted termination then reads 16.5
-to 17.0 dB over the three corners (``signoff run signoff/scord_term.toml``).
+to 17.0 dB over the three corners (``signoff run signoff/scord_term.toml`` in
+the ``.ci/run`` on commit 074cc03).
 The replica's couplers were first drawn with their top plates on the gates,
 which left GRP and GRN with 29 fF to VSS against 96 fF on GP and GN. Their
 plates are now turned as in the pair.
@@ -217,7 +218,9 @@ padded and straps are at least 0.5 um long.
 
 In the detector core the first drawing had 14.4 fF from VS to VSS against
 13.3 fF from VR, from the load lines rather than the drain straps; the two
-lines now have the same length and the totals are 21.6 and 21.7 fF. The first
+lines now have the same length and the totals are 21.6 and 21.7 fF (Magic's
+extraction in ``signoff run signoff/scord_det.toml``, on the layout of commit
+d956c9b, which has not changed since). The first
 gate-bus order (GP, GN, GRP, GRN) coupled only GN to a replica gate. The order
 GRP, GP, GN, GRN couples each pair gate to one replica gate.
 
@@ -231,6 +234,18 @@ sign them off. A trial extraction of the termination with wire resistance
 ("rc", in a scratch configuration) cost about 0.1 dB of return loss at ss_cold
 (15.2 dB, with the 1.45 um halves of that time); it is not part of the
 signed-off netlist.
+
+``signoff extract`` refused to write Magic's netlist of a cell whose
+configuration already named the joined netlist as ``extracted``, before that
+file existed. The path is now a variable of each configuration, which ``make
+extracted`` sets empty for the extraction.
+
+The first version of the planted start-up fault drew the Vp generator's
+source a tenth of its width. Start-up then took 4.4 to 9.5 us over the three
+corners (``signoff sim signoff/scord.toml startup`` in a scratch copy), within
+the 10 us limit, so the fault was not caught. At a twentieth of its width it
+reads 11.7 us at tt and 18.0 us at ss_cold, and 6.9 us at ff_hot, where it
+passes (the faults check of the ``.ci/run`` on commit 074cc03).
 
 An exact common centroid is not possible for M1 to M4 with eleven drain-sharing
 fingers each in one row. The pair's centroid sits 0.16 um from the replica's,

@@ -60,9 +60,10 @@ class Sheet:
         half = width / 2
         self.box(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
 
-    def via(self, bottom, top, x, y, rows=2, columns=2):
+    def via(self, bottom, top, x, y, rows=2, columns=2, **upper):
+        # upper takes the counts of the top vias (vt1_rows, vt1_columns, ...)
         return self.device("via_stack", x, y, b_layer=bottom, t_layer=top,
-                           vn_rows=rows, vn_columns=columns)
+                           vn_rows=rows, vn_columns=columns, **upper)
 
     def port(self, name, layer, x1, y1, x2, y2):
         """A port as signoff's LVS reads it: metal, the same shape as pin, and a text on it."""
@@ -130,8 +131,7 @@ def term_half(sheet, side, base, gate_plate):
     stack = side * TERM_STACK_X
     sheet.box("Metal1", outer.center().x, outer.bottom, stack, outer.top)
     layer, overhang = TERM_PLATES[gate_plate]
-    sheet.device("via_stack", stack, centre, b_layer="Metal1", t_layer=layer,
-                 vn_rows=TERM_STACK_ROWS, vn_columns=TERM_STACK_COLUMNS, vt1_rows=8, vt1_columns=2)
+    sheet.via("Metal1", layer, stack, centre, TERM_STACK_ROWS, TERM_STACK_COLUMNS, vt1_rows=8, vt1_columns=2)
     sheet.box(layer, side * (TERM_GAP - overhang), outer.bottom, stack, outer.top)
 
     # inner head onto the vp bar
@@ -144,8 +144,7 @@ def term_row(sheet, base, gates, gate_plate):
         centre, foot = term_half(sheet, side, base, gate_plate)
         stack = side * TERM_STACK_X
         sheet.port(gate, "Metal2", stack - 0.3, centre - 1.0, stack + 0.3, centre + 1.0)
-    sheet.device("via_stack", 0, centre, b_layer="Metal1", t_layer="Metal3",
-                 vn_rows=TERM_STACK_ROWS, vn_columns=2)
+    sheet.via("Metal1", "Metal3", 0, centre, TERM_STACK_ROWS, 2)
 
     # ptap1 strips above and below the resistors
     span = 2 * (TERM_GAP - 0.6)
@@ -168,7 +167,7 @@ def draw_term(sheet):
     tap_y = replica[1] + TERM_TAP_W / 2
     for side in (-1, 1):
         x = side * (TERM_GAP - 1.5)
-        sheet.device("via_stack", x, tap_y, b_layer="Metal1", t_layer=layer, vn_rows=2, vn_columns=3)
+        sheet.via("Metal1", layer, x, tap_y, 2, 3)
         half = 0.21 if other == "bottom" else 0.82
         sheet.box(layer, side * (TERM_GAP - overhang), tap_y - half, x, tap_y + half)
 

@@ -148,7 +148,7 @@ DAC unit strapped to the wrong bit line in the layout (LVS).
 | pin | direction | function |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
-| RFP, RFN | input | RF at 1.9 GHz, AC-coupled, no DC path; 100 Ω differential termination behind the couplers, return loss 16.5 dB or more at 1.9 GHz (extracted) |
+| RFP, RFN | input | RF at 1.9 GHz, AC-coupled, no DC path; 100 Ω differential termination behind the couplers, return loss 16.5 dB or more at 1.9 GHz (extracted, `.ci/run` on 074cc03) |
 | IREF | input | 10 µA reference current into the pin |
 | T0 to T5 | input | trim code, T5 the MSB; code 32 is the untrimmed midpoint, a higher code lowers OUT |
 | OUT | output | 0.2·VDD at zero input, rising with input power; drives 2 pF |
