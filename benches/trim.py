@@ -8,10 +8,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from scord.trim import TARGET_FRACTION, UNTRIMMED_CODE, TrimError, record, search  # noqa: E402
-
-TRIM_TEMP = 27.0
-TRIM_VDD = 1.2
+from scord.trim import (TARGET_FRACTION, TRIM_TEMP, TRIM_VDD, UNTRIMMED_CODE,  # noqa: E402
+                        TrimError, record, search)
 
 BODY = ROOT / "benches" / "trim_body.sp"
 TOP = ROOT / "spice" / "scord.spice"

@@ -8,6 +8,8 @@ CODE_BITS = 6
 CODE_MAX = (1 << CODE_BITS) - 1
 UNTRIMMED_CODE = 1 << (CODE_BITS - 1)
 TARGET_FRACTION = 0.2
+TRIM_TEMP = 27.0
+TRIM_VDD = 1.2
 RECORD_HEADER = "part code out_before_v out_after_v residual_mv\n"
 
 
@@ -62,6 +64,32 @@ def record(path, part, result):
         if handle.tell() == 0:
             handle.write(RECORD_HEADER)
         handle.write(line)
+
+
+def read_records(path):
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise TrimError(f"{path}: no trim record") from None
+    if not lines or lines[0] + "\n" != RECORD_HEADER:
+        raise TrimError(f"{path}: not a trim record (header '{lines[0] if lines else ''}')")
+    if len(lines) == 1:
+        raise TrimError(f"{path}: header but no parts")
+
+    records = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        try:
+            part, code, before, after, residual = fields
+            entry = {"part": part, "code": int(code), "out_before_v": float(before),
+                     "out_after_v": float(after), "residual_mv": float(residual)}
+        except ValueError:
+            raise TrimError(f"{path}: line {number} is garbled ('{line}')") from None
+        if not 0 <= entry["code"] <= 63:
+            raise TrimError(f"{path}: line {number} holds code {entry['code']}, outside 0 to 63")
+        records.append(entry)
+    return records
 
 
 def _read(measure, code):

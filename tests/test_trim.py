@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from scord.errors import TrimError
-from scord.trim import record, search
+from scord.trim import read_records, record, search
 
 VDD = 1.2
 TARGET = 0.24
@@ -114,3 +114,33 @@ def test_record(tmp_path):
 def test_record_wants_one_word_part(tmp_path):
     with pytest.raises(ValueError):
         record(tmp_path / "trim.txt", "sample 1", search(linear_dac(offset=41.3e-3), VDD))
+
+
+def test_records_read_back(tmp_path):
+    path = tmp_path / "trim.txt"
+    result = search(linear_dac(offset=41.3e-3), VDD)
+    record(path, "s01", result)
+    record(path, "s02", search(linear_dac(offset=80e-3), VDD))
+    first, second = read_records(path)
+    assert (first["part"], first["code"], first["residual_mv"]) == ("s01", 21, -0.7)
+    assert (second["part"], second["code"]) == ("s02", 40)
+
+
+def test_records_missing_or_garbled(tmp_path):
+    with pytest.raises(TrimError, match="no trim record"):
+        read_records(tmp_path / "none.txt")
+
+    path = tmp_path / "trim.txt"
+    record(path, "s01", search(linear_dac(offset=41.3e-3), VDD))
+    text = path.read_text()
+    path.write_text(text.replace("21", "2x1", 1))
+    with pytest.raises(TrimError, match="line 2 is garbled"):
+        read_records(path)
+
+    path.write_text(text.splitlines()[0] + "\n")
+    with pytest.raises(TrimError, match="no parts"):
+        read_records(path)
+
+    path.write_text("code residual\n21 0.7\n")
+    with pytest.raises(TrimError, match="not a trim record"):
+        read_records(path)
