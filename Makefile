@@ -6,9 +6,16 @@ SQLAW_RUN := build/signoff/scord.sim.sqlaw/spec/sqlaw/tt
 
 .SECONDARY:
 
-.PHONY: all layout extracted layout-plots sqlaw test unit signoff cputime crossings clean
+.PHONY: all model layout extracted layout-plots plots records sqlaw test unit signoff cputime crossings clean
 
-all: sqlaw
+all: model sqlaw
+
+# verilog-a model, compiled for ngspice's osdi loader
+model: build/model/scord.osdi
+
+build/model/scord.osdi: model/scord.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # drawn core, one GDS a cell, and its pictures
 DRAWN := term det dac
@@ -36,7 +43,7 @@ sqlaw: extracted
 	$(SIGNOFF) sim signoff/scord.toml sqlaw --corner tt | tee build/sqlaw_tt.txt
 	$(PYTHON) -m scord.plots sqlaw $(SQLAW_RUN)/sqlaw_table.csv doc/img/sqlaw_tt.png
 
-test: unit layout extracted signoff
+test: unit model layout extracted signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -47,6 +54,24 @@ signoff:
 
 clean:
 	rm -rf build
+
+# datasheet curves from the last whole run of signoff/scord.toml
+SCORD_RUN := build/signoff/scord/spec
+plots:
+	@test -f build/signoff/scord/report.json || { echo "no run of signoff/scord.toml in build/signoff/scord" >&2; exit 1; }
+	$(PYTHON) -m scord.plots datasheet $(SCORD_RUN) doc/img
+
+# long records with the model, fitted by the model bench at each corner
+CORNERS := tt ss_cold ff_hot
+records: model extracted
+	@mkdir -p build/records
+	@for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim signoff/scord.toml model --corner $$corner --out build/records/bench_$$corner \
+	    > build/records/bench_$$corner.txt 2>&1 || { cat build/records/bench_$$corner.txt; exit 1; }; \
+	  $(PYTHON) -m scord.records build/records/bench_$$corner/spec/model/$$corner/model_params.txt \
+	    build/records/$$corner || exit 1; \
+	done
+	$(PYTHON) -m scord.plots records build/records doc/img
 
 # ngspice analysis time and time points of each RF bench at tt, from its log
 RF_BENCHES := sqlaw envelope twotone

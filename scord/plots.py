@@ -147,11 +147,58 @@ def datasheet(spec, folder):
     trim(spec, folder / "trim_samples.png")
 
 
+def records(folder, images):
+    folder = Path(folder)
+    images = Path(images)
+
+    figure, (response, error) = plt.subplots(2, 1, sharex=True, figsize=(6, 6))
+    for corner in CORNERS:
+        data = read_csv(folder / corner / "linearity.csv")
+        response.semilogy(data["p_dbm"], 1e3 * data["rise_v"], STYLE[corner][1] + "-",
+                          markersize=2, label=corner)
+        error.plot(data["p_dbm"], data["law_error_db"], STYLE[corner][1] + "-", markersize=2, label=corner)
+    response.set_ylabel("output rise (mV)")
+    response.grid(True, which="both", alpha=0.3)
+    response.legend(title="model", fontsize=8)
+    error.axhspan(-1, 1, color="green", alpha=0.1)
+    error.set_ylim(-3, 3)
+    error.set_xlabel("available input power (dBm)")
+    error.set_ylabel("law error (dB)")
+    error.grid(True, alpha=0.3)
+    save(figure, images / "model_linearity.png")
+
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    for index, corner in enumerate(CORNERS):
+        data = read_csv(folder / corner / "twotone.csv")
+        levels = 20 * np.log10(np.maximum(data["amplitude_v"], 1e-12) / 1e-3)
+        axis.plot(data["frequency_hz"] / 1e6 + (index - 1) * 0.15, levels, STYLE[corner][0], label=corner)
+    axis.set_xticks(data["frequency_hz"] / 1e6)
+    axis.set_xlabel("output frequency (MHz)")
+    axis.set_ylabel("amplitude (dB re 1 mV)")
+    axis.set_title("two tones at 1.9 GHz +- 1 MHz, -20 dBm each", fontsize=10)
+    axis.grid(True, alpha=0.3)
+    axis.legend(title="model", fontsize=8)
+    save(figure, images / "model_twotone.png")
+
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    for corner in CORNERS:
+        data = read_csv(folder / corner / "frequency.csv")
+        axis.plot(data["carrier_hz"] / 1e9, data["response_db"], STYLE[corner], markersize=3, label=corner)
+    axis.axhline(-3, color="black", linewidth=0.8, linestyle="--")
+    axis.set_xlabel("carrier frequency (GHz)")
+    axis.set_ylabel("response against 1.9 GHz (dB)")
+    axis.set_title("-20 dBm", fontsize=10)
+    axis.grid(True, alpha=0.3)
+    axis.legend(title="model", fontsize=8)
+    save(figure, images / "model_frequency.png")
+
+
 def main(argv):
-    kinds = {"sqlaw": sqlaw, "datasheet": datasheet}
+    kinds = {"sqlaw": sqlaw, "datasheet": datasheet, "records": records}
     if len(argv) != 3 or argv[0] not in kinds:
         sys.exit("usage: python3 -m scord.plots sqlaw TABLE.csv IMAGE.png\n"
-                 "       python3 -m scord.plots datasheet SPEC_FOLDER IMAGE_FOLDER")
+                 "       python3 -m scord.plots datasheet SPEC_FOLDER IMAGE_FOLDER\n"
+                 "       python3 -m scord.plots records RECORD_FOLDER IMAGE_FOLDER")
     try:
         kinds[argv[0]](argv[1], argv[2])
     except ScordError as error:

@@ -9,7 +9,7 @@ xr1p VR INP VSS rppd w=1u l=4.25u
 xrtop VDD INP VSS rppd w=1u l=154.5u
 xrbot INP VSS VSS rppd w=1u l=38.6u
 
-* output pole with the 2 pF load, 24 MHz, for noise bandwidth
+* output pole with the 2 pF load, 24 MHz from ro (co + 2 pF) alone, for noise bandwidth
 xro OTAOUT OUT VSS rppd w=1u l=8u
 xco OUT VSS cap_cmim w=26u l=26u
 .ends

@@ -1,0 +1,60 @@
+.func half_emf(p) = {sqrt(0.8*pow(10, p/10))/2}
+
+* supply, reference, trim code 32
+vdd VDD 0 {vdd}
+iiref 0 IREF {iref}
+rref IREF 0 1meg
+vhi hi 0 {vdd}
+rt0 0 T0 1k
+rt1 0 T1 1k
+rt2 0 T2 1k
+rt3 0 T3 1k
+rt4 0 T4 1k
+rt5 hi T5 1k
+
+* 100 ohm differential source, zero then -20 dBm, one for each circuit;
+* each level settles for settle, then averages 95 carrier periods
+.param level = {settle + 50n}
+.csparam settle = {settle}
+.csparam level = {level}
+vamp amp 0 pwl(0 0 {level} 0 {level + 1n} {half_emf(-20)} {2*level} {half_emf(-20)})
+bsp spx 0 v = v(amp)*sin(2*pi*1.9e9*time)
+bsn snx 0 v = -v(amp)*sin(2*pi*1.9e9*time)
+rsp spx RFP 50
+rsn snx RFN 50
+rmp spx MRFP 50
+rmn snx MRFN 50
+
+xdut VDD 0 RFP RFN IREF T0 T1 T2 T3 T4 T5 OUT scord
+cload OUT 0 2p
+
+nmodel MRFP MRFN MOUT VDD 0 scord_model
+cmload MOUT 0 2p
+
+.control
+pre_osdi {osdi}
+* no transient fallback, so a failed operating point stops the run
+optran 1 1 1 0 10u 0
+save v(OUT) v(MOUT)
+
+let t1 = settle
+let t2 = level
+let t3 = level + settle
+let t4 = 2*level
+tran 25p $&t4 0 25p
+set sweep = $curplot
+meas tran out_zero avg v(OUT) from=$&t1 to=$&t2
+meas tran out_on avg v(OUT) from=$&t3 to=$&t4
+meas tran mout_zero avg v(MOUT) from=$&t1 to=$&t2
+meas tran mout_on avg v(MOUT) from=$&t3 to=$&t4
+setplot new
+let index = vector(2)
+let transistors_v = vector(2)
+let model_v = vector(2)
+let transistors_v[0] = {$sweep}.out_zero
+let transistors_v[1] = {$sweep}.out_on
+let model_v[0] = {$sweep}.mout_zero
+let model_v[1] = {$sweep}.mout_on
+wrdata model_compare_levels.txt transistors_v model_v
+.endc
+.end

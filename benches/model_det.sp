@@ -1,0 +1,83 @@
+.func half_emf(p) = {sqrt(0.8*pow(10, p/10))/2}
+
+* supply, reference, trim code 32
+vdd VDD 0 {vdd}
+iiref 0 IREF {iref}
+rref IREF 0 1meg
+vhi hi 0 {vdd}
+rt0 0 T0 1k
+rt1 0 T1 1k
+rt2 0 T2 1k
+rt3 0 T3 1k
+rt4 0 T4 1k
+rt5 hi T5 1k
+
+* 100 ohm differential source, zero then five levels of 110 ns
+vamp amp 0 pwl(0 0 110n 0
++ 111n {half_emf(-30)} 220n {half_emf(-30)} 221n {half_emf(-25)} 330n {half_emf(-25)}
++ 331n {half_emf(-20)} 440n {half_emf(-20)} 441n {half_emf(-15)} 550n {half_emf(-15)}
++ 551n {half_emf(-10)} 660n {half_emf(-10)})
+bsp spx 0 v = v(amp)*sin(2*pi*1.9e9*time)
+bsn snx 0 v = -v(amp)*sin(2*pi*1.9e9*time)
+vacp spx sp dc 0 ac 0.5
+vacn snx sn dc 0 ac 0.5 180
+rsp sp RFP 50
+rsn sn RFN 50
+
+xbias VDD 0 IREF vp vbn vbnc scord_bias
+xterm 0 RFP RFN vp gp gn grp grn scord_term
+xdet VDD 0 gp gn grp grn vs vr scord_det
+xdac VDD 0 T0 T1 T2 T3 T4 T5 vbn vbnc vs vr scord_dac
+
+* vs and vr load into the virtual ground through r1 as in the circuit: the
+* amplifier's own resistors around an ideal amplifier in place of the ota
+xamp VDD 0 vs vr inp inn otaout out scord_amp
+eota otaout 0 inp inn 1e5
+
+* current probe for the detector node's impedance
+iprobe 0 vs dc 0 ac 0
+
+.control
+* no transient fallback, so a failed operating point stops the run
+optran 1 1 1 0 10u 0
+save v(vs) v(vr) v(gp) v(gn) v(inn)
+op
+print v(vs) v(vr) v(inn)
+
+* gate drive against the source, unit emf
+ac dec 20 100meg 20g
+let gate_v = mag(v(gp) - v(gn))
+wrdata model_det_gate.txt gate_v
+
+* detector node impedance
+alter @vacp[acmag] = 0
+alter @vacn[acmag] = 0
+alter @iprobe[acmag] = 1
+ac dec 20 1meg 20g
+let node_ohm = mag(v(vs))
+wrdata model_det_node.txt node_ohm
+
+* each level settles 60 ns, then averages 95 carrier periods
+tran 25p 660n 0 25p
+set sweep = $curplot
+let levels = 6
+let vs_v = vector(6)
+let vr_v = vector(6)
+let k = 0
+while k < levels
+  let t1 = k*110n + 60n
+  let t2 = k*110n + 110n
+  unlet mvs mvr
+  meas tran mvs avg v(vs) from=$&t1 to=$&t2
+  meas tran mvr avg v(vr) from=$&t1 to=$&t2
+  let vs_v[k] = mvs
+  let vr_v[k] = mvr
+  let k = k + 1
+end
+setplot new
+let level = vector(6)
+let vs_v = {$sweep}.vs_v
+let vr_v = {$sweep}.vr_v
+wrdata model_det_levels.txt vs_v vr_v
+.endc
+.end

@@ -1,0 +1,192 @@
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from scord.errors import MeasurementError
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCE = ROOT / "model" / "scord.va"
+OSDI = ROOT / "build" / "model" / "scord.osdi"
+
+PARAMETERS = ("alpha2", "alpha4", "out_zero", "input_pole", "carrier_pole", "ro", "co", "headroom")
+MODEL_NAME = "scord_model"
+MODULE_NAME = "scord"
+REFERENCE_HZ = 1.9e9
+LOAD_FARADS = 2e-12
+
+LINE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*(\S+)$")
+
+
+@dataclass(frozen=True)
+class Coefficients:
+    alpha2: float
+    alpha4: float
+
+    @property
+    def ratio(self):
+        return self.alpha4 / self.alpha2
+
+
+def compiled_model(source=SOURCE, osdi=OSDI):
+    if not osdi.is_file():
+        raise MeasurementError(f"{osdi} is missing: compile {source} with openvaf")
+    if osdi.stat().st_mtime < source.stat().st_mtime:
+        raise MeasurementError(f"{osdi} is older than {source}: compile it again")
+    return osdi
+
+
+def model_coefficients(detector_fit, gain):
+    # OUT = V0 + G (VR - VS), and the detector's fitted rise is that of VS - VR, which falls
+    if not gain > 0:
+        raise MeasurementError(f"amplifier gain {gain:.4g} V/V is not positive")
+    coefficients = Coefficients(-gain * detector_fit.alpha2, -gain * detector_fit.alpha4)
+    if coefficients.alpha2 <= 0:
+        raise MeasurementError(f"OUT-referred alpha2 = {coefficients.alpha2:.4g} V/V^2, "
+                               f"the output does not rise")
+    return coefficients
+
+
+def mean_rise(alpha2, alpha4, amplitude):
+    square = np.asarray(amplitude, dtype=float) ** 2
+    return alpha2 * square + alpha4 * square ** 2
+
+
+def instantaneous_law(alpha2, alpha4, vd):
+    # the means of cos^2 and cos^4 are 1/2 and 3/8
+    vd = np.asarray(vd, dtype=float)
+    return 2 * alpha2 * vd ** 2 + (8 / 3) * alpha4 * vd ** 4
+
+
+def corner_frequency(frequency, magnitude):
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.asarray(magnitude, dtype=float)
+    if len(frequency) < 2 or not np.all(np.isfinite(magnitude)) or magnitude[0] <= 0:
+        raise MeasurementError("no usable AC response for a corner frequency")
+
+    level = magnitude[0] / math.sqrt(2)
+    below = np.flatnonzero(magnitude < level)
+    if len(below) == 0:
+        raise MeasurementError(f"the response stays within 3 dB up to {frequency[-1]:.4g} Hz")
+    high = below[0]
+    if high == 0:
+        raise MeasurementError("the response starts below its own -3 dB level")
+    low = high - 1
+
+    # log-log interpolation between the two points either side
+    x0, x1 = math.log(frequency[low]), math.log(frequency[high])
+    y0, y1 = math.log(magnitude[low]), math.log(magnitude[high])
+    return math.exp(x0 + (math.log(level) - y0) * (x1 - x0) / (y1 - y0))
+
+
+def input_pole(frequency, gate, reference=REFERENCE_HZ, top=12e9):
+    # |H|^-2 = c (1 + f^2 / fp^2) for one pole, a straight line in f^2
+    frequency = np.asarray(frequency, dtype=float)
+    gate = np.asarray(gate, dtype=float)
+    selected = (frequency >= reference * (1 - 1e-6)) & (frequency <= top * (1 + 1e-6))
+    if np.count_nonzero(selected) < 3 or np.any(gate[selected] <= 0):
+        raise MeasurementError(f"too few gate readings from {reference:.4g} to {top:.4g} Hz")
+    square = (frequency[selected] / reference) ** 2
+    inverse = gate[selected] ** -2
+    slope, intercept = np.polyfit(square, inverse, 1)
+    roll_off = slope * (top / reference) ** 2 / intercept if intercept > 0 else 0.0
+    if not roll_off > 1e-3:
+        raise MeasurementError(f"the gate drive does not roll off from {reference:.4g} to "
+                               f"{top:.4g} Hz (power ratio {roll_off:.3g})")
+    return reference * math.sqrt(intercept / slope)
+
+
+def output_capacitance(ro, pole, load=LOAD_FARADS):
+    if not (ro > 0 and pole > 0):
+        raise MeasurementError(f"output resistance {ro:.4g} ohm or pole {pole:.4g} Hz not positive")
+    co = 1 / (2 * math.pi * ro * pole) - load
+    if co <= 0:
+        raise MeasurementError(f"the output pole {pole / 1e6:.4g} MHz is faster than Ro with the "
+                               f"load alone: the OTA sets it, and Ro with Co cannot stand for it")
+    return co
+
+
+def response_error_db(rise_model, rise_transistors):
+    if not (rise_model > 0 and rise_transistors > 0):
+        raise MeasurementError(f"rises of {rise_model:.4g} V (model) and {rise_transistors:.4g} V "
+                               f"(transistors) are not both positive")
+    return abs(10 * math.log10(rise_model / rise_transistors))
+
+
+def write_parameters(path, values):
+    missing = [name for name in PARAMETERS if name not in values]
+    if missing:
+        raise MeasurementError(f"model parameters missing: {', '.join(missing)}")
+    lines = []
+    for name in PARAMETERS:
+        value = float(values[name])
+        if not math.isfinite(value):
+            raise MeasurementError(f"model parameter {name} is {value}")
+        lines.append(f"{name} = {value:.10g}\n")
+    Path(path).write_text("".join(lines))
+
+
+def read_parameters(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasurementError(f"cannot read model parameters: {error}") from error
+
+    values = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        match = LINE.match(line)
+        if not match:
+            raise MeasurementError(f"{path}:{number}: not a 'name = value' line: {line!r}")
+        name, text_value = match.groups()
+        if name not in PARAMETERS:
+            raise MeasurementError(f"{path}:{number}: unknown model parameter {name}")
+        if name in values:
+            raise MeasurementError(f"{path}:{number}: {name} given twice")
+        try:
+            value = float(text_value)
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: {name} is not a number: "
+                                   f"{text_value!r}") from None
+        if not math.isfinite(value):
+            raise MeasurementError(f"{path}:{number}: {name} is {value}")
+        values[name] = value
+
+    missing = [name for name in PARAMETERS if name not in values]
+    if missing:
+        raise MeasurementError(f"{path}: model parameters missing: {', '.join(missing)}")
+    return values
+
+
+def model_card(values):
+    settings = " ".join(f"{name}={float(values[name]):.10g}" for name in PARAMETERS)
+    return f".model {MODEL_NAME} {MODULE_NAME} {settings}"
+
+
+def read_columns(path, columns):
+    path = Path(path)
+    try:
+        lines = path.read_text().split("\n")
+    except OSError as error:
+        raise MeasurementError(f"cannot read simulation output: {error}") from error
+
+    rows = []
+    for number, line in enumerate(lines, 1):
+        if not line.strip():
+            continue
+        try:
+            row = [float(field) for field in line.split()]
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: not numeric: {line.strip()!r}") from None
+        if len(row) != columns or not all(math.isfinite(value) for value in row):
+            raise MeasurementError(f"{path}:{number}: expected {columns} finite numbers, "
+                                   f"found {line.strip()!r}")
+        rows.append(row)
+    if not rows:
+        raise MeasurementError(f"{path}: no data")
+    return np.array(rows)

@@ -1,0 +1,184 @@
+import math
+import os
+
+import numpy as np
+import pytest
+
+from scord.errors import MeasurementError
+from scord.fit import fit_law
+from scord.model import (PARAMETERS, compiled_model, corner_frequency, input_pole,
+                         instantaneous_law, mean_rise, model_card, model_coefficients,
+                         output_capacitance, read_parameters, response_error_db, write_parameters)
+from scord.source import emf_half_volts
+
+LEVELS_DBM = np.array([-30.0, -25.0, -20.0, -15.0, -10.0])
+
+VALUES = {
+    "alpha2": 11.4,
+    "alpha4": -2.56,
+    "out_zero": 0.2405,
+    "input_pole": 2.25e10,
+    "carrier_pole": 3.21e8,
+    "ro": 2167.6,
+    "co": 1.58e-12,
+    "headroom": 0.12,
+}
+
+
+def parameter_text(values):
+    return "".join(f"{name} = {value}\n" for name, value in values.items())
+
+
+def test_parameters_round_trip(tmp_path):
+    path = tmp_path / "model_params.txt"
+    write_parameters(path, VALUES)
+    values = read_parameters(path)
+    assert set(values) == set(PARAMETERS)
+    for name in PARAMETERS:
+        assert values[name] == pytest.approx(VALUES[name], rel=1e-9)
+
+
+def test_model_card_names_every_parameter():
+    card = model_card(VALUES)
+    assert card.startswith(".model scord_model scord ")
+    for name in PARAMETERS:
+        assert f" {name}=" in card
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(MeasurementError, match="cannot read"):
+        read_parameters(tmp_path / "model_params.txt")
+
+
+@pytest.mark.parametrize("line", ["alpha2 11.4", "alpha2 = 11.4 V", "alpha2 = eleven",
+                                  "alpha2 = nan", "= 11.4"])
+def test_garbled_line(tmp_path, line):
+    values = dict(VALUES)
+    del values["alpha2"]
+    path = tmp_path / "model_params.txt"
+    path.write_text(parameter_text(values) + line + "\n")
+    with pytest.raises(MeasurementError):
+        read_parameters(path)
+
+
+def test_missing_parameter(tmp_path):
+    values = dict(VALUES)
+    del values["carrier_pole"]
+    path = tmp_path / "model_params.txt"
+    path.write_text(parameter_text(values))
+    with pytest.raises(MeasurementError, match="carrier_pole"):
+        read_parameters(path)
+
+
+def test_repeated_and_unknown_parameters(tmp_path):
+    path = tmp_path / "model_params.txt"
+    path.write_text(parameter_text(VALUES) + "alpha2 = 11.4\n")
+    with pytest.raises(MeasurementError, match="twice"):
+        read_parameters(path)
+    path.write_text(parameter_text(VALUES) + "alpha6 = 1\n")
+    with pytest.raises(MeasurementError, match="unknown"):
+        read_parameters(path)
+
+
+def test_writer_needs_every_parameter(tmp_path):
+    values = dict(VALUES)
+    del values["ro"]
+    with pytest.raises(MeasurementError, match="ro"):
+        write_parameters(tmp_path / "model_params.txt", values)
+
+
+def test_coefficients_from_a_falling_detector_node():
+    # VS - VR falls by 1.67 A^2 - 0.37 A^4, and the amplifier gives OUT = V0 + G (VR - VS)
+    node_alpha2, node_alpha4, gain = -1.67, 0.37, 6.82
+    amplitude = emf_half_volts(LEVELS_DBM)
+    rise = node_alpha2 * amplitude ** 2 + node_alpha4 * amplitude ** 4
+    fit = fit_law(LEVELS_DBM, amplitude, rise)
+
+    coefficients = model_coefficients(fit, gain)
+    assert coefficients.alpha2 == pytest.approx(11.3894, rel=1e-6)
+    assert coefficients.alpha4 == pytest.approx(-2.5234, rel=1e-6)
+    assert coefficients.ratio == pytest.approx(-0.37 / 1.67, rel=1e-6)
+
+    out_rise = gain * -rise
+    assert mean_rise(coefficients.alpha2, coefficients.alpha4, amplitude) == pytest.approx(out_rise,
+                                                                                          rel=1e-9)
+
+
+def test_coefficients_refuse_a_rising_node_or_bad_gain():
+    amplitude = emf_half_volts(LEVELS_DBM)
+    fit = fit_law(LEVELS_DBM, amplitude, 1.67 * amplitude ** 2)
+    with pytest.raises(MeasurementError, match="does not rise"):
+        model_coefficients(fit, 6.82)
+    with pytest.raises(MeasurementError, match="gain"):
+        model_coefficients(fit, -6.82)
+
+
+@pytest.mark.parametrize("alpha2, alpha4", [(11.4, -2.56), (11.4, 0.0), (0.0, 5.0)])
+def test_instantaneous_law_has_the_sine_mean(alpha2, alpha4):
+    # 2 a2 cos^2 averages to a2, and 8/3 a4 cos^4 to a4
+    amplitude = 0.0447
+    phase = np.linspace(0, 2 * math.pi, 4096, endpoint=False)
+    mean = np.mean(instantaneous_law(alpha2, alpha4, amplitude * np.cos(phase)))
+    assert mean == pytest.approx(alpha2 * amplitude ** 2 + alpha4 * amplitude ** 4, rel=1e-12)
+
+
+def test_instantaneous_law_factors():
+    assert instantaneous_law(1.0, 0.0, 1.0) == pytest.approx(2.0)
+    assert instantaneous_law(0.0, 1.0, 1.0) == pytest.approx(8 / 3)
+
+
+def one_pole(frequency, pole, scale=3.0):
+    return scale / np.sqrt(1 + (frequency / pole) ** 2)
+
+
+def test_corner_frequency_of_one_pole():
+    frequency = np.logspace(3, 9, 241)
+    assert corner_frequency(frequency, one_pole(frequency, 20e6)) == pytest.approx(20e6, rel=2e-3)
+
+
+def test_corner_frequency_needs_a_corner():
+    frequency = np.logspace(3, 6, 31)
+    with pytest.raises(MeasurementError, match="within 3 dB"):
+        corner_frequency(frequency, one_pole(frequency, 20e6))
+
+
+def test_input_pole_of_one_pole():
+    frequency = np.logspace(8, math.log10(20e9), 121)
+    assert input_pole(frequency, one_pole(frequency, 22e9, 0.5)) == pytest.approx(22e9, rel=1e-6)
+
+
+def test_input_pole_needs_a_roll_off():
+    frequency = np.logspace(8, math.log10(20e9), 121)
+    with pytest.raises(MeasurementError, match="does not roll off"):
+        input_pole(frequency, np.full(len(frequency), 0.5))
+
+
+def test_output_capacitance():
+    co = output_capacitance(2000.0, 1 / (2 * math.pi * 2000.0 * 3e-12))
+    assert co == pytest.approx(1e-12, rel=1e-9)
+    with pytest.raises(MeasurementError, match="faster"):
+        output_capacitance(2000.0, 100e6)
+
+
+def test_response_error():
+    assert response_error_db(2e-2, 1e-2) == pytest.approx(10 * math.log10(2))
+    assert response_error_db(1e-2, 2e-2) == pytest.approx(10 * math.log10(2))
+    with pytest.raises(MeasurementError):
+        response_error_db(-1e-3, 1e-2)
+
+
+def test_compiled_model_missing_or_stale(tmp_path):
+    source = tmp_path / "scord.va"
+    osdi = tmp_path / "scord.osdi"
+    source.write_text("module scord; endmodule\n")
+    with pytest.raises(MeasurementError, match="missing"):
+        compiled_model(source, osdi)
+
+    osdi.write_bytes(b"")
+    os.utime(osdi, (1000, 1000))
+    with pytest.raises(MeasurementError, match="older"):
+        compiled_model(source, osdi)
+
+    os.utime(osdi, None)
+    os.utime(source, (1000, 1000))
+    assert compiled_model(source, osdi) == osdi
