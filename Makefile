@@ -69,8 +69,9 @@ records: model extracted
 	  $(SIGNOFF) sim signoff/scord.toml model --corner $$corner --out build/records/bench_$$corner \
 	    > build/records/bench_$$corner.txt 2>&1 || { cat build/records/bench_$$corner.txt; exit 1; }; \
 	  $(PYTHON) -m scord.records build/records/bench_$$corner/spec/model/$$corner/model_params.txt \
-	    build/records/$$corner || exit 1; \
-	done
+	    build/records/$$corner > build/records/$$corner.txt || exit 1; \
+	  sed "s/^/$$corner /" build/records/$$corner.txt; \
+	done | tee build/records/summary.txt
 	$(PYTHON) -m scord.plots records build/records doc/img
 
 # ngspice analysis time and time points of each RF bench at tt, from its log

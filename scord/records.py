@@ -12,7 +12,7 @@ from scord.errors import MeasurementError, ScordError
 from scord.model import LOAD_FARADS, compiled_model, model_card, read_parameters
 from scord.source import emf_half_volts
 from scord.spectrum import amplitudes
-from scord.sqlaw import law_error
+from scord.sqlaw import law_error, top_of_law
 
 CARRIER_HZ = 1.9e9
 WINDOW = 50e-9
@@ -162,6 +162,19 @@ def carrier_sweep(values, osdi, folder):
             for f, dv in zip(SWEEP_HZ, rise)]
 
 
+def summary(linearity_rows, tone_rows, sweep_rows):
+    p_hi, bound = top_of_law([row["p_dbm"] for row in linearity_rows],
+                             [row["rise_v"] for row in linearity_rows])
+    fourth = next(row for row in tone_rows if abs(row["frequency_hz"] - 4 * TONE_OFFSET_HZ) < 1)
+    high = next(row for row in sweep_rows if abs(row["carrier_hz"] - 10.5e9) < 1)
+    return {
+        "p_hi_dbm": p_hi,
+        "p_hi_is_sweep_top": float(bound),
+        "im4_rejection_db": fourth["below_2fm_db"],
+        "response_drop_10g5_db": abs(high["response_db"]),
+    }
+
+
 def write_csv(path, rows):
     with open(path, "w", newline="") as stream:
         writer = csv.DictWriter(stream, fieldnames=list(rows[0]))
@@ -182,9 +195,16 @@ def main(arguments=None):
         folder = options.folder.resolve()
         folder.mkdir(parents=True, exist_ok=True)
 
-        write_csv(folder / "linearity.csv", linearity(values, osdi, folder))
-        write_csv(folder / "twotone.csv", two_tone(values, osdi, folder))
-        write_csv(folder / "frequency.csv", carrier_sweep(values, osdi, folder))
+        law = linearity(values, osdi, folder)
+        tones = two_tone(values, osdi, folder)
+        sweep = carrier_sweep(values, osdi, folder)
+        write_csv(folder / "linearity.csv", law)
+        write_csv(folder / "twotone.csv", tones)
+        write_csv(folder / "frequency.csv", sweep)
+        figures = summary(law, tones, sweep)
+        text = "".join(f"{name} = {value:.4f}\n" for name, value in figures.items())
+        (folder / "summary.txt").write_text(text)
+        print(text, end="")
     except (ScordError, OSError) as error:
         print(f"model records failed: {error}", file=sys.stderr)
         return 1

@@ -55,6 +55,12 @@ def law_error(p_dbm, rise):
     return error
 
 
+def top_of_law(p_dbm, rise):
+    p_dbm, rise = _sorted_sweep(p_dbm, rise)
+    error = law_error(p_dbm, rise)
+    return _upper_limit(p_dbm, error, point_at(p_dbm, REFERENCE_DBM))
+
+
 def analyse(p_dbm, rise, noise_rms):
     p_dbm, rise = _sorted_sweep(p_dbm, rise)
     if not (math.isfinite(noise_rms) and noise_rms > 0):

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from scord.errors import MeasurementError
-from scord.sqlaw import analyse, law_error
+from scord.sqlaw import analyse, law_error, top_of_law
 
 P_DBM = np.arange(-40.0, 1.0, 2.0)
 RISE_M30 = 1e-3
@@ -129,3 +129,24 @@ def test_falling_output_inside_the_error_span_fails():
 def test_noise_must_be_positive():
     with pytest.raises(MeasurementError, match="noise"):
         analyse(P_DBM, sweep({}), 0.0)
+
+
+def test_top_of_law_on_a_compressing_polynomial():
+    # rise = a2 A^2 (1 + r A^2) with r < 0, so e(P) = 10 log10((1 + r A^2) / (1 + r A30^2)) and
+    # the -1 dB point is where 1 + r A^2 = 10^-0.1 (1 + r A30^2)
+    ratio = -9.0
+    p_dbm = np.arange(-40.0, 5.01, 0.5)
+    square = 0.8 * 10 ** (p_dbm / 10) / 4
+    rise = 11.0 * square * (1 + ratio * square)
+    reference = 0.8 * 10 ** (-3.0) / 4
+    square_hi = (10 ** -0.1 * (1 + ratio * reference) - 1) / ratio
+    expected = 10 * math.log10(4 * square_hi / 0.8)
+    top, bound = top_of_law(p_dbm[::-1], rise[::-1])
+    assert not bound
+    assert top == pytest.approx(expected, abs=0.02)
+
+
+def test_top_of_law_bound_at_the_sweep_top():
+    p_dbm = np.arange(-40.0, -9.9, 2.0)
+    top, bound = top_of_law(p_dbm, 1e-3 * 10 ** (p_dbm / 10))
+    assert bound and top == -10.0
