@@ -1,7 +1,5 @@
 import math
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -16,6 +14,7 @@ from scord.model import (compiled_model, corner_frequency, input_pole, mean_rise
                          model_card, model_coefficients, output_capacitance, read_columns,
                          read_parameters, response_error_db, write_parameters)
 from scord.source import emf_half_volts  # noqa: E402
+from scord.spice import SINGULAR, TROUBLE, run_deck, setting  # noqa: E402
 
 TOP = ROOT / "spice" / "scord.spice"
 
@@ -31,19 +30,9 @@ SETTLE_MIN = 60e-9
 # at 25 ps steps already reads the model about 0.7 % low at 1.9 GHz
 LAW_TOLERANCE = 0.01
 
-TROUBLE = re.compile(r"error|transient op|aborted|solution failed|too small|singular",
-                     re.IGNORECASE)
-
 
 class BenchError(Exception):
     pass
-
-
-def setting(name):
-    value = os.environ.get(name, "")
-    if not value:
-        raise BenchError(f"{name} is not set: the model bench runs under signoff")
-    return value
 
 
 class Runner:
@@ -53,25 +42,13 @@ class Runner:
         self.netlist = netlist
 
     def run(self, stem, title, body, preamble=()):
-        deck = self.folder / f"{stem}.sp"
-        log = self.folder / f"{stem}.log"
-        deck.write_text("\n".join([
+        return run_deck(self.folder, stem, "\n".join([
             title,
             f".include {self.header}",
             f".include {self.netlist}",
             *preamble,
             body,
-        ]))
-
-        completed = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
-                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        log.write_text(completed.stdout)
-        if completed.returncode != 0:
-            raise BenchError(f"ngspice exited with {completed.returncode} on {deck}")
-        trouble = [line.strip() for line in completed.stdout.splitlines() if TROUBLE.search(line)]
-        if trouble:
-            raise BenchError(f"{log}: {trouble[0]}")
-        return completed.stdout
+        ]), refuse=(TROUBLE, SINGULAR))
 
 
 def reading(log, name):

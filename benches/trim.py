@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,23 +9,16 @@ sys.path.insert(0, str(ROOT))
 
 from scord.trim import (TARGET_FRACTION, TRIM_TEMP, TRIM_VDD, UNTRIMMED_CODE,  # noqa: E402
                         TrimError, record, search)
+from scord.spice import SimulationError, run_deck, setting  # noqa: E402
 
 BODY = ROOT / "benches" / "trim_body.sp"
 TOP = ROOT / "spice" / "scord.spice"
 
-TROUBLE = re.compile(r"error|transient op|aborted|solution failed|too small", re.IGNORECASE)
 READING = re.compile(r"^out_v\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
 class BenchError(Exception):
     pass
-
-
-def setting(name):
-    value = os.environ.get(name, "")
-    if not value:
-        raise BenchError(f"{name} is not set: the trim bench runs under signoff")
-    return value
 
 
 def trim_header(text):
@@ -55,9 +47,7 @@ class Part:
 
     def simulate(self, stem, header, code):
         # every deck of a part is the same but for the code line, so each draws the same mismatch
-        deck = self.folder / f"{stem}.sp"
-        log = self.folder / f"{stem}.log"
-        deck.write_text("\n".join([
+        output = run_deck(self.folder, stem, "\n".join([
             f"scord trim bench, code {code}",
             f".include {header}",
             f".include {self.netlist}",
@@ -65,18 +55,9 @@ class Part:
             f".param code = {code}",
             self.body,
         ]))
+        log = self.folder / f"{stem}.log"
 
-        completed = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
-                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        log.write_text(completed.stdout)
-        if completed.returncode != 0:
-            raise BenchError(f"ngspice exited with {completed.returncode} on {deck}")
-
-        trouble = [line.strip() for line in completed.stdout.splitlines() if TROUBLE.search(line)]
-        if trouble:
-            raise BenchError(f"{log}: {trouble[0]}")
-
-        readings = READING.findall(completed.stdout)
+        readings = READING.findall(output)
         if len(readings) != 1:
             raise BenchError(f"{log}: expected one out_v reading, found {len(readings)}")
         value = float(readings[0])
@@ -124,7 +105,7 @@ def main():
     except TrimError as error:
         print(f"trim failed: {error}", file=sys.stderr)
         return 1
-    except (BenchError, OSError, ValueError) as error:
+    except (BenchError, SimulationError, OSError, ValueError) as error:
         print(f"trim bench failed: {error}", file=sys.stderr)
         return 1
     return 0

@@ -61,21 +61,43 @@ def save(figure, image):
     plt.close(figure)
 
 
-def sqlaw_corners(spec, image):
+def law_plot(curves, source, image, style="-"):
     figure, (response, error) = plt.subplots(2, 1, sharex=True, figsize=(6, 6))
-    for corner in CORNERS:
-        data = read_csv(Path(spec) / "sqlaw" / corner / "sqlaw_table.csv")
-        response.semilogy(data["p_dbm"], 1e3 * data["dv_v"], STYLE[corner], markersize=3, label=corner)
-        error.plot(data["p_dbm"], data["e_db"], STYLE[corner], markersize=3, label=corner)
+    for corner, (power, rise, law_error) in curves.items():
+        marker = STYLE[corner][0] if style == "-" else ""
+        response.semilogy(power, 1e3 * rise, marker + style, markersize=3, label=corner)
+        error.plot(power, law_error, marker + style, markersize=3, label=corner)
     response.set_ylabel("output rise (mV)")
     response.grid(True, which="both", alpha=0.3)
-    response.legend(title="extracted core")
+    response.legend(title=source, fontsize=8)
     error.axhspan(-1, 1, color="green", alpha=0.1)
     error.set_ylim(-3, 3)
     error.set_xlabel("available input power (dBm)")
     error.set_ylabel("law error (dB)")
     error.grid(True, alpha=0.3)
     save(figure, image)
+
+
+def spectrum_plot(spectra, source, image):
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    for index, (corner, (frequency, amplitude)) in enumerate(spectra.items()):
+        levels = 20 * np.log10(np.maximum(amplitude, 1e-12) / 1e-3)
+        axis.plot(frequency / 1e6 + (index - 1) * 0.15, levels, STYLE[corner][0], label=corner)
+    axis.set_xticks(frequency / 1e6)
+    axis.set_xlabel("output frequency (MHz)")
+    axis.set_ylabel("amplitude (dB re 1 mV)")
+    axis.set_title("two tones at 1.9 GHz +- 1 MHz, -20 dBm each", fontsize=10)
+    axis.grid(True, alpha=0.3)
+    axis.legend(title=source, fontsize=8)
+    save(figure, image)
+
+
+def sqlaw_corners(spec, image):
+    curves = {}
+    for corner in CORNERS:
+        data = read_csv(Path(spec) / "sqlaw" / corner / "sqlaw_table.csv")
+        curves[corner] = (data["p_dbm"], data["dv_v"], data["e_db"])
+    law_plot(curves, "extracted core", image)
 
 
 def envelope(spec, image):
@@ -96,19 +118,11 @@ def envelope(spec, image):
 
 def twotone(spec, image):
     offsets = np.arange(1, 11) * 1e6
-    figure, axis = plt.subplots(figsize=(6, 3.5))
-    for index, corner in enumerate(CORNERS):
+    spectra = {}
+    for corner in CORNERS:
         time, out, start, stop = output_window(Path(spec) / "twotone" / corner, "twotone")
-        levels = amplitudes(time, out, offsets, start, stop)
-        levels_db = 20 * np.log10(np.maximum(levels, 1e-12) / 1e-3)
-        axis.plot(offsets / 1e6 + (index - 1) * 0.15, levels_db, STYLE[corner][0], label=corner)
-    axis.set_xticks(offsets / 1e6)
-    axis.set_xlabel("output frequency (MHz)")
-    axis.set_ylabel("amplitude (dB re 1 mV)")
-    axis.set_title("two tones at 1.9 GHz +- 1 MHz, -20 dBm each", fontsize=10)
-    axis.grid(True, alpha=0.3)
-    axis.legend(title="extracted core", fontsize=8)
-    save(figure, image)
+        spectra[corner] = (offsets, np.array(amplitudes(time, out, offsets, start, stop)))
+    spectrum_plot(spectra, "extracted core", image)
 
 
 def trim(spec, image):
@@ -151,34 +165,15 @@ def records(folder, images):
     folder = Path(folder)
     images = Path(images)
 
-    figure, (response, error) = plt.subplots(2, 1, sharex=True, figsize=(6, 6))
+    curves = {}
+    spectra = {}
     for corner in CORNERS:
         data = read_csv(folder / corner / "linearity.csv")
-        response.semilogy(data["p_dbm"], 1e3 * data["rise_v"], STYLE[corner][1] + "-",
-                          markersize=2, label=corner)
-        error.plot(data["p_dbm"], data["law_error_db"], STYLE[corner][1] + "-", markersize=2, label=corner)
-    response.set_ylabel("output rise (mV)")
-    response.grid(True, which="both", alpha=0.3)
-    response.legend(title="model", fontsize=8)
-    error.axhspan(-1, 1, color="green", alpha=0.1)
-    error.set_ylim(-3, 3)
-    error.set_xlabel("available input power (dBm)")
-    error.set_ylabel("law error (dB)")
-    error.grid(True, alpha=0.3)
-    save(figure, images / "model_linearity.png")
-
-    figure, axis = plt.subplots(figsize=(6, 3.5))
-    for index, corner in enumerate(CORNERS):
+        curves[corner] = (data["p_dbm"], data["rise_v"], data["law_error_db"])
         data = read_csv(folder / corner / "twotone.csv")
-        levels = 20 * np.log10(np.maximum(data["amplitude_v"], 1e-12) / 1e-3)
-        axis.plot(data["frequency_hz"] / 1e6 + (index - 1) * 0.15, levels, STYLE[corner][0], label=corner)
-    axis.set_xticks(data["frequency_hz"] / 1e6)
-    axis.set_xlabel("output frequency (MHz)")
-    axis.set_ylabel("amplitude (dB re 1 mV)")
-    axis.set_title("two tones at 1.9 GHz +- 1 MHz, -20 dBm each", fontsize=10)
-    axis.grid(True, alpha=0.3)
-    axis.legend(title="model", fontsize=8)
-    save(figure, images / "model_twotone.png")
+        spectra[corner] = (data["frequency_hz"], data["amplitude_v"])
+    law_plot(curves, "model", images / "model_linearity.png", style="--")
+    spectrum_plot(spectra, "model", images / "model_twotone.png")
 
     figure, axis = plt.subplots(figsize=(6, 3.5))
     for corner in CORNERS:

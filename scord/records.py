@@ -1,8 +1,6 @@
 import argparse
 import csv
 import math
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,6 +10,7 @@ from scord.errors import MeasurementError, ScordError
 from scord.model import LOAD_FARADS, compiled_model, model_card, read_parameters
 from scord.source import emf_half_volts
 from scord.spectrum import amplitudes
+from scord.spice import SINGULAR, TROUBLE, run_deck
 from scord.sqlaw import law_error, top_of_law
 
 CARRIER_HZ = 1.9e9
@@ -30,8 +29,6 @@ SPECTRUM_LINES = 10
 
 SWEEP_DBM = -20.0
 SWEEP_HZ = np.unique(np.concatenate([np.arange(0.5e9, 12e9 + 1, 0.5e9), [CARRIER_HZ]]))
-
-TROUBLE = re.compile(r"error|aborted|solution failed|too small|singular", re.IGNORECASE)
 
 
 def settle_time(values):
@@ -78,17 +75,7 @@ def deck(values, osdi, instances, stop, step, stem):
 
 
 def simulate(folder, stem, text, count):
-    path = folder / f"{stem}.sp"
-    path.write_text(text)
-    completed = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
-                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    log = folder / f"{stem}.log"
-    log.write_text(completed.stdout)
-    if completed.returncode != 0:
-        raise MeasurementError(f"ngspice exited with {completed.returncode} on {path}")
-    trouble = [line.strip() for line in completed.stdout.splitlines() if TROUBLE.search(line)]
-    if trouble:
-        raise MeasurementError(f"{log}: {trouble[0]}")
+    run_deck(folder, stem, text, refuse=(TROUBLE, SINGULAR))
 
     # the waveforms run to tens of MB, so only the records are kept
     waveform = folder / f"{stem}_out.txt"
