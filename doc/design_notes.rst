@@ -340,3 +340,60 @@ The loop, start-up and P_lo at the crossings are rows of
 ``signoff/scord_crossings.toml``, which CI runs whole. The law error, the
 trim step and the divider balance at the crossings are recorded here only.
 
+
+Model output without a swing limit
+----------------------------------
+
+The first model held the α2 and α4 terms and nothing else, so its linearity
+record rose to about 6 V at +5 dBm, five times the supply, and its law error
+at ss_cold passed 1 dB only near +1 dBm against −5.4 dBm on the transistors
+(``python3 -m scord.records`` on the model of that time, a scratch run). The
+amplifier's block run now also reads the top of the output swing with VS held
+0.3 V below its zero-input level, and the model limits OUT smoothly at VDD less
+that headroom (20 to 29 mV over the corners). The top of the model's range is
+then within 0.7 dB of the transistors' at every corner (``make records`` on
+commit 15a3d2d).
+
+The first swing measurement swept VS with a DC analysis. At the sweep's first
+point ngspice reported a singular matrix at the OTA's compensation node
+before gmin stepping recovered it, and the model bench refuses any run with a
+singular-matrix warning. The bench now takes one operating point with VS held
+low, which converges directly.
+
+Output pole against its comment
+-------------------------------
+
+The amplifier's netlist gave 24 MHz for the output pole, which is
+Ro·(Co + 2 pF) alone. The model bench's amplifier run reads 18.5 to 22.9 MHz
+from VS to OUT, because the OTA's closed loop adds its own roll-off. The
+comment now says which pole it gives, and the model's fitted Co (1.48 to
+1.68 pF) stands above the drawn cmim's for the same reason.
+
+Model rise against the transistors
+----------------------------------
+
+The model's rise at −20 dBm reads 1.5 to 2 % below the whole circuit's. About
+0.65 % of that is the integration, since the gear method at 25 ps steps reads
+the model alone 0.7 % low at 1.9 GHz, and trapezoidal integration at 5 ps
+reads it nearly exact (scratch ngspice runs of the model alone). The rest is
+between the block fit and the whole circuit. The bench checks that the model
+follows its own law within 1 % before it compares.
+
+Planted fault on a model figure
+-------------------------------
+
+The first candidate for the circuit fault that moves a model figure was a bias
+slip that pushes the magnitude of α4/α2 past the plan's 9 V⁻². Detector block runs with the
+Vp diode at 1/5.5, 1/10 and 1/20 of its current density, at twice it, and
+with the Vp source's gate on VBN gave at most 3.4 V⁻² (scratch ``signoff sim``
+runs of the model bench in a copy of the project), so no such slip is caught
+by that budget. The planted fault draws the output capacitor ten times too
+long instead, which moves the model bench's output pole to 5.2 to 7.3 MHz
+against the row's 15 MHz.
+
+Register floorplan
+------------------
+
+The first floorplan of ``scord_trim`` put the core's lower edge at 20.16 um,
+off the rows' grid, and the flow moved it to 22.68 um with a warning
+(IFP-0028). The core area now starts at 22.68 um.

@@ -1,0 +1,667 @@
+SCORD square-law RF power detector
+==================================
+
+SCORD is a square-law RF power detector hard macro on IHP SG13G2 for a 1.9 GHz
+radio microcontroller. Its output rises in proportion to the input power over
+29.4 dB or more at every corner (see Electrical characteristics), so firmware
+can level the transmitter and run built-in tests from one ADC reading. A 6-bit current DAC, loaded through the
+trim register ``scord_trim``, trims the zero-input output in production.
+
+The RF pins are AC-coupled to the gates of a pseudo-differential pair of
+sg13_lv NMOS devices. The two 50 Ω halves of the termination run from each
+gate to the decoupled bias node Vp, so the source sees 100 Ω differential and
+each gate sits at Vp. The drains of the pair are joined, so the odd-order
+currents cancel and the even-order current, mainly α2·v², lowers the detector
+node VS across an rppd load. An identical replica with the same gate network
+and no RF sets the reference VR. A difference amplifier built around a
+two-stage Miller OTA gives OUT = 0.2·VDD + G·(VR − VS) with G near 6.8, and
+its RC output pole sets the envelope bandwidth and removes the carrier ripple.
+
+Vp comes from a diode-connected copy of the detector device, fed from IREF
+through a cascoded mirror, so the pair runs at the same current density at
+every corner. That bias lies in moderate inversion, where the fourth
+derivative of the drain current is small, which keeps α4/α2 small and the law
+accurate up to the top of the range.
+
+Block diagram
+-------------
+
+::
+
+                 scord_term                 scord_det                     scord_amp + scord_ota
+  RFP ──┤├── gp ─┬─ 50Ω ─┐              VDD ─ RL ─┬─ vs ── R1 ──┬── inn ─(−)
+        Cc       │       vp ─ Cvp        M1,M2 ────┘              R2           ├─ otaout ── Ro ──┬── OUT
+  RFN ──┤├── gn ─┴─ 50Ω ─┘               M3,M4 ────┐  vr ── R1 ──┬── inp ─(+)                   Co
+  VSS ──┤├── grp,grn ─ 50Ω ─ vp         VDD ─ RL ─┴─ vr          R2 = divider to 0.2·VDD
+        Cc (replica)                              ▲ code × ILSB  ▲ 32 × ILSB into vs
+  IREF ─▶ scord_bias ─▶ vp, vbn, vbnc         T[5:0] ─▶ scord_dac
+                                                 ▲
+  tester bus ─▶ clk, rst_n, load, code[5:0] ─▶ scord_trim (MCU logic)
+
+The termination, the detector core and the DAC are drawn cells. The bias, the
+OTA and the amplifier are schematics. ``scord_trim`` is placed in the MCU's
+standard-cell logic and drives T0 to T5.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V
+   * - RFP, RFN
+     - input
+     - RF input, 100 Ω differential, AC-coupled with no DC path
+   * - IREF
+     - input
+     - reference current of 10 µA into the pin
+   * - T0 to T5
+     - input
+     - trim code from ``scord_trim``, T5 the MSB. Code 32 is the untrimmed
+       midpoint, and a higher code lowers OUT
+   * - OUT
+     - output
+     - 0.2·VDD at zero input, rising with input power, for a load of 2 pF
+
+Trim register
+-------------
+
+``scord_trim`` (``rtl/scord_trim.sv``) holds the trim code. It is
+synthesisable SystemVerilog for the MCU's peripheral clock of 20 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - peripheral clock, 20 ns
+   * - rst_n
+     - input
+     - asynchronous reset, active low. Sets ``trim`` to 32
+   * - load
+     - input
+     - when high at a rising edge of ``clk``, ``code`` is loaded
+   * - code[5:0]
+     - input
+     - new trim code from the tester's bus
+   * - trim[5:0]
+     - output
+     - drives T0 to T5, ``trim[5]`` to T5
+
+After reset the macro runs untrimmed at code 32. The tester writes the chosen
+code once, and ``trim`` holds it until the next load or reset. The register
+is checked in three ways. A self-checking testbench compares ``trim`` with a
+reference model after random loads and resets over 20,000 cycles. A reset test
+in Icarus starts with every input unknown and counts any output bit that is
+unknown or differs from 32. A mixed-signal bench runs the register in ngspice
+through ``d_cosim`` and drives T0 to T5 of the whole circuit through bridges
+with 1 ns edges. The register is taken through the stock OpenROAD flow on
+ihp-sg13g2 (``flow/``) with the slow and fast Liberty corners and a 5 %
+derate, which gives 31 cells in a 100 µm core.
+
+Electrical characteristics
+--------------------------
+
+VDD = 1.08 to 1.32 V, −40 to 85 °C, IREF = 10 µA, 100 Ω differential source
+at 1.9 GHz, 2 pF on OUT. Minimum and maximum are over the three corners tt
+(1.2 V, 27 °C), ss_cold (ss, wcs resistors and capacitors, 1.08 V, −40 °C) and
+ff_hot (ff, bcs, 1.32 V, 85 °C), and typical is tt. Input power is the
+available power of the source.
+
+Every figure below comes from one ``signoff run signoff/scord.toml`` on
+commit 73d25bf, except where the source column names another run. In that run
+the termination, the detector core and the DAC are simulated from their
+extracted netlists (Magic's, with parallel fingers joined), and the bias, the
+OTA and the amplifier from their schematics. The source column reads
+"extracted" for such rows, "model" for figures of the Verilog-A model, and
+"RTL" or "routed" for the register.
+
+.. list-table:: Detector
+   :header-rows: 1
+   :widths: 34 10 10 10 8 14 14
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Source
+   * - Square-law input range
+     - 29.43
+     - 29.43
+     - 29.47
+     - dB
+     - ≥ 20, ≥ 25 (stretch)
+     - extracted
+   * - Bottom of the range, rise 10 dB over the output noise
+     - −34.9
+     - −32.5
+     - −30.4
+     - dBm
+     - ≤ −30
+     - extracted
+   * - Top of the range, law error passes 1 dB
+     - −5.4
+     - −3.1
+     - −0.9
+     - dBm
+     -
+     - extracted
+   * - Law error, −30 to −10 dBm
+     -
+     - 0.07
+     - 0.11
+     - dB
+     - ≤ 1
+     - extracted
+   * - Output rise at −20 dBm
+     - 14.9
+     - 22.9
+     - 36.2
+     - mV
+     -
+     - extracted
+   * - Output rise at −10 dBm
+     - 149
+     - 228
+     - 358
+     - mV
+     -
+     - extracted
+   * - Output noise, zero input, 1 kHz to 1 GHz
+     - 376
+     - 409
+     - 436
+     - µV rms
+     -
+     - extracted
+   * - Envelope response at 15 MHz, −20 dBm
+     - −1.83
+     - −1.44
+     - −1.08
+     - dB
+     - ≥ −3
+     - extracted
+   * - 2fm over 4fm, two tones of −20 dBm, fm = 1 MHz
+     - 63.0
+     - 79.2
+     - 79.2
+     - dB
+     - ≥ 25
+     - extracted
+   * - Response drop at 10.5 GHz against 1.9 GHz, −20 dBm
+     - 0.80
+     - 0.85
+     - 0.93
+     - dB
+     - ≤ 3 (stretch)
+     - extracted
+   * - Output pole with 2 pF, from VS to OUT
+     - 18.5
+     - 20.5
+     - 22.9
+     - MHz
+     - ≥ 15
+     - amplifier run
+   * - Return loss at 1.9 GHz against 100 Ω
+     - 16.5
+     -
+     - 17.0
+     - dB
+     - ≥ 15
+     - extracted, note 1
+
+.. list-table:: Zero-input output and trim
+   :header-rows: 1
+   :widths: 34 10 10 10 8 14 14
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Source
+   * - Zero-input output less 0.2·VDD, code 32, no mismatch
+     - −0.39
+     - +0.06
+     - +0.93
+     - mV
+     - ±4
+     - extracted
+   * - Change of that from 1.08 to 1.32 V
+     - 0.22
+     - 0.34
+     - 0.42
+     - mV
+     - ≤ 2
+     - extracted
+   * - Zero-input output before trim, σ of 20 samples
+     -
+     - 16.1
+     -
+     - mV
+     -
+     - extracted
+   * - Zero-input output after trim, 20 samples, worst
+     -
+     - 0.97
+     -
+     - mV
+     - ≤ 2
+     - extracted
+   * - After trim at 27 °C and 1.2 V, read at ss_cold and ff_hot, worst
+     -
+     -
+     - 3.60
+     - mV
+     -
+     - extracted
+   * - Trim step at OUT around code 32
+     - 1.84
+     - 2.00
+     - 2.20
+     - mV
+     - 1.5 to 2.5
+     - extracted
+   * - Largest DNL of the trim DAC
+     - 0.003
+     - 0.004
+     - 0.004
+     - LSB
+     -
+     - extracted
+   * - Trim step with the register in ``d_cosim``, code 32 to 31
+     - 1.84
+     - 2.00
+     - 2.20
+     - mV
+     - 1.5 to 2.5
+     - extracted
+   * - Code on T0 to T5 after reset, register in ``d_cosim``
+     - 32
+     - 32
+     - 32
+     -
+     - 32
+     - extracted
+   * - Code on T0 to T5 after loading 31, register in ``d_cosim``
+     - 31
+     - 31
+     - 31
+     -
+     - 31
+     - extracted
+   * - Trim code chosen at tt, 20 samples
+     - 19
+     -
+     - 54
+     -
+     - 1 to 62
+     - extracted
+
+.. list-table:: Supply, stability and start-up
+   :header-rows: 1
+   :widths: 34 10 10 10 8 14 14
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Source
+   * - Supply current, zero input, IREF excluded
+     -
+     - 1.215
+     -
+     - mA
+     - ≤ 2.0
+     - extracted
+   * - Phase margin of the amplifier loop, 2 pF
+     - 78.1
+     - 80.8
+     - 80.8
+     - deg
+     - ≥ 60
+     - extracted
+   * - Start-up from a 1 µs supply ramp to a settled output
+     - 0.89
+     - 1.13
+     - 1.40
+     - µs
+     - ≤ 10
+     - extracted
+
+.. list-table:: Model and register
+   :header-rows: 1
+   :widths: 34 10 10 10 8 14 14
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Source
+   * - Model rise against transistors at −20 dBm
+     - 0.066
+     - 0.076
+     - 0.086
+     - dB
+     - ≤ 0.5
+     - model
+   * - Register bench, failed checks of 41,196
+     -
+     - 0
+     -
+     -
+     - 0
+     - RTL
+   * - Reset test, unknown or wrong output bits of 24 checks
+     -
+     - 0
+     -
+     -
+     - 0
+     - RTL
+   * - Setup slack, slow and fast corners, 5 % derate
+     - 11.21
+     -
+     - 11.67
+     - ns
+     - ≥ 0
+     - routed
+   * - Hold slack, slow and fast corners, 5 % derate
+     - 0.18
+     -
+     - 0.28
+     - ns
+     - ≥ 0
+     - routed
+   * - Route and antenna violations
+     -
+     - 0
+     -
+     -
+     - 0
+     - routed
+
+Notes:
+
+1. Return loss, areas, DRC and LVS come from the drawn cells' own
+   configurations (``signoff/scord_term.toml``, ``scord_det.toml`` and
+   ``scord_dac.toml``) in ``.ci/run`` on commit 55f694e, with the
+   termination extracted on its own.
+2. Supply current is specified at tt only. The trim rows are at 27 °C and
+   1.2 V, where production trim is taken.
+
+Typical curves
+--------------
+
+The transistor curves are drawn by ``make plots`` on commit 15a3d2d from the
+run named above, and the model curves by ``make records`` on the same commit.
+
+.. figure:: img/sqlaw_corners.png
+
+   Output rise and law error against input power at the three corners
+   (extracted core). The law error is 10·log10 of the rise over its value at
+   −30 dBm, less the change of power.
+
+.. figure:: img/envelope.png
+
+   Output over one analysis window for two tones 15 MHz apart at −20 dBm in
+   all (extracted core).
+
+.. figure:: img/twotone.png
+
+   Output spectrum for two tones of −20 dBm each at 1.9 GHz ± 1 MHz, over
+   1 µs (extracted core).
+
+.. figure:: img/trim_samples.png
+
+   Trim codes and the zero-input output before and after trim for the 20
+   mismatch samples at tt (extracted core).
+
+.. figure:: img/model_linearity.png
+
+   Output rise and law error from −40 to +5 dBm in 0.5 dB steps (model).
+
+.. figure:: img/model_twotone.png
+
+   Output spectrum to 10·fm for two tones of −20 dBm each (model).
+
+.. figure:: img/model_frequency.png
+
+   Response at −20 dBm against carrier frequency from 0.5 to 12 GHz, relative
+   to 1.9 GHz (model).
+
+Layout
+------
+
+The termination, the detector core and the DAC are drawn by one klayout.db
+script (``layout/scord_core.py``) from the PDK's PCells. M1 to M4 stand in a
+common-centroid row with dummies and a guard ring, the loads RL are
+interdigitated, and the DAC's units form a common-centroid array with the 32
+fixed units among them. Each cell has zero DRC errors with the PDK's KLayout
+deck and matches its schematic in LVS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area
+     - Largest distance from N+ to a substrate tie
+   * - scord_term
+     - 41,567 µm²
+     - no N+
+   * - scord_det
+     - 2,345 µm²
+     - 5.1 µm
+   * - scord_dac
+     - 11,369 µm²
+     - 14.4 µm
+
+.. figure:: img/layout_scord_term.png
+
+   scord_term
+
+.. figure:: img/layout_scord_det.png
+
+   scord_det
+
+.. figure:: img/layout_scord_dac.png
+
+   scord_dac
+
+Production trim
+---------------
+
+Trim is taken once, at 27 °C and 1.2 V, with the RF input at zero (the source
+connected and its amplitude zero). The procedure (``scord/trim.py``) reads OUT
+against the target 0.2·VDD.
+
+1. Read OUT at code 32 and keep it as the untrimmed output.
+2. Search the code bit by bit from the MSB. A bit is kept set when OUT at the
+   trial code is still at or above the target, since a higher code lowers OUT.
+3. Read OUT at the code found and at the next code up, and keep the one nearer
+   the target.
+4. Reject the part if the chosen code is 0 or 63, where the offset is beyond
+   the trim's reach.
+5. Write the code into ``scord_trim`` and append a line to the record file.
+
+A part takes at most nine readings of OUT, fewer where a code repeats. The record file holds one line for each
+part, after a header line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - Content
+   * - part
+     - the part's identifier, one word
+   * - code
+     - chosen code, 1 to 62
+   * - out_before_v
+     - OUT at code 32, in V
+   * - out_after_v
+     - OUT at the chosen code, in V
+   * - residual_mv
+     - OUT at the chosen code less 0.2·VDD, in mV
+
+An example line is ``tt_sample_1 33 0.241198 0.239163 -0.837``.
+
+Verilog-A model
+---------------
+
+``model/scord.va`` is compiled by OpenVAF (``make model``) and loads into
+ngspice through ``pre_osdi``. It has the pins RFP, RFN, OUT, VDD and VSS and a
+50 Ω resistor from each RF pin to VSS. A sine of amplitude A at a matched
+source, which is A on V(RFP, RFN), raises OUT by α2·A² + α4·A⁴ in the mean, so
+the instantaneous law is 2·α2·v² + (8/3)·α4·v⁴. The gate network's roll-off is
+a first-order pole with unit gain at 1.9 GHz, the detector node is a
+first-order carrier filter, and OUT is driven through Ro with Co at the pin,
+so the 2 pF load sets the output pole as in the circuit. The output saturates
+smoothly at VDD less the headroom.
+
+The model bench (``benches/model.py``) fits the parameters from block runs at
+each corner. The termination and detector run with the real source, the bias
+and the DAC at code 32, and with VS and VR loaded by the amplifier's resistors
+into a virtual ground. Five levels from −30 to −10 dBm give α2 and α4 of VS
+against EMF/2, and AC runs give the gate roll-off and the carrier pole. The
+difference amplifier runs with VS and VR at their zero-input levels and gives
+its gain, zero-input output, output resistance, output pole and top of swing.
+The bench then runs the model and the whole transistor circuit at −20 dBm and
+prints the difference of their rises.
+
+.. list-table:: Model parameters from the run named above
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - tt
+     - ss_cold
+     - ff_hot
+   * - alpha2
+     - rise over A², V/V²
+     - 11.40
+     - 18.08
+     - 7.39
+   * - alpha4
+     - rise over A⁴, V/V⁴
+     - −2.56
+     - −13.17
+     - −0.26
+   * - out_zero
+     - zero-input output, V
+     - 0.2405
+     - 0.2156
+     - 0.2660
+   * - input_pole
+     - gate network roll-off, GHz
+     - 22.5
+     - 21.4
+     - 23.3
+   * - carrier_pole
+     - detector node, MHz
+     - 321
+     - 299
+     - 367
+   * - ro
+     - output resistance, Ω
+     - 2168
+     - 2344
+     - 1997
+   * - co
+     - on-chip output capacitance from the fitted pole, pF
+     - 1.58
+     - 1.68
+     - 1.48
+   * - headroom
+     - top of the swing below VDD, mV
+     - 25
+     - 20
+     - 29
+
+Co lumps the OTA's closed-loop roll-off with the drawn capacitor, so it reads
+above the cmim's own value.
+
+Records made with the model
+---------------------------
+
+Sweeps too long for CI run on the model, with the parameters that the model
+bench fits at each corner (``make records``, commit 15a3d2d). The figures
+below come from the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - tt
+     - ss_cold
+     - ff_hot
+     - transistors
+   * - Top of the range, −40 to +5 dBm in 0.5 dB steps
+     - −2.9 dBm
+     - −4.7 dBm
+     - −1.1 dBm
+     - −3.1, −5.4, −0.9 dBm
+   * - 2fm over 4fm, spectrum to 10·fm
+     - 67.1 dB
+     - 56.8 dB
+     - 83.0 dB
+     - 79.2, 63.0, 77.1 dB
+   * - Response drop at 10.5 GHz, sweep from 0.5 to 12 GHz
+     - 0.83 dB
+     - 0.90 dB
+     - 0.78 dB
+     - 0.85, 0.93, 0.80 dB
+
+The model holds only the α2 and α4 terms and a smooth swing limit, so the top
+of its range lies within 0.7 dB of the transistors' but its 4fm product
+differs by up to 12 dB. Use it for the law and the bandwidths, not for the
+spectrum's small products. The model does not hold the couplers' high-pass
+below 0.5 GHz, the output noise or the offset.
+
+Application information
+-----------------------
+
+**Reading the output.** OUT is 0.2·VDD at zero input and the rise is added
+to it, so the ADC should read OUT against the same supply, ratiometrically.
+The supply shift of the untrimmed zero is at most 0.42 mV from 1.08 to 1.32 V.
+
+**Zero subtraction.** The trim leaves the zero within ±2 mV at 27 °C and
+1.2 V, but read at ss_cold or ff_hot the trimmed zero moves by up to 3.6 mV,
+which is more than the rise at −30 dBm at ff_hot (1.5 mV). Firmware should read
+OUT with the transmitter off at the operating temperature and subtract it from
+each reading.
+
+**Input match.** The termination is 100 Ω differential behind the couplers,
+with a return loss of 16.5 dB or more at 1.9 GHz. Feed RFP and RFN from a
+balanced tap of the transmitter's output. The pins have no DC path, so no
+DC block is needed.
+
+**Output.** OUT drives 2 pF through about 2.2 kΩ. A larger load lowers the
+output pole and with it the envelope response at 15 MHz.
+
+**Reference.** IREF takes 10 µA from a reference current source. With IREF
+at zero every branch but the V0 divider is off.
+
+**Power-up.** OUT settles within 1.4 µs of a 1 µs supply ramp. The register
+resets to code 32, and the trimmed code must be loaded again after every
+reset.
+
+**Simulating the macro.** The model, compiled from ``model/scord.va``, stands
+for the macro in system simulations. Its parameters must be taken from the
+model bench at the corner of interest.

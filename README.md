@@ -21,19 +21,27 @@ for transmit-power levelling and built-in test.
  VSS ──┤├── grp,grn ─ 50Ω ─ vp         VDD ─ RL ─┴─ vr          R2 = divider to 0.2·VDD
        Cc (replica)                              ▲ code × ILSB  ▲ 32 × ILSB into vs
  IREF ─▶ scord_bias ─▶ vp, vbn, vbnc         T[5:0] ─▶ scord_dac
+                                                ▲
+ tester bus ─▶ clk, rst_n, load, code[5:0] ─▶ scord_trim (MCU logic)
 ```
 
 The termination, the detector core and the DAC are drawn (`layout/scord_core.py`,
-one klayout.db script); the bias, the OTA and the amplifier are schematics.
+one klayout.db script); the bias, the OTA and the amplifier are schematics. The
+trim register `scord_trim` (`rtl/scord_trim.sv`) sits in the MCU's standard-cell
+logic between the tester's bus and the trim pins. The Verilog-A model
+`model/scord.va` stands for the macro in system simulations.
+
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
 The figures below are from one whole `signoff run signoff/scord.toml` on commit
-c26c2bf, on an 8-core machine, with the termination, the detector core and the
+73d25bf, on an 8-core machine, with the termination, the detector core and the
 DAC simulated from their extracted netlists (Magic's, with parallel fingers
 joined) and the bias, the OTA and the amplifier from their schematics. The
 sign-off command marks such rows "met on the schematic", since part of the
-circuit is still a schematic. CI runs the same command on every landing.
+circuit is still a schematic. CI runs the same command on every landing. The
+run ended in SIGNOFF PASS.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -50,8 +58,12 @@ circuit is still a schematic. CI runs the same command on every landing.
 | startup: OUT, VR, VS and the four gates settled | ≤ 10 µs | 1.13 µs | 1.40 µs | 0.89 µs | met |
 | supply_current, IREF excluded | ≤ 2.0 mA | 1.21 mA | | | met |
 | response_10g5 (stretch): drop at 10.5 GHz | ≤ 3 dB | 0.85 dB | 0.93 dB | 0.80 dB | met |
-| model_agreement: model against transistors at −20 dBm | ≤ 0.5 dB | | | | pending: no model yet |
-| logic_bench, logic_reset, flow_setup_slack, flow_hold_slack, flow_violations | as locked | | | | pending: no trim register yet |
+| model_agreement: model against transistors at −20 dBm | ≤ 0.5 dB | 0.076 dB | 0.066 dB | 0.086 dB | met |
+| logic_bench: failed checks of the register bench (41,196 checks) | 0 | 0 | | | met |
+| logic_reset: unknown or wrong output bits in the Icarus reset test | 0 | 0 | | | met |
+| flow_setup_slack: routed register, slow and fast corners, 5 % derate | ≥ 0 ns | 11.21 ns | | | met |
+| flow_hold_slack: the same | ≥ 0 ns | 0.18 ns | | | met |
+| flow_violations: route and antenna | 0 | 0 | | | met |
 
 The project's own rows, from the plan's budgets, in the same run:
 
@@ -61,9 +73,17 @@ The project's own rows, from the plan's budgets, in the same run:
 | divider_balance: OUT − 0.2·VDD at code 32, no mismatch | ±4 mV | +0.06 mV | −0.39 mV | +0.93 mV |
 | divider_supply_shift: 1.08 V against 1.32 V | ≤ 2 mV | 0.34 mV | 0.22 mV | 0.42 mV |
 | trim_step at OUT | 1.5 to 2.5 mV | 2.00 mV | 2.20 mV | 1.84 mV |
+| register_reset_code: code on T0 to T5 after reset, register in `d_cosim` | 32 | 32 | 32 | 32 |
+| register_load_code: code on T0 to T5 after loading 31 | 31 | 31 | 31 | 31 |
+| register_trim_step: OUT from code 32 to 31, register in `d_cosim` | 1.5 to 2.5 mV | 2.00 mV | 2.20 mV | 1.84 mV |
+| output_pole: VS to OUT with 2 pF, model bench's amplifier run | ≥ 15 MHz | 20.5 MHz | 18.5 MHz | 22.9 MHz |
+
+The logic and flow rows are judged once, at tt, since no analog corner bears
+on them. The flow times its own slow and fast Liberty corners.
 
 The same benches on the schematic of the same circuit (`signoff sim
 signoff/scord.toml BENCHES --schematic` at the three corners, commit c26c2bf,
+whose circuit is the one of 73d25bf,
 trim bench not run) differ most in these rows, since the couplers' bottom
 plates load the gates at 10.5 GHz:
 
@@ -131,17 +151,30 @@ wide-line spacing (`scord/rules.py`). Each ended in SIGNOFF PASS in the
 The pictures are drawn from the built GDS by `make layout-plots`
 (`layout/plot.py`).
 
+### Model
+
+The model bench (`benches/model.py`) fits α2, α4, the zero-input output, the
+gate roll-off, the carrier pole, the output resistance and pole, and the top
+of the swing from block runs at each corner, writes them into its run folder,
+and runs the compiled model against the whole transistor circuit at −20 dBm.
+The parameters and the records made with the model (`make records`) are in
+the datasheet.
+
 ### Open items and planted faults
 
-Rows and parts that are not built yet stand in `signoff/pending`, which CI
-prints: the model and its agreement row, the trim register with its bench,
-reset test and flow, the datasheet, and the logic and model faults. The run of
-`signoff/scord.toml` therefore ends in SIGNOFF OPEN, not PASS.
+`signoff/pending`, which CI prints, holds no row: every part of the
+specification is built and every row is met.
 
-Three planted faults are caught in every run: the OTA's compensation returned
-to the mirror's diode side (phase margin below 0°), the Vp generator's source
-drawn a twentieth of its width (start-up over 10 µs at tt and ss_cold), and one
-DAC unit strapped to the wrong bit line in the layout (LVS).
+Five planted faults are caught in every run, each a patch under
+`tests/faults/` that the sign-off command applies to a copy:
+
+| fault | configuration | caught by |
+|---|---|---|
+| the OTA's compensation returned to the mirror's diode side | scord | ota_phase_margin, below 0° |
+| the Vp generator's source drawn a twentieth of its width | scord | startup, over 10 µs at tt and ss_cold |
+| the output pole's capacitor ten times too long (a model figure) | scord | output_pole, 5.2 to 7.3 MHz |
+| the register's reset code written as 6'h32 (code 50) | scord | logic_bench |
+| one DAC unit strapped to the wrong bit line in the layout | scord_dac | LVS |
 
 ## Pins
 
@@ -150,8 +183,18 @@ DAC unit strapped to the wrong bit line in the layout (LVS).
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | RFP, RFN | input | RF at 1.9 GHz, AC-coupled, no DC path; 100 Ω differential termination behind the couplers, return loss 16.5 dB or more at 1.9 GHz (extracted, `.ci/run` on 074cc03) |
 | IREF | input | 10 µA reference current into the pin |
-| T0 to T5 | input | trim code, T5 the MSB; code 32 is the untrimmed midpoint, a higher code lowers OUT |
+| T0 to T5 | input | trim code from `scord_trim`, T5 the MSB; code 32 is the untrimmed midpoint, a higher code lowers OUT |
 | OUT | output | 0.2·VDD at zero input, rising with input power; drives 2 pF |
+
+The trim register `scord_trim`, in the MCU's logic:
+
+| port | direction | function |
+|---|---|---|
+| clk | input | peripheral clock, 20 ns |
+| rst_n | input | asynchronous reset, active low, to code 32 |
+| load | input | loads `code` at a rising edge of `clk` |
+| code[5:0] | input | new trim code from the tester's bus |
+| trim[5:0] | output | drives T0 to T5 |
 
 ## Building and testing
 
@@ -166,13 +209,24 @@ joins its parallel fingers (`scord/netlist.py`) into the netlist that every
 configuration simulates.
 
 `make test` is the project's test command, which CI runs through `.ci/run`: the
-short tests of the Python measurements, the trim procedure, the rule measure
-and the netlist join (pytest), the layout and its extraction, then `signoff
-run` on each configuration in `signoff/`, whole.
+short tests of the Python measurements, the trim procedure, the model's
+parameter file and coefficients, the rule measure and the netlist join
+(pytest), the model's compilation, the layout and its extraction, then
+`signoff run` on each configuration in `signoff/`, whole.
+
+`make model` compiles the Verilog-A model with OpenVAF into
+`build/model/scord.osdi`, which the model bench loads.
 
 `make crossings` runs the sqlaw, zero, stability and start-up benches once at
 each crossing, outside CI, and gathers their figures in
 `build/crossings.txt`. `make layout-plots` draws the layout pictures.
+
+`make plots` draws the datasheet's curves from the last whole run of
+`signoff/scord.toml` in `build/signoff/scord`. `make records` runs the model
+bench at the three corners and then the long records with the model (the law
+from −40 to +5 dBm in 0.5 dB steps, the two-tone spectrum to 10·fm and the
+response from 0.5 to 12 GHz), writes them under `build/records` with a summary
+of their figures, and draws their curves. It takes about 5 minutes.
 
 ## Run time
 
@@ -202,7 +256,12 @@ time is ngspice's own figure for the transient analysis (`rusage trantime`).
 
 The project needs:
 
-- ngspice 45 (one thread a run);
+- ngspice 45 (one thread a run), with its `d_cosim` model and Icarus's
+  `ivlng` library;
+- OpenVAF, for the Verilog-A model;
+- Icarus Verilog 13, for the register's benches;
+- OpenROAD-flow-scripts in `FLOW_HOME`, with Yosys (its `read_slang`) and
+  OpenROAD, for the register's flow;
 - the IHP SG13G2 process kit under `PDK_ROOT`, with its KLayout PCells;
 - a Python with the `klayout` module for the drawing script (`$PYTHON_EXE`,
   by default `/opt/eda/bin/python3`);
@@ -214,6 +273,7 @@ The project needs:
 
 ## Documents
 
+- `doc/datasheet.rst`: the datasheet.
 - `doc/design_review.rst`: the plan's review findings, their fixes and the
   runs that cover them.
 - `doc/design_notes.rst`: each design failure met so far, with its cause and
