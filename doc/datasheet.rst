@@ -402,7 +402,7 @@ Notes:
 
 1. Return loss, areas, DRC and LVS come from the drawn cells' own
    configurations (``signoff/scord_term.toml``, ``scord_det.toml`` and
-   ``scord_dac.toml``) in ``.ci/run`` on commit 55f694e, with the
+   ``scord_dac.toml``) in ``.ci/run`` on commit 1af3e79, with the
    termination extracted on its own.
 2. Supply current is specified at tt only. The trim rows are at 27 °C and
    1.2 V, where production trim is taken.
@@ -455,7 +455,8 @@ script (``layout/scord_core.py``) from the PDK's PCells. M1 to M4 stand in a
 common-centroid row with dummies and a guard ring, the loads RL are
 interdigitated, and the DAC's units form a common-centroid array with the 32
 fixed units among them. Each cell has zero DRC errors with the PDK's KLayout
-deck and matches its schematic in LVS.
+deck and matches its schematic in LVS, and the areas and tie distances below
+are from the run of note 1 under Electrical characteristics.
 
 .. list-table::
    :header-rows: 1

@@ -230,13 +230,12 @@ of their figures, and draws their curves. It takes about 5 minutes.
 
 ## Run time
 
-One whole `.ci/run` on commit 074cc03, in a clean clone with an empty HOME and
-a copy of the shared folder beside it, took 9 min 44 s of wall time on 8 cores
-(61 min of CPU): the short tests, the layout and its extraction, and the five
-configurations with their three planted faults. It ended green, with
-`signoff/scord.toml` in SIGNOFF OPEN (the lock compared, only the pending rows
-failing) and the other four in SIGNOFF PASS, and gave the figures above to the
-last digit.
+One whole `.ci/run` on commit 1af3e79, in a clean clone with an empty HOME and
+a copy of the shared folder beside it, took 9 min 57 s of wall time on 8 cores
+(50 min of CPU): the short tests, the model's compilation, the layout and its
+extraction, and the five configurations with their five planted faults. It
+ended green, with every configuration in SIGNOFF PASS and the lock compared,
+and gave the figures of the run on 73d25bf to the last digit.
 
 ngspice's analysis time for each RF bench at tt, one thread, with the extracted
 core (`make cputime` on commit 074cc03):
