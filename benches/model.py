@@ -12,7 +12,7 @@ from scord.errors import ScordError  # noqa: E402
 from scord.fit import fit_law  # noqa: E402
 from scord.model import (compiled_model, corner_frequency, input_pole, mean_rise,  # noqa: E402
                          model_card, model_coefficients, output_capacitance, read_columns,
-                         read_parameters, response_error_db, write_parameters)
+                         read_parameters, response_error_db, settle_time, write_parameters)
 from scord.source import emf_half_volts  # noqa: E402
 from scord.spice import SINGULAR, TROUBLE, run_deck, setting  # noqa: E402
 
@@ -21,10 +21,6 @@ TOP = ROOT / "spice" / "scord.spice"
 LEVELS_DBM = (-30.0, -25.0, -20.0, -15.0, -10.0)
 COMPARE_DBM = -20.0
 LOW_HZ = 1e3
-
-# each level of the comparison settles for this many output time constants, and 60 ns at least
-SETTLE_TIME_CONSTANTS = 8
-SETTLE_MIN = 60e-9
 
 # the model's own rise must follow its law within this, or the Verilog-A is wrong; gear
 # at 25 ps steps already reads the model about 0.7 % low at 1.9 GHz
@@ -123,11 +119,6 @@ def amplifier(runner, vs_zero, vr_zero, vdd):
     }
 
 
-def settling(pole):
-    time = max(SETTLE_MIN, SETTLE_TIME_CONSTANTS / (2 * math.pi * pole))
-    return math.ceil(time * 1e9 - 1e-6) * 1e-9
-
-
 def compare(runner, values, settle, osdi):
     text = body("compare")
     if text.count("{osdi}") != 1:
@@ -166,7 +157,7 @@ def run():
     })
     values = read_parameters(parameters)
 
-    settle = settling(amp["pole"])
+    settle = settle_time(1 / (2 * math.pi * amp["pole"]))
     rise_model, rise_transistors = compare(runner, values, settle, osdi)
 
     amplitude = float(emf_half_volts(COMPARE_DBM))

@@ -19,6 +19,10 @@ LOAD_FARADS = 2e-12
 
 LINE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*(\S+)$")
 
+# a level settles for this many output time constants, and 60 ns at least
+SETTLE_TIME_CONSTANTS = 8
+SETTLE_MIN = 60e-9
+
 
 @dataclass(frozen=True)
 class Coefficients:
@@ -47,6 +51,11 @@ def model_coefficients(detector_fit, gain):
         raise MeasurementError(f"OUT-referred alpha2 = {coefficients.alpha2:.4g} V/V^2, "
                                f"the output does not rise")
     return coefficients
+
+
+def settle_time(time_constant):
+    time = max(SETTLE_MIN, SETTLE_TIME_CONSTANTS * time_constant)
+    return math.ceil(time * 1e9 - 1e-6) * 1e-9
 
 
 def mean_rise(alpha2, alpha4, amplitude):

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from scord.errors import MeasurementError, ScordError
-from scord.model import LOAD_FARADS, compiled_model, model_card, read_parameters
+from scord.model import LOAD_FARADS, compiled_model, model_card, read_parameters, settle_time
 from scord.source import emf_half_volts
 from scord.spectrum import amplitudes
 from scord.spice import SINGULAR, TROUBLE, run_deck
@@ -15,8 +15,6 @@ from scord.sqlaw import law_error, top_of_law
 
 CARRIER_HZ = 1.9e9
 WINDOW = 50e-9
-SETTLE_TIME_CONSTANTS = 8
-SETTLE_MIN = 60e-9
 POINTS_PER_PERIOD = 40
 
 LINEARITY_DBM = np.round(np.arange(-40.0, 5.0 + 1e-9, 0.5), 1)
@@ -31,11 +29,10 @@ SWEEP_DBM = -20.0
 SWEEP_HZ = np.unique(np.concatenate([np.arange(0.5e9, 12e9 + 1, 0.5e9), [CARRIER_HZ]]))
 
 
-def settle_time(values):
+def settling(values):
     pole_tau = values["ro"] * (values["co"] + LOAD_FARADS)
     carrier_tau = 1 / (2 * math.pi * values["carrier_pole"])
-    time = max(SETTLE_MIN, SETTLE_TIME_CONSTANTS * (pole_tau + carrier_tau))
-    return math.ceil(time * 1e9 - 1e-6) * 1e-9
+    return settle_time(pole_tau + carrier_tau)
 
 
 def deck(values, osdi, instances, stop, step, stem):
@@ -100,7 +97,7 @@ def step_for(frequency):
 
 
 def linearity(values, osdi, folder):
-    settle = settle_time(values)
+    settle = settling(values)
     instances = [[]] + [[(float(emf_half_volts(p)), CARRIER_HZ)] for p in LINEARITY_DBM]
     stop = settle + WINDOW
     time, outputs = simulate(folder, "linearity",
@@ -115,7 +112,7 @@ def linearity(values, osdi, folder):
 
 
 def two_tone(values, osdi, folder):
-    settle = settle_time(values)
+    settle = settling(values)
     amplitude = float(emf_half_volts(TONE_DBM))
     tones = [(amplitude, CARRIER_HZ - TONE_OFFSET_HZ), (amplitude, CARRIER_HZ + TONE_OFFSET_HZ)]
     stop = settle + SPECTRUM_WINDOW
@@ -132,7 +129,7 @@ def two_tone(values, osdi, folder):
 
 
 def carrier_sweep(values, osdi, folder):
-    settle = settle_time(values)
+    settle = settling(values)
     amplitude = float(emf_half_volts(SWEEP_DBM))
     instances = [[]] + [[(amplitude, f)] for f in SWEEP_HZ]
     stop = settle + WINDOW

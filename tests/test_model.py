@@ -8,7 +8,8 @@ from scord.errors import MeasurementError
 from scord.fit import fit_law
 from scord.model import (PARAMETERS, compiled_model, corner_frequency, input_pole,
                          instantaneous_law, mean_rise, model_card, model_coefficients,
-                         output_capacitance, read_parameters, response_error_db, write_parameters)
+                         output_capacitance, read_parameters, response_error_db, settle_time,
+                         write_parameters)
 from scord.source import emf_half_volts
 
 LEVELS_DBM = np.array([-30.0, -25.0, -20.0, -15.0, -10.0])
@@ -182,3 +183,9 @@ def test_compiled_model_missing_or_stale(tmp_path):
     os.utime(osdi, None)
     os.utime(source, (1000, 1000))
     assert compiled_model(source, osdi) == osdi
+
+
+def test_settle_time_floor_and_rounding():
+    assert settle_time(1e-9) == pytest.approx(60e-9)
+    assert settle_time(7.77e-9) == pytest.approx(63e-9)
+    assert settle_time(10e-9) == pytest.approx(80e-9)
