@@ -96,14 +96,13 @@ TERM_STRAP_X = 1.65
 TERM_VP_W = 1.0
 TERM_PORT = 10.0
 
-# the replica's gates on the bottom plates, as the pair's, for the same parasitics
-TERM_REPLICA_GATE_PLATE = "bottom"
+# every gate on a bottom plate, the replica's as the pair's, for the same parasitics;
+# plate layers with their overhang beyond the MIM
+TERM_GATE_PLATE = ("Metal5", 0.6)
+TERM_TOP_PLATE = ("TopMetal1", 0.02)
 
-# plate layers and their overhang beyond the MIM
-TERM_PLATES = {"bottom": ("Metal5", 0.6), "top": ("TopMetal1", 0.02)}
 
-
-def term_half(sheet, side, base, gate_plate):
+def term_half(sheet, side, base):
     """One coupler and its 50 ohm half, left of the axis for side -1, mirrored for +1."""
     centre = base + TERM_BLOCK / 2
     foot = centre - TERM_RES_W / 2
@@ -130,7 +129,7 @@ def term_half(sheet, side, base, gate_plate):
     # gate stack beside the outer head, on to the gate's plate
     stack = side * TERM_STACK_X
     sheet.box("Metal1", outer.center().x, outer.bottom, stack, outer.top)
-    layer, overhang = TERM_PLATES[gate_plate]
+    layer, overhang = TERM_GATE_PLATE
     sheet.via("Metal1", layer, stack, centre, TERM_STACK_ROWS, TERM_STACK_COLUMNS, vt1_rows=8, vt1_columns=2)
     sheet.box(layer, side * (TERM_GAP - overhang), outer.bottom, stack, outer.top)
 
@@ -139,9 +138,9 @@ def term_half(sheet, side, base, gate_plate):
     return centre, foot
 
 
-def term_row(sheet, base, gates, gate_plate):
+def term_row(sheet, base, gates):
     for side, gate in zip((-1, 1), gates):
-        centre, foot = term_half(sheet, side, base, gate_plate)
+        centre, foot = term_half(sheet, side, base)
         stack = side * TERM_STACK_X
         sheet.port(gate, "Metal2", stack - 0.3, centre - 1.0, stack + 0.3, centre + 1.0)
     sheet.via("Metal1", "Metal3", 0, centre, TERM_STACK_ROWS, 2)
@@ -158,18 +157,16 @@ def term_row(sheet, base, gates, gate_plate):
 
 
 def draw_term(sheet):
-    replica = term_row(sheet, 0, ("GRP", "GRN"), TERM_REPLICA_GATE_PLATE)
-    pair = term_row(sheet, TERM_ROW_PITCH, ("GP", "GN"), "bottom")
+    replica = term_row(sheet, 0, ("GRP", "GRN"))
+    pair = term_row(sheet, TERM_ROW_PITCH, ("GP", "GN"))
 
-    # the replica's other plates down to the lower strip
-    other = "bottom" if TERM_REPLICA_GATE_PLATE == "top" else "top"
-    layer, overhang = TERM_PLATES[other]
+    # the replica's top plates down to the lower strip
+    layer, overhang = TERM_TOP_PLATE
     tap_y = replica[1] + TERM_TAP_W / 2
     for side in (-1, 1):
         x = side * (TERM_GAP - 1.5)
         sheet.via("Metal1", layer, x, tap_y, 2, 3)
-        half = 0.21 if other == "bottom" else 0.82
-        sheet.box(layer, side * (TERM_GAP - overhang), tap_y - half, x, tap_y + half)
+        sheet.box(layer, side * (TERM_GAP - overhang), tap_y - 0.82, x, tap_y + 0.82)
 
     # vss straps across both rows, vp strap on the axis
     for x in (-TERM_STRAP_X, TERM_STRAP_X):
