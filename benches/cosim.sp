@@ -9,7 +9,6 @@ rsp RFP 0 50
 rsn RFN 0 50
 
 iiref 0 IREF {iref}
-rref IREF 0 1meg
 cl OUT 0 2p
 
 * tester bus: 20 ns clock, reset pulse, one load of code 31

@@ -3,7 +3,6 @@ scord_dac trim step over the 64 codes
 
 vdd VDD 0 {vdd}
 iiref 0 IREF {iref}
-rref IREF 0 1meg
 xbias VDD 0 IREF vp vbn vbnc scord_bias
 xdut VDD 0 T0 T1 T2 T3 T4 T5 vbn vbnc VS VR scord_dac
 

@@ -6,7 +6,6 @@ scord detector core balance at zero input
 
 vdd VDD 0 {vdd}
 iiref 0 IREF {iref}
-rref IREF 0 1meg
 xbias VDD 0 IREF vp vbn vbnc scord_bias
 
 * rf source at zero amplitude

@@ -5,7 +5,6 @@ scord envelope response at 15 MHz, two tones of -23 dBm
 * supply, reference, trim code 32
 vdd VDD 0 {vdd}
 iiref 0 IREF {iref}
-rref IREF 0 1meg
 vhi hi 0 {vdd}
 rt0 0 T0 1k
 rt1 0 T1 1k

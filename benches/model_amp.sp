@@ -1,7 +1,6 @@
 * supply and reference
 vdd VDD 0 {vdd}
 iiref 0 IREF {iref}
-rref IREF 0 1meg
 
 * detector outputs at their zero-input levels
 vvs vs 0 dc {vs_zero} ac 1

@@ -5,7 +5,6 @@ scord square-law sweep at 1.9 GHz with output noise
 * supply, reference, trim code 32
 vdd VDD 0 {vdd}
 iiref 0 IREF {iref}
-rref IREF 0 1meg
 vhi hi 0 {vdd}
 rt0 0 T0 1k
 rt1 0 T1 1k

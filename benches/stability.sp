@@ -7,7 +7,6 @@ xdut VDD 0 RFP RFN IREF T0 T1 T2 T3 T4 T5 OUT otaout otafb scord_loop
 * supply, reference and load
 vdd VDD 0 {vdd}
 iiref 0 IREF {iref}
-rref IREF 0 1meg
 cload OUT 0 2p
 
 * rf source at zero amplitude

@@ -4,7 +4,6 @@ scord power-up from a 1 us supply and reference ramp
 * supply and reference ramp together, trim code 32 follows the supply
 vdd VDD 0 dc {vdd} pwl(0 0 1u {vdd})
 iiref 0 IREF dc {iref} pwl(0 0 1u {iref})
-rref IREF 0 1meg
 rt0 0 T0 1k
 rt1 0 T1 1k
 rt2 0 T2 1k

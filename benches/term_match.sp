@@ -4,7 +4,6 @@ scord_term differential return loss at 1.9 GHz
 
 vdd VDD 0 {vdd}
 iiref 0 IREF {iref}
-rref IREF 0 1meg
 xbias VDD 0 IREF vp vbn vbnc scord_bias
 
 xdut 0 RFP RFN vp gp gn grp grn scord_term

@@ -6,7 +6,6 @@ rsp RFP 0 50
 rsn RFN 0 50
 
 iiref 0 IREF {iref}
-rref IREF 0 1meg
 cl OUT 0 2p
 
 * trim pins from the code
