@@ -41,7 +41,8 @@ def parse_mos(line):
 
 def merge(text):
     """Magic's finger-by-finger netlist with parallel fingers joined into one
-    device (w and junctions summed, ng counted) and dummies dropped."""
+    device (w and junctions summed, ng counted) and dummies dropped; RF
+    fingers (rfmode=1) are kept one by one."""
     lines = text.splitlines()
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise NetlistError("no .subckt in the netlist")
@@ -55,6 +56,12 @@ def merge(text):
             continue
         drain, gate, source, body = device["nets"]
         if drain == gate == source == body:
+            continue
+
+        # The kit's RF model depends on ng beyond scaling (charge length and
+        # gate resistance), so RF fingers stay as Magic writes them.
+        if value(device["params"].get("rfmode", "0")) != 0:
+            kept.append(line)
             continue
         key = (device["model"], gate, body, frozenset((drain, source)), device["params"]["l"])
         if key not in groups:

@@ -1,6 +1,6 @@
 import pytest
 
-from scord.netlist import NetlistError, main, merge
+from scord.netlist import NetlistError, main, merge, value
 
 EXTRACTED = """\
 * scord_dac, extracted by Magic
@@ -20,7 +20,7 @@ def devices(text):
 
 
 def param(line, name):
-    return float(dict(word.split("=") for word in line.split()[6:])[name])
+    return value(dict(word.split("=") for word in line.split()[6:])[name])
 
 
 def test_parallel_fingers_join_and_dummies_go():
@@ -29,6 +29,22 @@ def test_parallel_fingers_join_and_dummies_go():
     assert param(merged["X0"], "w") == pytest.approx(1e-6)
     assert param(merged["X0"], "ng") == 2
     assert param(merged["X2"], "ng") == 1
+
+
+RF_FINGERS = """\
+.subckt scord_det VS VSS GP
+X0 VS GP VSS VSS sg13_lv_nmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=0.5u pre_layout=0 rfmode=1
+X1 VSS GP VS VSS sg13_lv_nmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=0.5u pre_layout=0 rfmode=1
+X2 VSS VSS VSS VSS sg13_lv_nmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=0.5u pre_layout=0 rfmode=1
+.ends
+"""
+
+
+def test_rf_fingers_stay_apart():
+    merged = devices(merge(RF_FINGERS))
+    assert sorted(merged) == ["X0", "X1"]
+    assert all(param(line, "rfmode") == 1 and "ng=" not in line for line in merged.values())
+    assert param(merged["X0"], "w") == pytest.approx(5e-6)
 
 
 def test_junctions_follow_swapped_fingers():
