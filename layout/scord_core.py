@@ -29,6 +29,7 @@ class Sheet:
         self.layout.dbu = 0.001
         self.layout.technology_name = "sg13g2"
         self.top = self.layout.create_cell(name)
+        self.fingers = []
 
     def layer(self, name, purpose=0):
         number, _ = DRAWING[name]
@@ -41,6 +42,10 @@ class Sheet:
             raise ValueError(f"{pcell}: no such PCell in {LIBRARY}")
         trans = db.DCplxTrans(1.0, rotation, mirror, x, y)
         return self.top.insert(db.DCellInstArray(cell.cell_index(), trans))
+
+    def finger(self, device, x, y, weight=1.0):
+        """Records a gate finger's centre, for the matching test."""
+        self.fingers.append((device, x, y, weight))
 
     def shapes(self, instance, layer, purpose=0):
         """Merged shapes of one layer of a placed instance, as DBoxes in the top's frame."""
@@ -242,6 +247,7 @@ def draw_det(sheet):
             sheet.box("Metal1", min(outer, gate) - 0.105, DET_CONTACT_Y - 0.13,
                       max(outer, gate) + 0.105, DET_CONTACT_Y + 0.13)
             continue
+        sheet.finger(name, gate, DET_FINGER_W / 2)
         bus = DET_BUS_Y[DET_GATES[name]]
         sheet.box("Metal1", gate - DET_STUB_W / 2, DET_CONTACT_Y - 0.13,
                   gate + DET_STUB_W / 2, bus + 0.145)
@@ -435,6 +441,7 @@ def draw_dac(sheet):
             if bit == ".":
                 dac_unit(sheet, x, y)
             else:
+                sheet.finger(bit, x + 5.8, y + 0.95)
                 dac_unit(sheet, x, y, 1.4 + (row - 1) * DAC_TRACK, bus[bit])
     # the left spine runs on out through the ring to the VBN port
     sheet.wire("Metal2", spines[0], DAC_ARRAY_Y + 2.05, spines[0], top + 1.6, 0.3)
@@ -529,12 +536,18 @@ def draw_dac(sheet):
 CELLS = {"scord_term": draw_term, "scord_det": draw_det, "scord_dac": draw_dac}
 
 
-def main(folder):
-    for name, draw in CELLS.items():
-        sheet = Sheet(name)
-        draw(sheet)
-        sheet.write(os.path.join(folder, f"{name}.gds"))
+def draw(name):
+    sheet = Sheet(name)
+    CELLS[name](sheet)
+    return sheet
+
+
+def main(folder, names):
+    for name in names or CELLS:
+        if name not in CELLS:
+            raise SystemExit(f"no drawing for {name}")
+        draw(name).write(os.path.join(folder, f"{name}.gds"))
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/gds", sys.argv[2:])
