@@ -1,4 +1,4 @@
-scord_dac trim step over the 64 codes
+scord_dac linearity over the 64 codes
 .include spice/scord_bias.spice
 
 vdd VDD 0 {vdd}
@@ -25,8 +25,10 @@ vt4 drive4 0 0
 vt5 drive5 0 0
 
 .control
-* no transient fallback, so a failed operating point stops the run
-optran 1 1 1 0 10u 0
+* no transient fallback, so a failed operating point stops the run; the plain
+* newton step goes first, since gmin stepping alone settled one ff_hot sample
+* with vbn at 1e14 V
+optran 0 1 1 0 10u 0
 
 op
 let supply = v(vdd)
@@ -35,6 +37,7 @@ set bench = $curplot
 * sink currents at every code
 let ir = vector(64)
 let is = vector(64)
+let unphysical = 0
 let code = 0
 while code < 64
   let rest = code
@@ -55,25 +58,43 @@ while code < 64
   setplot $bench
   let ir[code] = -{$point}.i(vvr)
   let is[code] = -{$point}.i(vvs)
+  let vbn = {$point}.v(vbn)
+  let vbnc = {$point}.v(vbnc)
+  if vbn < 0 or vbn > supply or vbnc < 0 or vbnc > supply
+    let unphysical = unphysical + 1
+  end
   destroy $point
   let code = code + 1
 end
 
+* end-point lsb, then dnl and the smallest step of every code transition
 let lsb = (ir[63] - ir[0]) / 63
 let lsb_ua = 1e6 * lsb
 let fixed_ua = 1e6 * is[32]
-let step_error_lsb = 0
+let dnl_lsb = 0
+let min_step_lsb = 2
 let code = 0
 while code < 63
-  let deviation = abs((ir[code + 1] - ir[code]) / lsb - 1)
-  if deviation > step_error_lsb
-    let step_error_lsb = deviation
+  let step = (ir[code + 1] - ir[code]) / lsb
+  if abs(step - 1) > dnl_lsb
+    let dnl_lsb = abs(step - 1)
+  end
+  if step < min_step_lsb
+    let min_step_lsb = step
   end
   let code = code + 1
 end
+let carry_dnl_lsb = (ir[32] - ir[31]) / lsb - 1
 
-print lsb_ua
-print fixed_ua
-print step_error_lsb
+* no figures from a false solution, so the rows fail as not run
+if unphysical > 0
+  echo error: bias outside the supply at $&unphysical codes
+else
+  print lsb_ua
+  print fixed_ua
+  print dnl_lsb
+  print min_step_lsb
+  print carry_dnl_lsb
+end
 .endc
 .end

@@ -27,7 +27,7 @@ optran 1 1 1 0 10u 0
 op
 let vs_v = v(vs)
 let vr_v = v(vr)
-let balance_mv = 1e3 * abs(v(vs) - v(vr))
+let balance_mv = 1e3 * (v(vs) - v(vr))
 print balance_mv
 print vs_v
 print vr_v

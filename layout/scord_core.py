@@ -94,12 +94,21 @@ TERM_RES_L = 1.3
 TERM_RES_HEAD = 0.5
 TERM_STACK_X = 3.95
 TERM_STACK_ROWS = 19
-TERM_STACK_COLUMNS = 5
+TERM_STACK_COLUMNS = 3
 TERM_TAP_GAP = 1.0
 TERM_TAP_W = 0.78
-TERM_STRAP_X = 1.65
 TERM_VP_W = 1.0
 TERM_PORT = 10.0
+
+# gate lines rise to the top edge, where the detector takes each one straight on
+TERM_LINE_X = {"GP": -3.95, "GRP": -2.0, "GRN": 2.0, "GN": 3.95}
+TERM_LINE_W = {"GP": 0.9, "GRP": 0.7, "GRN": 0.7, "GN": 0.9}
+TERM_PIN_H = 1.0
+TERM_PIN_TAB = 3.6
+TERM_PIN_VIAS = {"GP": (8, 2), "GRP": (8, 1), "GRN": (8, 1), "GN": (8, 2)}
+TERM_STRAP_X = 2.95
+TERM_STRAP_W = 0.3
+TERM_SHIELD_W = 0.6
 
 # every gate on a bottom plate, the replica's as the pair's, for the same parasitics;
 # plate layers with their overhang beyond the MIM
@@ -143,11 +152,9 @@ def term_half(sheet, side, base):
     return centre, foot
 
 
-def term_row(sheet, base, gates):
-    for side, gate in zip((-1, 1), gates):
+def term_row(sheet, base):
+    for side in (-1, 1):
         centre, foot = term_half(sheet, side, base)
-        stack = side * TERM_STACK_X
-        sheet.port(gate, "Metal2", stack - 0.3, centre - 1.0, stack + 0.3, centre + 1.0)
     sheet.via("Metal1", "Metal3", 0, centre, TERM_STACK_ROWS, 2)
 
     # ptap1 strips above and below the resistors
@@ -156,14 +163,13 @@ def term_row(sheet, base, gates):
     above = foot + TERM_RES_W + 0.2 + TERM_TAP_GAP
     for y in (below, above):
         sheet.device("ptap1", -span / 2, y, w=f"{span:.2f}u", l=f"{TERM_TAP_W}u")
-        for x in (-TERM_STRAP_X, TERM_STRAP_X):
-            sheet.via("Metal1", "Metal2", x, y + TERM_TAP_W / 2, 1, 1)
     return centre, below, above
 
 
 def draw_term(sheet):
-    replica = term_row(sheet, 0, ("GRP", "GRN"))
-    pair = term_row(sheet, TERM_ROW_PITCH, ("GP", "GN"))
+    replica = term_row(sheet, 0)
+    pair = term_row(sheet, TERM_ROW_PITCH)
+    top = TERM_ROW_PITCH + TERM_BLOCK + TERM_GATE_PLATE[1]
 
     # the replica's top plates down to the lower strip
     layer, overhang = TERM_TOP_PLATE
@@ -173,9 +179,35 @@ def draw_term(sheet):
         sheet.via("Metal1", layer, x, tap_y, 2, 3)
         sheet.box(layer, side * (TERM_GAP - overhang), tap_y - 0.82, x, tap_y + 0.82)
 
-    # vss straps across both rows, vp strap on the axis
+    # Every gate line leaves from the top corner of its couplers' bottom plate
+    # on a Metal5 tab, so the pair's RF gate current crosses no long line and
+    # the replica's lines start above their own row.
+    layer, overhang = TERM_GATE_PLATE
+    replica_top = TERM_BLOCK + overhang
+    for name, x in TERM_LINE_X.items():
+        half = TERM_LINE_W[name] / 2
+        side = 1 if x > 0 else -1
+        rows, columns = TERM_PIN_VIAS[name]
+        plate_top = top if name in ("GP", "GN") else replica_top
+        foot = plate_top - TERM_PIN_TAB
+        sheet.box(layer, x - side * half, foot, side * (TERM_GAP + 0.6), plate_top)
+        sheet.via("Metal2", layer, x, (foot + plate_top) / 2, rows, columns)
+        sheet.box("Metal2", x - half, foot, x + half, top)
+        sheet.port(name, "Metal2", x - half, top - TERM_PIN_H, x + half, top)
+
+    # vss straps between the pair's and the replica's lines, and a Metal5 shield
+    # where the two rows' gate plates face each other
+    shield = (replica[0] + pair[0]) / 2
     for x in (-TERM_STRAP_X, TERM_STRAP_X):
-        sheet.box("Metal2", x - 0.15, replica[1], x + 0.15, pair[2] + TERM_TAP_W)
+        sheet.box("Metal2", x - TERM_STRAP_W / 2, replica[1], x + TERM_STRAP_W / 2, top)
+        for y in (replica[1], replica[2], pair[1], pair[2]):
+            sheet.via("Metal1", "Metal2", x, y + TERM_TAP_W / 2, 1, 1)
+        sheet.via("Metal2", "Metal5", x, shield, 1, 2)
+        # pads for the minimum-area rules
+        for layer in ("Metal3", "Metal4"):
+            sheet.box(layer, x - 0.4, shield - 0.15, x + 0.4, shield + 0.15)
+    outer = TERM_GAP + TERM_CAP + TERM_GATE_PLATE[1]
+    sheet.box("Metal5", -outer, shield - TERM_SHIELD_W / 2, outer, shield + TERM_SHIELD_W / 2)
     sheet.box("Metal3", -TERM_VP_W / 2, replica[0], TERM_VP_W / 2, pair[0])
     middle = (replica[0] + pair[0]) / 2
     sheet.port("VP", "Metal3", -TERM_VP_W / 2, middle - 1.0, TERM_VP_W / 2, middle + 1.0)
@@ -189,136 +221,201 @@ def draw_term(sheet):
                    max(x1, x2), pair[0] + TERM_PORT / 2)
 
 
-# fingers left to right, A to D are M1 to M4
-# fingers go in twos around a shared drain, so each two is all pair or all replica;
-# eleven twos a side cannot share one centroid exactly, so the pair's sits 0.16 um
-# left of the replica's.
-DET_ROW = "ABCDDCBAABCDDCBAABCDABDCDCBAABCDDCBAABCDDCBA"
+# left column of rfnmos units from the bottom, A to D are M1 to M4 and '-' a
+# dummy. The right column mirrors it with pair and replica swapped, so both
+# share every row and both columns. M1 and M3 centre half a row below the
+# middle and M2 and M4 half a row above, so a vertical gradient moves the pair
+# and the replica alike.
+DET_COLUMN = "-ADCB-"
+DET_SWAP = {"A": "C", "B": "D", "C": "A", "D": "B", "-": "-"}
 DET_GATES = {"A": "GP", "B": "GN", "C": "GRP", "D": "GRN"}
 DET_DRAINS = {"A": "VS", "B": "VS", "C": "VR", "D": "VR"}
 
-DET_PITCH = 0.88
-DET_FINGER_W = 5.0
-DET_GATE_X = 0.59
-DET_STRIP_X = 0.15
-DET_STRAP_Y = {"VS": 1.5, "VR": 3.5}
-DET_STRAP_W = 0.5
-DET_CONTACT_Y = 5.45
-DET_BUS_Y = {"GRP": 6.3, "GP": 7.0, "GN": 7.7, "GRN": 8.4}
-DET_BUS_W = 0.3
-DET_STUB_W = 0.21
-DET_RING_GAP = 1.0
-DET_RING_W = 0.78
-DET_RING_TOP = 9.2
+# two fingers of 27.5 um a device, one a unit; rows share their guard rings.
+# Every finger is its own nqs device in simulation, and the rf benches' cpu time
+# grows with their count.
+DET_FINGER_W = 27.5
+DET_UNIT = {"w": f"{DET_FINGER_W}u", "ws": f"{DET_FINGER_W}u", "l": "0.5u", "ng": 1}
+DET_UNIT_W = DET_FINGER_W + 2.28
+DET_ROW_PITCH = 3.30
+DET_CHANNEL = 5.0
+DET_ARRAY_Y = 5.0
 
-DET_RISER_DX = 7.5
-DET_RISER_W = 0.5
-DET_RISER_BOTTOM = 1.2
-DET_CAP_JOIN_Y = 13.0
-DET_LINE_Y = {"VS": 12.3, "VR": 11.4}
-DET_LINE_W = 0.5
+# inside a unit, from its outer corner: gate centre, strips, ring band, gate ring corner
+DET_GATE_AT = (DET_UNIT_W / 2, 1.84)
+DET_STRIP_Y = {"S": 1.40, "D": 2.28}
+DET_STRIP_END = 1.5
+DET_BAND_Y = 0.19
+DET_RING_X = 0.19
+DET_GATE_VIA = (DET_UNIT_W - 1.06, 0.86, 2.82)
+DET_GATE_VIA_SHIFT = 0.45
+
+# gate trunks in the channel, under their pins on the bottom edge
+DET_TRUNK_X = {"GP": -3.95, "GRP": -2.0, "GRN": 2.0, "GN": 3.95}
+DET_TRUNK_W = 0.8
+DET_PIN_W = 1.0
+DET_STUB_W = 0.4
+
+# outer lines beside each column, distance from the unit's outer edge
+DET_LINE_DX = {"VS": 1.2, "VR": 2.4, "VSS": 3.9}
+DET_LINE_W = {"VS": 0.6, "VR": 0.6, "VSS": 1.4}
+DET_STRAP_W = 1.2
+DET_HALF = max(25.2, DET_CHANNEL + DET_UNIT_W + DET_LINE_DX["VSS"] + DET_LINE_W["VSS"] / 2 + 0.5)
+
+DET_CAP = 22.0
+DET_CAP_GAP = 5.2
+DET_CAP_TAB_X = 6.0
+DET_CAP_TIE_X = 20.0
+DET_RISER_X = 1.0
+DET_RISER_W = 0.6
+
+# loads at a 3 um pitch, a dummy at each end
+DET_RES_ORDER = "- VS VR VR VS -"
 DET_RES_PITCH = 3.0
 DET_RES_W = 2.0
 DET_RES_L = 17.0
-DET_RES_Y = 13.8
-DET_RES_ORDER = "VS VR VR VS"
-DET_CAP = 22.0
-DET_CAP_Y = 12.0
-DET_CAP_GAP = 9.6
-DET_CAP_TAP_DX = 16.0
+DET_RES_LINE_W = 0.5
+DET_VDD_W = 1.5
+
+
+def det_unit(sheet, side, y0, name):
+    """One rfnmos unit, outer corner at x = side * (channel + unit width), y0."""
+    outer = side * (DET_CHANNEL + DET_UNIT_W)
+
+    def at(u):
+        return outer - side * u
+
+    sheet.device("rfnmos", outer, y0, 0 if side < 0 else 180, side > 0, **DET_UNIT)
+
+    # strips out to their lines
+    drains = "VSS" if name == "-" else DET_DRAINS[name]
+    for strip, net in (("S", "VSS"), ("D", drains)):
+        y = y0 + DET_STRIP_Y[strip]
+        line = at(-DET_LINE_DX[net])
+        sheet.box("Metal2", at(DET_STRIP_END), y - 0.1, line, y + 0.1)
+        sheet.via("Metal2", "Metal3", line, y, 1, 2)
+
+    if name == "-":
+        # dummy gate ring onto the guard ring
+        sheet.box("Metal1", at(0.03), y0 + 1.64, at(1.01), y0 + 2.04)
+        return None
+    sheet.finger(name, at(DET_GATE_AT[0]), y0 + DET_GATE_AT[1])
+
+    # gate ring up to a stub on Metal3 along the ring's band, over to its
+    # trunk; four vias a level, since the vias dominate the gate resistance
+    u, low, high = DET_GATE_VIA
+    x, y = at(u - DET_GATE_VIA_SHIFT), y0 + (low if side < 0 else high)
+    trunk = DET_TRUNK_X[DET_GATES[name]]
+    sheet.via("Metal1", "Metal3", x, y, 1, 4)
+    sheet.box("Metal2", x - 0.75, y - 0.145, x + 0.75, y + 0.145)
+    sheet.wire("Metal3", x, y, trunk, y, DET_STUB_W)
+    sheet.via("Metal2", "Metal3", trunk, y, 1, 2)
+    return DET_GATES[name], y
 
 
 def draw_det(sheet):
-    fingers = "-" + DET_ROW + "-"
-    width = DET_PITCH * len(fingers) + 2 * DET_STRIP_X
-    centre = width / 2
-    strip = [DET_PITCH * k + DET_STRIP_X for k in range(len(fingers) + 1)]
+    rows = len(DET_COLUMN)
+    top = DET_ARRAY_Y + (rows - 1) * DET_ROW_PITCH + 3.68
+    bands = [DET_ARRAY_Y + row * DET_ROW_PITCH + DET_BAND_Y for row in range(rows + 1)]
+    lines = {net: DET_CHANNEL + DET_UNIT_W + dx for net, dx in DET_LINE_DX.items()}
 
-    # fingers on one shared diffusion, dummies at the ends
-    for index, name in enumerate(fingers):
-        x = DET_PITCH * index
-        sheet.device("nmos", x, 0, w=f"{DET_FINGER_W}u", l="0.5u", ng=1)
-        gate = x + DET_GATE_X
-        sheet.box("GatPoly", gate - 0.25, DET_FINGER_W, gate + 0.25, DET_CONTACT_Y + 0.2)
-        sheet.box("Cont", gate - 0.08, DET_CONTACT_Y - 0.08, gate + 0.08, DET_CONTACT_Y + 0.08)
-        if name == "-":
-            outer = strip[0] if index == 0 else strip[-1]
-            sheet.box("Metal1", outer - 0.08, DET_FINGER_W, outer + 0.08, DET_CONTACT_Y + 0.13)
-            sheet.box("Metal1", min(outer, gate) - 0.105, DET_CONTACT_Y - 0.13,
-                      max(outer, gate) + 0.105, DET_CONTACT_Y + 0.13)
-            continue
-        sheet.finger(name, gate, DET_FINGER_W / 2)
-        bus = DET_BUS_Y[DET_GATES[name]]
-        sheet.box("Metal1", gate - DET_STUB_W / 2, DET_CONTACT_Y - 0.13,
-                  gate + DET_STUB_W / 2, bus + 0.145)
-        sheet.via("Metal1", "Metal2", gate, bus, rows=1, columns=1)
+    # two mirrored columns of units
+    reach = {net: 0.0 for net in DET_TRUNK_X}
+    for row, left in enumerate(DET_COLUMN):
+        y0 = DET_ARRAY_Y + row * DET_ROW_PITCH
+        for side, name in ((-1, left), (1, DET_SWAP[left])):
+            stub = det_unit(sheet, side, y0, name)
+            if stub:
+                reach[stub[0]] = max(reach[stub[0]], stub[1])
 
-    # sources down to the ring, drains up to their straps
-    bottom = -DET_RING_GAP - DET_RING_W
-    for k, x in enumerate(strip):
-        if k % 2 == 1 or k in (0, len(fingers)):
-            sheet.box("Metal1", x - 0.08, bottom + 0.3, x + 0.08, 0)
-            continue
-        net = DET_DRAINS[fingers[k]]
-        sheet.box("Metal1", x - 0.105, DET_STRAP_Y[net] - 0.145, x + 0.105, DET_STRAP_Y[net] + 0.145)
-        sheet.via("Metal1", "Metal2", x, DET_STRAP_Y[net], rows=1, columns=1)
-    for net, y in DET_STRAP_Y.items():
-        sheet.wire("Metal2", strip[2] - 0.2, y, strip[-3] + 0.2, y, DET_STRAP_W)
+    # guard rings tied to the source lines at every band
+    for side in (-1, 1):
+        for y in bands:
+            sheet.wire("Metal1", side * (DET_CHANNEL + DET_UNIT_W - DET_RING_X), y, side * lines["VSS"], y, 0.32)
+            sheet.via("Metal1", "Metal3", side * lines["VSS"], y, 1, 1)
+            sheet.box("Metal2", side * lines["VSS"] - 0.3, y - 0.145, side * lines["VSS"] + 0.3, y + 0.145)
 
-    # gate buses, ports at the left
-    left = -DET_RING_GAP - DET_RING_W - 1.2
-    for net, y in DET_BUS_Y.items():
-        sheet.wire("Metal2", left, y, width - left, y, DET_BUS_W)
-        sheet.port(net, "Metal2", left, y - DET_BUS_W / 2, left + 0.6, y + DET_BUS_W / 2)
+    # source lines, strapped below and above the array
+    bottom_strap, top_strap = 2.4, top + 1.6
+    for side in (-1, 1):
+        x = side * lines["VSS"]
+        sheet.wire("Metal3", x, bottom_strap, x, top_strap, DET_LINE_W["VSS"])
+        for y in (bottom_strap, top_strap):
+            sheet.via("Metal3", "Metal4", x, y, 3, 3)
+    # fed at both ends of both straps, so the two columns see the same drop
+    for y in (bottom_strap, top_strap):
+        sheet.wire("Metal4", -DET_HALF, y, DET_HALF, y, DET_STRAP_W)
+        for edge in (-DET_HALF, DET_HALF - 1.0):
+            sheet.port("VSS", "Metal4", edge, y - DET_STRAP_W / 2, edge + 1.0, y + DET_STRAP_W / 2)
 
-    # ptap1 guard ring tied to VSS
-    ring_left, ring_right = -DET_RING_GAP - DET_RING_W, width + DET_RING_GAP
-    span = ring_right + DET_RING_W - ring_left
-    for y in (bottom, DET_RING_TOP):
-        sheet.device("ptap1", ring_left, y, w=f"{span:.2f}u", l=f"{DET_RING_W}u")
-        sheet.box("Metal1", ring_left + 0.14, y + 0.14, ring_left + span - 0.14, y + DET_RING_W - 0.14)
-    side = DET_RING_TOP - (bottom + DET_RING_W)
-    for x in (ring_left, ring_right):
-        sheet.device("ptap1", x, bottom + DET_RING_W, w=f"{DET_RING_W}u", l=f"{side:.2f}u")
-        sheet.box("Metal1", x + 0.14, bottom + 0.14, x + DET_RING_W - 0.14, DET_RING_TOP + DET_RING_W - 0.14)
-    sheet.port("VSS", "Metal1", ring_left + 0.14, bottom + 0.14, ring_left + 2.0, bottom + DET_RING_W - 0.14)
+    # gate trunks from the bottom edge, pins there
+    for net, x in DET_TRUNK_X.items():
+        sheet.wire("Metal2", x, 0.5, x, reach[net], DET_TRUNK_W)
+        sheet.port(net, "Metal2", x - DET_PIN_W / 2, 0, x + DET_PIN_W / 2, 1.0)
 
-    # risers to the loads and caps, mirrored about the centre
-    risers = {"VS": centre - DET_RISER_DX, "VR": centre + DET_RISER_DX}
-    for net, x in risers.items():
-        sheet.wire("Metal3", x, DET_RISER_BOTTOM, x, DET_CAP_JOIN_Y, DET_RISER_W)
-        sheet.via("Metal2", "Metal3", x, DET_STRAP_Y[net], rows=1, columns=2)
-        sheet.via("Metal2", "Metal3", x, DET_LINE_Y[net], rows=1, columns=2)
-        sheet.port(net, "Metal3", x - DET_RISER_W / 2, DET_CAP_JOIN_Y - 2.5,
-                   x + DET_RISER_W / 2, DET_CAP_JOIN_Y - 1.5)
+    # drain lines, joined across above the top strap, ports at the edges
+    joins = {"VS": top + 3.2, "VR": top + 4.6}
+    first_drain = DET_ARRAY_Y + DET_ROW_PITCH + DET_STRIP_Y["D"]
+    for net, y in joins.items():
+        for side in (-1, 1):
+            x = side * lines[net]
+            sheet.wire("Metal3", x, first_drain, x, y, DET_LINE_W[net])
+            sheet.via("Metal3", "Metal4", x, y, 2, 2)
+        toward = -1 if net == "VS" else 1
+        sheet.wire("Metal4", toward * DET_HALF, y, -toward * lines[net], y, 0.8)
+        edge = toward * DET_HALF
+        sheet.port(net, "Metal4", min(edge, edge - toward), y - 0.4, max(edge, edge - toward), y + 0.4)
 
-    # loads interleaved, each as two parallel halves
-    first = centre - (DET_RES_PITCH * 3 + DET_RES_W) / 2
-    for index, net in enumerate(DET_RES_ORDER.split()):
+    # filter caps, top plate down to its join, bottom plate to the top strap
+    cap_y = top + 7.0
+    for net, toward in (("VS", -1), ("VR", 1)):
+        inner = toward * DET_CAP_GAP / 2
+        sheet.device("cmim", min(inner, inner + toward * DET_CAP), cap_y, w=f"{DET_CAP}u", l=f"{DET_CAP}u")
+        tab = toward * DET_CAP_TAB_X
+        sheet.via("Metal4", "TopMetal1", tab, joins[net], 1, 1)
+        sheet.box("TopMetal1", tab - 0.82, joins[net] - 0.82, tab + 0.82, cap_y + 1.0)
+        tie = toward * DET_CAP_TIE_X
+        sheet.via("Metal4", "Metal5", tie, top_strap, 2, 2)
+        sheet.box("Metal5", tie - 0.5, top_strap - 0.3, tie + 0.5, cap_y)
+
+    # risers between the caps up to the load lines
+    res_y = cap_y + DET_CAP + 0.6 + 4.0
+    load_lines = {"VS": res_y - 2.6, "VR": res_y - 1.5}
+    for net, toward in (("VS", -1), ("VR", 1)):
+        x = toward * DET_RISER_X
+        sheet.wire("Metal3", x, joins[net], x, load_lines[net], DET_RISER_W)
+        sheet.via("Metal3", "Metal4", x, joins[net], 2, 2)
+        sheet.via("Metal2", "Metal3", x, load_lines[net], 1, 2)
+
+    # loads, each head down to its line; dummies shorted over their bodies
+    order = DET_RES_ORDER.split()
+    first = -(DET_RES_PITCH * (len(order) - 1) + DET_RES_W) / 2
+    spread = {"VS": 0.0, "VR": 0.0}
+    for index, net in enumerate(order):
         x = first + DET_RES_PITCH * index
-        sheet.device("rppd", x, DET_RES_Y, w=f"{DET_RES_W}u", l=f"{DET_RES_L}u")
         middle = x + DET_RES_W / 2
-        sheet.box("Metal1", middle - 0.25, DET_LINE_Y[net] - 0.25, middle + 0.25, DET_RES_Y - 0.13)
-        sheet.via("Metal1", "Metal2", middle, DET_LINE_Y[net], rows=1, columns=2)
-    for net, x in risers.items():
-        reach = centre + (DET_RES_PITCH * 1.5) * (1 if net == "VS" else -1)
-        sheet.wire("Metal2", x, DET_LINE_Y[net], reach, DET_LINE_Y[net], DET_LINE_W)
-    top = DET_RES_Y + DET_RES_L
-    sheet.port("VDD", "Metal1", first, top + 0.13, first + DET_RES_PITCH * 3 + DET_RES_W, top + 0.6)
+        sheet.device("rppd", x, res_y, w=f"{DET_RES_W}u", l=f"{DET_RES_L}u")
+        if net == "-":
+            for y in (res_y - 0.28, res_y + DET_RES_L + 0.28):
+                sheet.via("Metal1", "Metal2", middle, y, 1, 3)
+            sheet.wire("Metal2", middle, res_y - 0.28, middle, res_y + DET_RES_L + 0.28, 0.5)
+            continue
+        y = load_lines[net]
+        sheet.box("Metal1", middle - 0.25, y - 0.25, middle + 0.25, res_y - 0.13)
+        sheet.via("Metal1", "Metal2", middle, y, 1, 2)
+        spread[net] = max(spread[net], abs(middle))
+    for net, y in load_lines.items():
+        sheet.wire("Metal2", -spread[net], y, spread[net], y, DET_RES_LINE_W)
 
-    # filter caps, top plate to the riser, bottom plate down to the ring
-    for net, x in risers.items():
-        toward = 1 if net == "VS" else -1
-        edge = centre - toward * DET_CAP_GAP
-        origin = edge - DET_CAP if net == "VS" else edge
-        sheet.device("cmim", origin, DET_CAP_Y, w=f"{DET_CAP}u", l=f"{DET_CAP}u")
-        sheet.via("Metal3", "TopMetal1", x, DET_CAP_JOIN_Y, rows=2, columns=2)
-        plate = edge - toward * 0.29
-        sheet.box("TopMetal1", plate, DET_CAP_JOIN_Y - 1.0, x + toward * 1.0, DET_CAP_JOIN_Y + 1.0)
-        tap = centre - toward * DET_CAP_TAP_DX
-        tap_y = DET_RING_TOP + DET_RING_W / 2
-        sheet.via("Metal1", "Metal5", tap, tap_y, rows=2, columns=2)
-        sheet.box("Metal5", tap - 0.5, tap_y - 0.3, tap + 0.5, DET_CAP_Y)
+    # supply bar over the top heads, port along its whole length
+    head = res_y + DET_RES_L + 0.13
+    span = DET_RES_PITCH * (len(order) - 1) + DET_RES_W
+    sheet.box("Metal1", first, head, first + span, head + 0.8)
+    for index, net in enumerate(order):
+        if net != "-":
+            sheet.via("Metal1", "Metal2", first + DET_RES_PITCH * index + DET_RES_W / 2, head + 0.4, 1, 3)
+    sheet.box("Metal2", first, head, first + span, head + DET_VDD_W)
+    sheet.port("VDD", "Metal2", first, head, first + span, head + DET_VDD_W)
 
 
 # sink units by bit, top row first (m is the fixed path to VS, . a dummy)

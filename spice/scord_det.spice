@@ -1,9 +1,14 @@
 .subckt scord_det VDD VSS GP GN GRP GRN VS VR
-* pair and replica, w*l = 27.5 um^2 for 0.74 mV sigma(vt)
-xm1 VS GP VSS VSS sg13_lv_nmos w=55u l=0.5u ng=11
-xm2 VS GN VSS VSS sg13_lv_nmos w=55u l=0.5u ng=11
-xm3 VR GRP VSS VSS sg13_lv_nmos w=55u l=0.5u ng=11
-xm4 VR GRN VSS VSS sg13_lv_nmos w=55u l=0.5u ng=11
+* pair and replica, w*l = 27.5 um^2 for 0.74 mV sigma(vt); the kit's rf
+* model (nqs, gate resistance) on all four, since the replica must track the
+* pair's dc point, and each is drawn as two rfnmos fingers
+* the vp generator's finger must keep this finger width, because at equal vgs
+* and vds the kit's model gives a 27.5 um finger 80 % more current per um
+* than a 5 um one
+xm1 VS GP VSS VSS sg13_lv_nmos w=55u l=0.5u ng=2 rfmode=1
+xm2 VS GN VSS VSS sg13_lv_nmos w=55u l=0.5u ng=2 rfmode=1
+xm3 VR GRP VSS VSS sg13_lv_nmos w=55u l=0.5u ng=2 rfmode=1
+xm4 VR GRN VSS VSS sg13_lv_nmos w=55u l=0.5u ng=2 rfmode=1
 
 * loads, vs near vdd - 0.3 v at zero input
 xrls VDD VS VSS rppd w=4u l=17u

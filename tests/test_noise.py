@@ -15,6 +15,7 @@ onoise_total_n.xdut.xdet.xm1.nsg13_lv_nmos_flicker = 0.0000000000e+00
 onoise_total_n.xdut.xdet.xm1.nsg13_lv_nmos_flicker = 3.0000000000e-04
 onoise_total_n.xdut.xdet.xm1.nsg13_lv_nmos_idid = 2.0000000000e-04
 onoise_total_rsp_thermal = 1.0000000000e-05
+onoise_total_r.xdut.xloop.rwgrp_thermal = 2.0000000000e-04
 """
 
 
@@ -34,7 +35,7 @@ def test_parts_add_as_squares_and_skip_device_totals(tmp_path):
 
 def test_groups(tmp_path):
     groups = by_group(read_parts(write(tmp_path, LISTING))[0])
-    assert groups["gate_networks"] == pytest.approx(3e-4)
+    assert groups["gate_networks"] == pytest.approx(math.hypot(3e-4, 2e-4))
     assert groups["pair"] == pytest.approx(math.hypot(3e-4, 2e-4))
     assert groups["source"] == pytest.approx(1e-5)
 

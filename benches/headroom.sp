@@ -1,0 +1,203 @@
+scord saturation margins of the bias, the OTA and the DAC at zero input and at the top of the range
+.include spice/scord.spice
+
+* 1 turns on the DAC's probes, whose names exist in its schematic only
+.param dac_probes = 0
+.csparam dac_flag = {dac_probes}
+
+* supply, reference, trim code 32
+vdd VDD 0 {vdd}
+iiref 0 IREF {iref}
+vhi hi 0 {vdd}
+rt0 0 T0 1k
+rt1 0 T1 1k
+rt2 0 T2 1k
+rt3 0 T3 1k
+rt4 0 T4 1k
+rt5 hi T5 1k
+
+* rf source at zero amplitude
+rsp RFP 0 50
+rsn RFN 0 50
+
+xdut VDD 0 RFP RFN IREF T0 T1 T2 T3 T4 T5 OUT scord
+cload OUT 0 2p
+
+* The pair's rectified current is a DC current into the load, so a DC sink at
+* the detector node moves VS, and with it the amplifier and the OTA, exactly as
+* a rise from RF does. The 2fc ripple stays on the detector's cmim.
+isink xdut.xloop.vs 0 dc 0
+
+.control
+* no transient fallback, so a failed operating point stops the run
+optran 1 1 1 0 10u 0
+
+set bias_nmos = ( xmn0 xmnc0 xmnb xmn1 xmnc1 xmnvp )
+set bias_pmos = ( xmp0 xmp2 )
+set ota_nmos = ( xmbn xmbc xmnb xmt xmcb xm1 xm2 xmc1 xmc2 xm6 )
+set ota_pmos = ( xmpb xmpm xmpc xm3 xm4 xm5 )
+set dac_nmos = ( xs0 xs1 xs2 xs3 xs4 xs5 xsm xc0 xc1 xc2 xc3 xc4 xc5 xcm )
+
+setplot new
+set bench = $curplot
+let sink = 0
+let least = vector(2)
+let dac_least = vector(2)
+
+* zero input
+op
+let out_now = v(out)
+set point = $curplot
+setplot $bench
+let out_zero = {$point}.out_now
+destroy $point
+
+* The swing limit is the output at which the OTA's output device xm5 leaves
+* saturation (its Vds down to PSP's vdss). Above it the loop gain collapses and
+* OUT no longer follows VS. The top point lies 0.1 V below it, so xm5 itself
+* never sets the top margin.
+let low = 0
+let high = 1m
+let step = 0
+while step < 20
+  let sink = (low + high) / 2
+  alter isink dc = sink
+  op
+  let out_now = v(out)
+  let output_margin = abs(@n.xdut.xloop.xota.xm5.nsg13_lv_pmos[vds]) - abs(@n.xdut.xloop.xota.xm5.nsg13_lv_pmos[vdss])
+  set point = $curplot
+  setplot $bench
+  let margin_read = {$point}.output_margin
+  if margin_read > 0
+    let low = sink
+  else
+    let high = sink
+  end
+  let out_limit = {$point}.out_now
+  destroy $point
+  let step = step + 1
+end
+
+let target = out_limit - 0.1
+let low = 0
+let high = sink
+let step = 0
+while step < 20
+  let sink = (low + high) / 2
+  alter isink dc = sink
+  op
+  let out_now = v(out)
+  set point = $curplot
+  setplot $bench
+  let out_read = {$point}.out_now
+  if out_read < target
+    let low = sink
+  else
+    let high = sink
+  end
+  destroy $point
+  let step = step + 1
+end
+let sink_top = (low + high) / 2
+
+* least margin of every listed device at both points
+let pass = 0
+while pass < 2
+  let sink = 0
+  if pass > 0
+    let sink = sink_top
+  end
+  alter isink dc = sink
+  op
+  let vs_now = v(xdut.xloop.vs)
+  let out_now = v(out)
+  set point = $curplot
+  setplot $bench
+  let out_read = {$point}.out_now
+  let vs_read = {$point}.vs_now
+  destroy $point
+  if pass > 0
+    let out_top = out_read
+    let vs_top = vs_read
+  end
+
+  let worst = 1
+  set name = none
+  foreach device $bias_nmos
+    let margin = abs(@n.xdut.xloop.xbias.{$device}.nsg13_lv_nmos[vds]) - abs(@n.xdut.xloop.xbias.{$device}.nsg13_lv_nmos[vdss])
+    if margin < worst
+      let worst = margin
+      set name = xbias.$device
+    end
+  end
+  foreach device $bias_pmos
+    let margin = abs(@n.xdut.xloop.xbias.{$device}.nsg13_lv_pmos[vds]) - abs(@n.xdut.xloop.xbias.{$device}.nsg13_lv_pmos[vdss])
+    if margin < worst
+      let worst = margin
+      set name = xbias.$device
+    end
+  end
+  foreach device $ota_nmos
+    let margin = abs(@n.xdut.xloop.xota.{$device}.nsg13_lv_nmos[vds]) - abs(@n.xdut.xloop.xota.{$device}.nsg13_lv_nmos[vdss])
+    if margin < worst
+      let worst = margin
+      set name = xota.$device
+    end
+  end
+  foreach device $ota_pmos
+    let margin = abs(@n.xdut.xloop.xota.{$device}.nsg13_lv_pmos[vds]) - abs(@n.xdut.xloop.xota.{$device}.nsg13_lv_pmos[vdss])
+    if margin < worst
+      let worst = margin
+      set name = xota.$device
+    end
+  end
+  let least[pass] = worst
+  if pass > 0
+    set top_device = $name
+  else
+    set zero_device = $name
+  end
+
+  if dac_flag > 0.5
+    let worst = 1
+    set name = none
+    foreach device $dac_nmos
+      let margin = abs(@n.xdut.xloop.xdac.{$device}.nsg13_lv_nmos[vds]) - abs(@n.xdut.xloop.xdac.{$device}.nsg13_lv_nmos[vdss])
+      if margin < worst
+        let worst = margin
+        set name = xdac.$device
+      end
+    end
+    let dac_least[pass] = worst
+    if pass > 0
+      set dac_top_device = $name
+    else
+      set dac_zero_device = $name
+    end
+  end
+  let pass = pass + 1
+end
+
+let out_zero_v = out_zero
+let out_limit_v = out_limit
+let out_top_v = out_top
+let vs_top_v = vs_top
+let sink_top_ua = 1e6 * sink_top
+let sat_margin_zero_mv = 1e3 * least[0]
+let sat_margin_top_mv = 1e3 * least[1]
+let sat_margin_mv = 1e3 * vecmin(least)
+print out_zero_v out_limit_v out_top_v vs_top_v sink_top_ua
+print sat_margin_zero_mv sat_margin_top_mv sat_margin_mv
+echo "least margin at zero input: $zero_device"
+echo "least margin at the top: $top_device"
+
+if dac_flag > 0.5
+  let dac_margin_zero_mv = 1e3 * dac_least[0]
+  let dac_margin_top_mv = 1e3 * dac_least[1]
+  let dac_margin_mv = 1e3 * vecmin(dac_least)
+  print dac_margin_zero_mv dac_margin_top_mv dac_margin_mv
+  echo "least DAC margin at zero input: $dac_zero_device"
+  echo "least DAC margin at the top: $dac_top_device"
+end
+.endc
+.end
