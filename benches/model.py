@@ -62,7 +62,8 @@ def body(name):
 
 
 def detector(runner):
-    runner.run("model_det", "scord model bench, termination and detector", body("det"))
+    runner.run("model_det", "scord model bench, termination and detector", body("det"),
+               [f".include {TOP}"])
     folder = runner.folder
 
     levels = read_columns(folder / "model_det_levels.txt", 4)

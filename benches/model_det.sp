@@ -24,7 +24,9 @@ rsp sp RFP 50
 rsn sn RFN 50
 
 xbias VDD 0 IREF vp vbn vbnc scord_bias
-xterm 0 RFP RFN vp gp gn grp grn scord_term
+xterm 0 RFP RFN vp tgp tgn tgrp tgrn scord_term
+* the gate routes of the whole circuit, from spice/scord.spice
+xroute tgp tgn tgrp tgrn gp gn grp grn 0 scord_route
 xdet VDD 0 gp gn grp grn vs vr scord_det
 xdac VDD 0 T0 T1 T2 T3 T4 T5 vbn vbnc vs vr scord_dac
 

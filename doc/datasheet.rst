@@ -7,8 +7,9 @@ radio microcontroller. Its output rises in proportion to the input power over
 can level the transmitter and run built-in tests from one ADC reading. A 6-bit current DAC, loaded through the
 trim register ``scord_trim``, trims the zero-input output in production.
 
-The RF pins are AC-coupled to the gates of a pseudo-differential pair of
-sg13_lv NMOS devices. The two 50 Ω halves of the termination run from each
+The RF pins are AC-coupled to the gates of a pseudo-differential pair of the
+PDK's RF NMOS devices, simulated on the PDK's non-quasi-static RF model with
+gate resistance. The two 50 Ω halves of the termination run from each
 gate to the decoupled bias node Vp, so the source sees 100 Ω differential and
 each gate sits at Vp. The drains of the pair are joined, so the odd-order
 currents cancel and the even-order current, mainly α2·v², lowers the detector
@@ -118,10 +119,12 @@ at 1.9 GHz, 2 pF on OUT. Minimum and maximum are over the three corners tt
 ff_hot (ff, bcs, 1.32 V, 85 °C), and typical is tt. Input power is the
 available power of the source.
 
-Every figure below comes from one ``signoff run signoff/scord.toml`` on
-commit 73d25bf, except where the source column names another run. In that run
+Every figure below comes from the ``.ci/run`` on commit a59df86, which runs
+``signoff run`` on every configuration, except where the source column names
+another run. In that run
 the termination, the detector core and the DAC are simulated from their
-extracted netlists (Magic's, with parallel fingers joined), and the bias, the
+extracted netlists (Magic's, with parallel fingers joined and the RF fingers of
+M1 to M4 kept one device each), and the bias, the
 OTA and the amplifier from their schematics. The source column reads
 "extracted" for such rows, "model" for figures of the Verilog-A model, and
 "RTL" or "routed" for the register.
@@ -138,21 +141,21 @@ OTA and the amplifier from their schematics. The source column reads
      - Limit
      - Source
    * - Square-law input range
-     - 29.43
-     - 29.43
-     - 29.47
+     - 29.27
+     - 29.34
+     - 29.40
      - dB
      - ≥ 20, ≥ 25 (stretch)
      - extracted
    * - Bottom of the range, rise 10 dB over the output noise
-     - −34.9
+     - −34.8
      - −32.5
-     - −30.4
+     - −30.3
      - dBm
      - ≤ −30
      - extracted
    * - Top of the range, law error passes 1 dB
-     - −5.4
+     - −5.5
      - −3.1
      - −0.9
      - dBm
@@ -160,64 +163,64 @@ OTA and the amplifier from their schematics. The source column reads
      - extracted
    * - Law error, −30 to −10 dBm
      -
-     - 0.07
-     - 0.11
+     - 0.03
+     - 0.04
      - dB
      - ≤ 1
      - extracted
    * - Output rise at −20 dBm
-     - 14.9
-     - 22.9
-     - 36.2
+     - 15.3
+     - 23.9
+     - 38.2
      - mV
      -
      - extracted
    * - Output rise at −10 dBm
-     - 149
-     - 228
-     - 358
+     - 153
+     - 239
+     - 379
      - mV
      -
      - extracted
    * - Output noise, zero input, 1 kHz to 1 GHz
-     - 376
-     - 409
-     - 436
+     - 404
+     - 430
+     - 452
      - µV rms
      -
      - extracted
    * - Envelope response at 15 MHz, −20 dBm
-     - −1.83
-     - −1.44
-     - −1.08
+     - −1.72
+     - −1.30
+     - −0.92
      - dB
      - ≥ −3
      - extracted
    * - 2fm over 4fm, two tones of −20 dBm, fm = 1 MHz
-     - 63.0
-     - 79.2
-     - 79.2
+     - 70.0
+     - 70.0
+     - 77.7
      - dB
      - ≥ 25
      - extracted
    * - Response drop at 10.5 GHz against 1.9 GHz, −20 dBm
-     - 0.80
-     - 0.85
-     - 0.93
+     - 2.43
+     - 2.51
+     - 2.66
      - dB
      - ≤ 3 (stretch)
      - extracted
    * - Output pole with 2 pF, from VS to OUT
-     - 18.5
-     - 20.5
-     - 22.9
+     - 18.8
+     - 21.0
+     - 23.4
      - MHz
      - ≥ 15
      - amplifier run
    * - Return loss at 1.9 GHz against 100 Ω
-     - 16.5
+     - 16.3
      -
-     - 17.0
+     - 16.9
      - dB
      - ≥ 15
      - extracted, note 1
@@ -234,29 +237,29 @@ OTA and the amplifier from their schematics. The source column reads
      - Limit
      - Source
    * - Zero-input output less 0.2·VDD, code 32, no mismatch
-     - −0.39
-     - +0.06
-     - +0.93
+     - −0.46
+     - −0.02
+     - +0.83
      - mV
      - ±4
      - extracted
    * - Change of that from 1.08 to 1.32 V
-     - 0.22
-     - 0.34
-     - 0.42
+     - 0.20
+     - 0.31
+     - 0.48
      - mV
      - ≤ 2
      - extracted
    * - Zero-input output before trim, σ of 20 samples
      -
-     - 16.1
+     - 13.5
      -
      - mV
      -
      - extracted
    * - Zero-input output after trim, 20 samples, worst
      -
-     - 0.97
+     - 1.01
      -
      - mV
      - ≤ 2
@@ -264,28 +267,28 @@ OTA and the amplifier from their schematics. The source column reads
    * - After trim at 27 °C and 1.2 V, read at ss_cold and ff_hot, worst
      -
      -
-     - 3.60
+     - 4.76
      - mV
      -
      - extracted
    * - Trim step at OUT around code 32
-     - 1.84
-     - 2.00
-     - 2.20
+     - 1.86
+     - 2.10
+     - 2.40
      - mV
      - 1.5 to 2.5
      - extracted
-   * - Largest DNL of the trim DAC
-     - 0.003
-     - 0.004
-     - 0.004
+   * - Largest |DNL| of the trim DAC, worst of 20 mismatch samples
+     - 0.160
+     - 0.189
+     - 0.220
      - LSB
-     -
+     - ≤ 0.5
      - extracted
    * - Trim step with the register in ``d_cosim``, code 32 to 31
-     - 1.84
-     - 2.00
-     - 2.20
+     - 1.86
+     - 2.10
+     - 2.40
      - mV
      - 1.5 to 2.5
      - extracted
@@ -304,9 +307,9 @@ OTA and the amplifier from their schematics. The source column reads
      - 31
      - extracted
    * - Trim code chosen at tt, 20 samples
-     - 19
+     - 21
      -
-     - 54
+     - 43
      -
      - 1 to 62
      - extracted
@@ -324,22 +327,22 @@ OTA and the amplifier from their schematics. The source column reads
      - Source
    * - Supply current, zero input, IREF excluded
      -
-     - 1.215
+     - 1.312
      -
      - mA
      - ≤ 2.0
      - extracted
    * - Phase margin of the amplifier loop, 2 pF
-     - 78.1
-     - 80.8
-     - 80.8
+     - 68.1
+     - 70.2
+     - 70.6
      - deg
      - ≥ 60
      - extracted
    * - Start-up from a 1 µs supply ramp to a settled output
-     - 0.89
-     - 1.13
-     - 1.40
+     - 0.37
+     - 0.37
+     - 0.44
      - µs
      - ≤ 10
      - extracted
@@ -356,9 +359,9 @@ OTA and the amplifier from their schematics. The source column reads
      - Limit
      - Source
    * - Model rise against transistors at −20 dBm
-     - 0.066
-     - 0.076
-     - 0.086
+     - 0.015
+     - 0.028
+     - 0.035
      - dB
      - ≤ 0.5
      - model
@@ -402,16 +405,17 @@ Notes:
 
 1. Return loss, areas, DRC and LVS come from the drawn cells' own
    configurations (``signoff/scord_term.toml``, ``scord_det.toml`` and
-   ``scord_dac.toml``) in ``.ci/run`` on commit 1af3e79, with the
-   termination extracted on its own.
+   ``scord_dac.toml``) in the same ``.ci/run``, with each cell extracted on
+   its own.
 2. Supply current is specified at tt only. The trim rows are at 27 °C and
    1.2 V, where production trim is taken.
 
 Typical curves
 --------------
 
-The transistor curves are drawn by ``make plots`` on commit 15a3d2d from the
-run named above, and the model curves by ``make records`` on the same commit.
+The transistor curves are drawn by ``make plots`` from the ``.ci/run`` on
+commit a59df86 named above, and the model curves by ``make records`` on a tree
+whose circuit, model and benches are those of commit a59df86.
 
 .. figure:: img/sqlaw_corners.png
 
@@ -451,10 +455,14 @@ Layout
 ------
 
 The termination, the detector core and the DAC are drawn by one klayout.db
-script (``layout/scord_core.py``) from the PDK's PCells. M1 to M4 stand in a
-common-centroid row with dummies and a guard ring, the loads RL are
-interdigitated, and the DAC's units form a common-centroid array with the 32
-fixed units among them. Each cell has zero DRC errors with the PDK's KLayout
+script (``layout/scord_core.py``) from the PDK's PCells. M1 to M4 are the
+PDK's RF MOS device (``rfnmos``), two 27.5 um fingers each, in two mirrored
+columns with pair and replica swapped, a dummy at each end and a guard ring
+around every finger. Their sources run on a bus of their own, strapped at both
+ends. The loads RL are interdigitated with a dummy at each end, and the DAC's
+units form a common-centroid array with the 32 fixed units among them. The
+gate pins of the termination's top edge and the detector's bottom edge face
+each other in the same order (GP, GRP, GRN, GN). Each cell has zero DRC errors with the PDK's KLayout
 deck and matches its schematic in LVS, and the areas and tie distances below
 are from the run of note 1 under Electrical characteristics.
 
@@ -468,8 +476,8 @@ are from the run of note 1 under Electrical characteristics.
      - 41,567 µm²
      - no N+
    * - scord_det
-     - 2,345 µm²
-     - 5.1 µm
+     - 6,267 µm²
+     - 1.5 µm
    * - scord_dac
      - 11,369 µm²
      - 14.4 µm
@@ -602,8 +610,10 @@ Records made with the model
 ---------------------------
 
 Sweeps too long for CI run on the model, with the parameters that the model
-bench fits at each corner (``make records``, commit 15a3d2d). The figures
-below come from the model.
+bench fits at each corner (``make records`` on commit a59df86's circuit, with
+the model bench's detector run taking the gate routes of the wiring file). The
+transistor figures in the last column are from the ``.ci/run`` on commit
+a59df86 (sqlaw, twotone and highband rows, extracted core on the RF model).
 
 .. list-table::
    :header-rows: 1
@@ -612,28 +622,33 @@ below come from the model.
      - tt
      - ss_cold
      - ff_hot
-     - transistors
+     - transistors (tt, ss_cold, ff_hot)
    * - Top of the range, −40 to +5 dBm in 0.5 dB steps
-     - −2.9 dBm
-     - −4.7 dBm
-     - −1.1 dBm
-     - −3.1, −5.4, −0.9 dBm
+     - −3.0 dBm
+     - −4.9 dBm
+     - −1.2 dBm
+     - −3.1, −5.5, −0.9 dBm
    * - 2fm over 4fm, spectrum to 10·fm
-     - 67.1 dB
-     - 56.8 dB
-     - 83.0 dB
-     - 79.2, 63.0, 77.1 dB
+     - 73.0 dB
+     - 58.7 dB
+     - 85.0 dB
+     - 70.0, 75.3, 77.7 dB
    * - Response drop at 10.5 GHz, sweep from 0.5 to 12 GHz
-     - 0.83 dB
-     - 0.90 dB
-     - 0.78 dB
-     - 0.85, 0.93, 0.80 dB
+     - 1.69 dB
+     - 1.81 dB
+     - 1.60 dB
+     - 2.51, 2.66, 2.43 dB
 
 The model holds only the α2 and α4 terms and a smooth swing limit, so the top
-of its range lies within 0.7 dB of the transistors' but its 4fm product
-differs by up to 12 dB. Use it for the law and the bandwidths, not for the
-spectrum's small products. The model does not hold the couplers' high-pass
-below 0.5 GHz, the output noise or the offset.
+of its range lies within 0.6 dB of the transistors' but its 4fm product
+differs by up to 17 dB. Use it for the law, not for the spectrum's small
+products. Its 10.5 GHz drop is 0.8 to 0.9 dB less than the transistors': the
+model bench fits one pole to the gate drive that it reads at the detector's
+pins (14.2 to 15.4 GHz over the corners), and the RF device's own gate
+resistance and non-quasi-static charge lie inside the device, beyond those
+pins. Read the high-band response from the transistor column. The model does
+not hold the couplers' high-pass below 0.5 GHz, the output noise or the
+offset.
 
 Application information
 -----------------------

@@ -87,7 +87,11 @@ is then 59.3 dB at 0.22 V output at tt and 54 to 56 dB at ff_hot and at ss
 with bcs passives, 85 °C and 1.08 V (plain ngspice runs of the OTA loaded with
 R2 and Ro), short of the plan's 60 dB. The closed-loop error this leaves is a
 gain error common to every input level, so it moves the responsivity and not
-the law error.
+the law error. After the headroom work below (wider mirror and second stage,
+nb at a quarter of its density) the open-loop gain at OUT = 0.2·VDD is
+62.4 dB at tt, 59.8 dB at ff_hot, 59.5 dB with ff, bcs, 85 °C and 1.08 V and
+62.0 dB with tt and bcs (plain ngspice runs of the stability deck's circuit,
+OTAOUT over INP − INN at 1 Hz).
 
 Phase margin read through a wrapped phase
 -----------------------------------------
@@ -203,7 +207,9 @@ scratch copy). ``scord.netlist`` joins parallel fingers into one device with
 its widths, junction areas and perimeters summed, as LVS does, and drops the
 shorted dummies; every extracted capacitor is kept. The configurations of the
 drawn cells sign off that joined netlist, so LVS and the capacitance check
-run on it, and the whole circuit simulates the same file.
+run on it, and the whole circuit simulates the same file. RF fingers
+(``rfmode=1``) are the exception and stay one device each (see "Pair on the RF
+device").
 
 Layout
 ------
@@ -247,9 +253,10 @@ the 10 us limit, so the fault was not caught. At a twentieth of its width it
 reads 11.7 us at tt and 18.0 us at ss_cold, and 6.9 us at ff_hot, where it
 passes (the faults check of the ``.ci/run`` on commit 074cc03).
 
-An exact common centroid is not possible for M1 to M4 with eleven drain-sharing
-fingers each in one row. The pair's centroid sits 0.16 um from the replica's,
-on a 41 um row.
+The first drawn core put M1 to M4 in one row of eleven drain-sharing fingers
+each, where an exact common centroid is not possible: the pair's centroid sat
+0.16 um from the replica's and the second moments were 128.25 and 121.49 um².
+The core is now two mirrored columns (see "Pair on the RF device" below).
 
 Crossings
 ---------
@@ -397,3 +404,295 @@ Register floorplan
 The first floorplan of ``scord_trim`` put the core's lower edge at 20.16 um,
 off the rows' grid, and the flow moved it to 22.68 um with a warning
 (IFP-0028). The core area now starts at 22.68 um.
+
+Pair on the RF device
+---------------------
+
+M1 to M4 were the kit's plain MOS model, which is quasi-static and has no gate
+resistance. They are now the kit's RF device: ``rfmode=1`` in the schematic,
+and ``rfnmos`` PCells in the drawing. Magic's own netlist of the drawn core
+carries no ``rfmode``. The sign-off command adds ``rfmode=1`` to every
+extracted MOS whose gate is an RF gate in the schematic, so the drawing is
+checked apart: a layout test places each recorded gate finger of M1 to M4
+inside an ``rfnmos`` PCell and inside no other transistor. Each PCell draws one
+finger (``ng=1``), its gate contacted at both ends through its gate ring, and
+``scord.netlist`` keeps RF fingers one device each, so the simulated netlist
+holds exactly the drawn PCells.
+
+The kit's RF model depends on ``ng`` beyond scaling (the charge length gains
+40 nm below three fingers, and the gate resistance is divided by ``ng``), so
+joined and single fingers are not the same device. With the first drawn core
+(eleven 5 um fingers a device) and ``rfmode=1``, the 10.5 GHz drop at tt was
+2.10 dB with each device joined into ``ng=11``, 1.44 dB with the fingers joined
+in twos and 1.34 dB with 44 single fingers (``signoff sim signoff/scord.toml
+highband --corner tt`` on scratch copies of the extracted netlist).
+
+Fingers, CPU time and the Vp generator
+--------------------------------------
+
+Each RF finger is its own non-quasi-static PSP device in ngspice. With 44
+single fingers the sqlaw bench at tt took 873 s of analysis time over 268,192
+time points, against 218 s before and the plan's 6 min. At the same width and
+length a device (55 um by 0.5 um) the core was redrawn twice, with these
+figures from ``signoff sim`` of the whole circuit on the extracted core, each
+with a bias of its time and before the gate-route estimates:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fingers a device
+     - sqlaw analysis time, tt
+     - 10.5 GHz drop, tt / ss_cold / ff_hot
+     - Gate wiring a gate
+   * - eleven of 5 um
+     - 873 s
+     - 1.64 / 1.77 / 1.55 dB
+     - 67 to 68 fF
+   * - four of 13.75 um
+     - 483 s
+     - 1.70 / 1.82 / 1.61 dB
+     - 46 fF
+   * - two of 27.5 um
+     - 385 s
+     - 2.15 / 2.30 / 2.08 dB
+     - 40 to 41 fF
+
+The core keeps two fingers of 27.5 um. That is still 7 % over the plan's CPU
+time for one RF bench run, which stays open in the pending list. The 10.5 GHz
+drop grows with the finger width, most likely through the model's gate
+resistance, and stays under 3 dB. About 290 s of the 385 s are the rest of the
+circuit at the higher time-point count of the RF model (a two-point fit of the
+runs above, not a measured breakdown).
+
+At equal Vgs and Vds the kit's model gives a 27.5 um finger about 80 % more
+current per um than a 5 um finger (plain ngspice runs of single devices). With
+the Vp generator still one 5 um finger pair, the wider fingers pulled VS at
+zero input from 0.73 V down to 0.61 V (four fingers) and 0.51 V (two fingers)
+at tt. The Vp generator is now one 27.5 um finger, at the pair's current
+density. It draws 66.5 uA at tt against the plan's 50 uA, which is in the
+pending list.
+
+Bias sinks in triode
+--------------------
+
+Every VBN sink ran 67 to 101 mV into triode at ss_cold, ff_hot and the hot
+low-supply crossing, because VBNC came from a diode at half the unit's W/L,
+and xmn1 carried 17 to 22 % more than the reference. The reference is now a
+cascoded unit whose cascode is diode-connected from the IREF pin, and the pin
+is lifted 0.27 V above VBN by 4 uA through an rppd into a second diode. The pin,
+filtered, is VBNC, so there is no loop and no zero-current state. xmn1 has its
+own cascode and carries 12.5 uA against 12 expected at tt (13.2 at ss_cold).
+Three failures were met on the way:
+
+- With the reference cascode's drain at VBN, the unit's Vgs less its vdss left
+  0.17 V at ff_hot against the cascode's own 0.22 V of vdss, so no VBNC worked.
+  The lift through the resistor fixed this.
+- The 4 um PMOS diodes that turn the unit around dropped 0.63 to 0.67 V, so at
+  1.08 V the cascodes under them had no room. They are eight times wider and
+  run in weak inversion.
+- The lift follows the rppd corner by about ±15 %. At 150 um the cascode of
+  xmn1 kept 18.7 mV at ss, wcs, 85 °C and 1.08 V. At 129 um every bias sink and
+  cascode keeps at least 70 mV at 1.08 V and 85 °C at both resistor corners.
+
+Headroom at 1.08 V and 85 C
+---------------------------
+
+The headroom bench prints the least Vds less vdss over the bias and the OTA,
+at zero input and at the top point, where OUT is 0.1 V below the level at
+which the OTA's output device xm5 leaves saturation. The bench finds that
+level by bisecting a DC current drawn from VS, which stands for the rectified
+current of the pair. The row ``saturation_margin`` holds 50 mV at the three
+corners. Four recorded attempts, each run with ``signoff sim
+signoff/scord.toml headroom`` and ``signoff/scord_crossings.toml``, gave these
+least margins (mV, at the corner or crossing named):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - 1 and 2: bias rebuilt, nb at a quarter of its density, mirror and xm5 twice as wide
+     - 3: input cascodes removed
+     - 4: cascodes kept, vc raised, mirror and xm5 wider again
+   * - tt
+     - 29.5
+     - 104.7
+     - 65.4
+   * - ss_cold
+     - 25.7
+     - 65.6
+     - 57.6
+   * - ff_hot
+     - 36.5
+     - 56.7
+     - 56.7
+   * - ss, bcs, 85 °C, 1.08 V
+     - −19.4
+     - 60.3
+     - −40.4
+   * - ss, wcs, 85 °C, 1.08 V
+     - 18.7
+     - 57.9
+     - −2.2
+   * - ff, bcs, 85 °C, 1.08 V
+     - −0.9
+     - 56.2
+     - −20.3
+   * - ff, bcs, −40 °C, 1.32 V
+     - 18.2
+     - 105.2
+     - 47.3
+
+Only the state after attempt 2 was recorded for the first two. Attempt 1
+(wider PMOS diodes, a quarter of nb's density) brought xm6, the tail and the
+bias copies out of triode, and attempt 2 took the input cascode at ss, bcs,
+85 °C and 1.08 V from −19 to +25 mV at zero input.
+
+Attempt 3 met the row everywhere, but the OTA's open-loop gain fell to 46 to
+51.5 dB, and divider_balance (7.38 mV at ff_hot) and divider_supply_shift
+(2.86 mV with ss, bcs, 85 °C and 1.08 V) were missed. A longer or wider input
+pair did not win back enough gain without losing phase margin (36° with a
+256 um by 2 um pair). Attempt 4 is the design. At 1.08 V and 85 °C about
+0.35 V is left between d1 and the tail, against 0.39 V that the pair and its
+cascode need for 50 mV each, so the crossing row stays in the pending list. A
+folded-cascode first stage is the likely way out. In attempt 4 xmc2 lost 60 mV
+between zero input and the top point before xm5 was widened, because d2 falls
+as xm5 nears its knee.
+
+The DAC's sinks and cascodes are probed by name in a schematic run of the same
+bench, ``signoff sim signoff/scord.toml headroom --corner CORNER --schematic
+--at dac_probes=1`` and the same with ``signoff/scord_crossings.toml``, after
+attempt 4:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Least margin (mV)
+     - Device
+   * - tt
+     - 44.8
+     - xs5, xsm
+   * - ss_cold
+     - 24.3
+     - xsm, xcm
+   * - ff_hot
+     - 5.5
+     - xs5, xsm
+   * - ss, bcs, 85 °C, 1.08 V
+     - −13.6
+     - xs5, xsm
+   * - ff, wcs, −40 °C, 1.32 V
+     - 104.0
+     - xs5, xsm
+   * - ss, wcs, 85 °C, 1.08 V
+     - −61.9
+     - xc5, xcm
+   * - ff, bcs, −40 °C, 1.32 V
+     - 60.5
+     - xs5, xsm
+   * - ff, bcs, 85 °C, 1.08 V
+     - 1.9
+     - xs5, xsm
+   * - tt, wcs
+     - 59.0
+     - xs5, xcm
+   * - tt, bcs
+     - 23.3
+     - xs5, xsm
+
+With VS near 0.51 V at the top point, the fixed units' sink and cascode need
+about 0.56 V, so the DAC's cascodes must be resized. This is in the pending
+list. The DAC's rows (DNL and monotonicity over 20 samples) hold.
+
+The planted start-up fault drew the Vp generator's source a twentieth of its
+width. With the wider source that settles in 3.8 us at tt and 7.3 us at
+ss_cold, within the 10 us limit. A thirtieth read 6.57 us, and a sixtieth or a
+hundredth leave Vp so low that the start-up figure settles at once. The fault
+now draws a fortieth, which reads 19 us at tt and ss_cold. It is caught only
+over a narrow band of widths.
+
+Mismatch rows at one corner
+---------------------------
+
+A row with ``samples`` and no ``corners`` list is simulated at tt only, and
+``signoff sim --corner`` hid this while the rows were written. The DAC's and
+the detector's sample rows list their three corners.
+
+The first version of the DAC bench took its operating points with gmin
+stepping first (``optran 1 1 1``). At ff_hot, sample 1, that settled on a
+false solution at code 1 with VBN at 4e14 V, which read as a zero step and a
+DNL of 1 LSB. The bench now tries a plain Newton step first and prints no
+figure when VBN or VBNC leaves the supply range. The other DC decks still
+start with gmin stepping and have no such check.
+
+The detector's balance limit was first worked out as ±11.5 mV, without the
+mismatch of R1 and with the gain of an earlier bias. The arithmetic beside the
+row now gives ±12.1 mV. The figures passed under both.
+
+Drawing the core
+----------------
+
+The detector's 1×1 Metal1-to-Metal3 via stacks left Metal2 pads of
+0.058 um², under the M2.d minimum, 94 times. Each stack now has a Metal2
+pad of its own. The dummy loads' head vias landed on the VDD bar's via arrays
+(12 V1.b errors), and the bar now has vias over the active loads only. In the
+termination the stacks that tie the Metal5 shield to the VSS straps broke
+M3.d and M4.d and were padded, and widening the replica's gate lines to
+0.9 um put them 0.15 um from the shield stack's Metal2 (M2.b), so they are
+0.7 um wide. After each redraw the sign-off command refuses the old joined
+netlist (108 against 396 fF of Magic's capacitance), so the netlist is
+rebuilt with ``make extracted`` first.
+
+In ngspice's control language, ``{$point}.v(node)`` inside an ``if`` inside
+a ``while`` loop kept the first pass's plot name and stopped the headroom
+bench with an error. The value is read into a plain vector first.
+
+Gate routes and the 10.5 GHz drop
+---------------------------------
+
+The gate routes between the termination and the detector are estimated in
+``spice/scord.spice`` until the macro is drawn, with the cells' own lines and
+vias added in, since both cells are extracted for capacitance only. The first
+estimate was 19 Ohm on GP and GN: the pair's gate line ran 69 um on Metal2
+from the middle of the termination's row, and each detector finger reached its
+trunk through two vias a level. With it, response_10g5 read 2.98, 3.14 and
+2.89 dB at tt, ss_cold and ff_hot in a whole ``signoff run
+signoff/scord.toml`` on the uncommitted tree, over the 3 dB of the stretch row
+at ss_cold. At ss_cold the drop was 2.65 dB with 8 Ohm and 2.87 dB with
+13 Ohm (``signoff sim`` of the highband deck with those values, scratch
+copies).
+
+The pins now come straight off the top corner of each coupler's bottom plate
+through a via stack, each detector finger reaches its stub through four vias a
+level, and the detector's trunks are 0.8 um wide. The estimate is 9 Ohm on GP
+and GN and 29 Ohm on the replica's gates, and response_10g5 reads 2.51, 2.66
+and 2.43 dB (``signoff sim signoff/scord.toml highband`` at each corner, on
+commit a59df86's circuit).
+
+Model bench without the gate routes
+-----------------------------------
+
+The model bench's termination and detector run (``benches/model_det.sp``)
+wired the termination's gate pins straight to the detector's, so the gate
+routes that ``spice/scord.spice`` adds for the whole circuit were missing from
+the model's fit. The fitted input pole read 17.2 GHz at tt and the model's
+10.5 GHz drop 1.33, 1.44 and 1.24 dB at tt, ss_cold and ff_hot, against 2.51,
+2.66 and 2.43 dB on the transistors (``make records`` on commit a59df86). The
+routes are now a subcircuit of their own, ``scord_route`` in
+``spice/scord.spice``, which the whole circuit and the model bench both
+instantiate. The input pole reads 14.9 GHz at tt, and the model's drop 1.69,
+1.81 and 1.60 dB (``make records`` on the tree with the change). The rest,
+about 0.8 dB, is the RF device's own gate resistance and non-quasi-static
+charge, which lie inside the device beyond the pins where the bench reads the
+gate drive; the model's frequency response is left as it is here, and the
+datasheet says to read the high band from the transistors.
+
+Configurations side by side
+---------------------------
+
+Running the five configurations of ``make test`` side by side (make's own
+``-j`` and output sync) cut one ``.ci/run`` from 22 min 22 s to 20 min 8 s,
+since the whole-circuit configuration is the long pole. The register's flow,
+started by the sign-off command under the parent make's jobserver, then
+stopped with no rule for its floorplan's SDC file, and the flow rows gave no
+value. The configurations run one after another again.

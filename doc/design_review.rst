@@ -6,8 +6,10 @@ and a second time, by reading only, after the first plan fixes. Each finding
 below was worked as a concrete failing case. The table keeps the case, its
 severity, the fix and the test or run that covers it. Runs are on the
 schematic unless stated, and named as the sign-off command that made them.
-Figures quoted from the whole run are from ``.ci/run`` on commit 7f7ccc2 in a
-clean clone, which runs ``signoff run`` on both configurations.
+Figures quoted from the whole run in the first two tables are from ``.ci/run``
+on commit 7f7ccc2 in a clean clone, except in R3, R7 and S1, which quote the
+``.ci/run`` on commit a59df86 on the extracted core with the pair on the RF
+device.
 
 First review
 ------------
@@ -43,11 +45,12 @@ First review
      - With 0.35 V of rise at −10 dBm at tt, OUT reached 0.91 to 0.94 V at
        ss_cold, above VDD − 0.25 V, and VS fell below its 0.4 V floor.
      - serious
-     - Rise of 0.23 V at −10 dBm at tt (below the plan's 0.26 V) and G about
-       3.4, so the ×1.6 spread to ss_cold stays inside the swing.
+     - Rise of about 0.23 V at −10 dBm at tt (below the plan's 0.26 V) and
+       G = R2/R1 near 6.8, or R2/(R1 + RL) = 3.55 from the unloaded detector
+       node, so the ×1.6 spread to ss_cold stays inside the swing.
      - Bench sqlaw at every corner prints out_m10_v, vs_zero_v and e_m10_db.
-       At ss_cold OUT(−10 dBm) is 0.574 V, VS at zero input 0.658 V and
-       e(−10 dBm) −0.12 dB. Met.
+       At ss_cold OUT(−10 dBm) is 0.594 V, VS at zero input 0.612 V and
+       e(−10 dBm) −0.04 dB. Met.
    * - R4
      - Noise lifts the bottom of the range above −30 dBm at ff_hot when the
        gate networks and R1, R2 are left out of the budget.
@@ -80,8 +83,9 @@ First review
        0.5 dB agreement limit to the termination's corners.
      - moderate
      - α2 and α4 are fitted against EMF/2 of the real source.
-     - The sqlaw bench fits against EMF/2 already. The model and the row
-       model_agreement are not built yet (pending).
+     - The sqlaw bench and the model bench fit against EMF/2. Row
+       model_agreement (model against transistors at −20 dBm, at most
+       0.5 dB): 0.028, 0.015 and 0.035 dB at tt, ss_cold and ff_hot. Met.
    * - R8
      - CPU: the RF benches at 6 to 8 us per PSP evaluation could take 125 to
        240 core-minutes per CI run.
@@ -118,7 +122,9 @@ Second review
      - Configurations of kind analog for scord_term, scord_det and scord_dac,
        with DRC and LVS, and every transistor bench run with their extracted
        netlists.
-     - Not built yet: the core is not drawn. Listed in the pending list.
+     - Configurations ``scord_term``, ``scord_det`` and ``scord_dac`` sign off
+       DRC, LVS, extraction and a row on each drawn cell, and every whole-circuit
+       bench simulates their extracted netlists. Met.
    * - S2
      - The start-up figure passes while the detector is still unbiased: OUT
        sits at V0 whether or not the gates have reached Vp, so a 1 MOhm gate
@@ -267,3 +273,115 @@ plain ``signoff sim`` runs of the proposed schematic.
      - None.
      - The rows themselves.
 
+
+Review of the landed specification
+----------------------------------
+
+Every row of the specification had signed off on the extracted core (commit
+3e5a007) when the netlists, the layout and the operating points were read
+again, by a reader who had no part in them. The runs named below are from the
+``.ci/run`` on commit a59df86 unless stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 32
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - D1
+     - The pair and the replica ran on the kit's quasi-static MOS model, with no
+       gate resistance, at 0.55 fT at 1.9 GHz and 3 fT at 10.5 GHz. ``signoff
+       sim signoff/scord.toml highband --corner tt --schematic`` gave 0.34 dB;
+       with ``rfmode=1`` on M1 to M4, 2.00 dB, and the rise at 1.9 GHz fell
+       from 23.13 to 22.63 mV.
+     - serious
+     - M1 to M4 carry ``rfmode=1`` in the schematic and are ``rfnmos`` PCells
+       in the drawing, two fingers of 27.5 um a device, each finger its own
+       device in the simulated netlist. A layout test checks that every finger
+       of M1 to M4 is an ``rfnmos`` PCell.
+     - Every RF row on the extracted RF core: response_10g5 2.51, 2.66 and 2.43 dB at tt, ss_cold and ff_hot (0.85, 0.93 and 0.80 dB on the quasi-static model), range 29.3 to 29.4 dB, law error at most 0.045 dB. Met.
+   * - D2
+     - The gate routes between the termination and the detector were in
+       neither extraction, and the wiring file said they were. The
+       termination's gate pins sat 140 um apart in a 12 um channel, the
+       detector's 0.7 um apart at one edge.
+     - serious
+     - The termination brings GP, GRP, GRN and GN to its top edge at −3.95,
+       −2.0, +2.0 and +3.95 um, and the detector takes them on its bottom edge
+       at the same places. ``spice/scord.spice`` holds R and C for each route,
+       with the length, width and layer of each part (9 Ohm on GP and GN,
+       29 Ohm on GRP and GRN, after a first estimate of 19 and 43 Ohm; design
+       notes, "Gate routes and the 10.5 GHz drop"), as a subcircuit
+       ``scord_route`` that the model bench's detector run takes too.
+     - The whole-circuit rows, which simulate the estimates. In the extracted
+       termination GRP couples 0.71 fF to GP and 0.54 fF to RFP (2.02 fF to GP
+       before the Metal5 shield), so the replica gate, 5.8 Ohm to ground
+       through its couplers at 1.9 GHz, picks up about −81 dB of the pair's
+       gate signal. Fixed.
+   * - D3
+     - Every VBN sink ran 67 to 101 mV into triode at ss_cold, ff_hot and the
+       ss, wcs, 85 °C, 1.08 V crossing. VBNC came from a diode at half the
+       unit's W/L, and xmn1 carried 17 to 22 % more than the reference.
+     - moderate
+     - Reference cascode diode-connected from the pin, VBNC the pin lifted by
+       4 uA through an rppd, xmn1 cascoded. xmn1 now carries 12.5 uA against
+       12 expected.
+     - Rows saturation_margin and saturation_margin_crossings (headroom bench).
+       Every bias sink and cascode keeps at least 70 mV at 1.08 V and 85 °C
+       (scratch runs of the headroom deck).
+       The DAC's sinks and cascodes do not (design notes, pending list).
+   * - D4
+     - The OTA sat at the edge of triode at zero input: +1.9 mV on the output
+       sink, +6 and +9 mV on the input cascodes at ss, wcs, 85 °C, 1.08 V, and
+       +15 mV on the input pair at ss_cold.
+     - moderate
+     - nb at a quarter of its density, vc raised, mirror and xm5 wider. Four
+       recorded attempts, in the design notes.
+     - Row saturation_margin: 65.3, 57.6 and 56.7 mV at tt, ss_cold and ff_hot. Met. Row
+       saturation_margin_crossings: missed at four crossings, least
+       −40.5 mV with ss, bcs, 85 °C and 1.08 V; in the pending list with its best figures.
+   * - D5
+     - ``dac_step`` and ``det_balance`` were DC operating points with no
+       mismatch on a capacitance-only netlist, so a scrambled DAC array or a
+       one-sided pair passed (largest step error 1.3e-5 LSB).
+     - serious
+     - The DAC's rows are the largest |DNL| over the 64 codes and the smallest
+       step, over 20 mismatch samples of the extracted block, and the
+       detector's row is VS − VR as mean and 3σ over 20 samples, against a
+       Pelgrom limit of ±12.1 mV stated beside it. Layout tests check the
+       centroid and second moment of the pair against the replica and of each
+       DAC bit against the fixed units, and planted layout faults (an
+       unswapped detector column, five scrambled DAC units) must fail them.
+     - Rows dac_dnl (at most 0.220 LSB), dac_monotonic (smallest step
+       0.780 LSB) and det_balance (−7.09 to +7.42 mV) at the three corners,
+       in ``signoff run`` of the cells' configurations. Met.
+   * - D6
+     - Second moments of 128.25 um² for the pair against 121.49 um² for the
+       replica, M1 fingers at both row ends beside one dummy each, and loads
+       VS VR VR VS with no dummies.
+     - moderate
+     - Two mirrored columns with pair and replica swapped and a dummy at each
+       end, and loads with a dummy at each end.
+     - Layout test: the same centroid and second moments (395.6 and
+       13.6 um²) for the pair and the replica. Fixed.
+   * - D7
+     - All source strips dropped onto the 0.60 um Metal1 guard ring, whose
+       VSS left through one corner pin, for 0.8 to 0.94 mA, and the VDD bar
+       over the loads was 0.47 um.
+     - moderate
+     - A source bus of its own (two Metal3 lines 1.4 um wide, strapped at both
+       ends on Metal4, VSS pins at all four corners), the ring a tie, the VDD
+       bar 1.5 um. Every width is within the current densities of the SG13G2
+       Process Specification, section 2.15. The bus's resistance is estimated
+       in the wiring file.
+     - DRC, LVS and the detector's row in ``signoff run
+       signoff/scord_det.toml``. Fixed.
+   * - D8
+     - Every bench drew 1 MOhm across IREF, which took 0.44 to 0.54 uA of the
+       10 uA reference.
+     - minor
+     - IREF comes from an ideal current source alone.
+     - Every bench. Fixed.
