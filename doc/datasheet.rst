@@ -359,12 +359,12 @@ OTA and the amplifier from their schematics. The source column reads
      - Limit
      - Source
    * - Model rise against transistors at −20 dBm
-     - 0.015
-     - 0.028
-     - 0.035
+     - 0.048
+     - 0.059
+     - 0.067
      - dB
      - ≤ 0.5
-     - model
+     - model, ``.ci/run`` on commit cf48e84
    * - Register bench, failed checks of 41,196
      -
      - 0

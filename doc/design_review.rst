@@ -85,7 +85,9 @@ First review
      - α2 and α4 are fitted against EMF/2 of the real source.
      - The sqlaw bench and the model bench fit against EMF/2. Row
        model_agreement (model against transistors at −20 dBm, at most
-       0.5 dB): 0.028, 0.015 and 0.035 dB at tt, ss_cold and ff_hot. Met.
+       0.5 dB): 0.059, 0.048 and 0.067 dB at tt, ss_cold and ff_hot
+       (``.ci/run`` on commit cf48e84, with the gate routes in the model
+       bench). Met.
    * - R8
      - CPU: the RF benches at 6 to 8 us per PSP evaluation could take 125 to
        240 core-minutes per CI run.

@@ -46,7 +46,11 @@ the schematic", since part of the circuit is still a schematic. The gate
 routes between the termination and the detector carry the R and C estimates
 of `spice/scord.spice`. `signoff/scord.toml` ended in SIGNOFF PASS, and
 `signoff/scord_crossings.toml` in SIGNOFF OPEN, with one row of the pending
-list missed (below).
+list missed (below). model_agreement is from the `.ci/run` on commit cf48e84,
+where the model bench's detector run first takes the gate routes (design
+notes, "Model bench without the gate routes"); on commit a59df86 it read
+0.028, 0.015 and 0.035 dB. Every other row's worst figure and spread over the
+corners, as the sign-off command prints them, are the same in both runs.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -63,7 +67,7 @@ list missed (below).
 | startup: OUT, VR, VS and the four gates settled | ≤ 10 µs | 0.37 µs | 0.39 µs | 0.44 µs | met |
 | supply_current, IREF excluded | ≤ 2.0 mA | 1.31 mA | | | met |
 | response_10g5 (stretch): drop at 10.5 GHz | ≤ 3 dB | 2.51 dB | 2.66 dB | 2.43 dB | met |
-| model_agreement: model against transistors at −20 dBm | ≤ 0.5 dB | 0.028 dB | 0.015 dB | 0.035 dB | met |
+| model_agreement: model against transistors at −20 dBm (`.ci/run` on commit cf48e84) | ≤ 0.5 dB | 0.059 dB | 0.048 dB | 0.067 dB | met |
 | logic_bench: failed checks of the register bench (41,196 checks) | 0 | 0 | | | met |
 | logic_reset: unknown or wrong output bits in the Icarus reset test | 0 | 0 | | | met |
 | flow_setup_slack: routed register, slow and fast corners, 5 % derate | ≥ 0 ns | 11.21 ns | | | met |
@@ -223,7 +227,7 @@ where it has one, its best figure:
 |---|---|---|
 | saturation_margin_crossings, bias and OTA at the crossings | −40.5 mV at ss, bcs, 85 °C, 1.08 V | the plan's 50 mV |
 | dac_saturation, the DAC's sinks and cascodes | −61.9 mV at ss, wcs, 85 °C, 1.08 V (schematic run) | the plan's 50 mV |
-| rf_bench_cpu, one sqlaw run at tt | 385 s of analysis time | the plan's 6 min |
+| rf_bench_cpu, one sqlaw run | 370 s of analysis time at ss_cold in the `.ci/run` on commit cf48e84 | the plan's 6 min |
 | vp_generator_current | 66.5 µA at tt | the plan's 50 µA |
 | rf_device_drawn (tool) | the sign-off command cannot see a pair drawn with the plain MOS device; a layout test stands in | |
 | dc_bench_false_solution | the DC decks other than the DAC's have no check against a false operating point | |
@@ -299,32 +303,42 @@ of their figures, and draws their curves. It takes about 5 minutes.
 
 ## Run time
 
-One whole `.ci/run` on commit a59df86, in a clean clone with an empty HOME and
-a copy of the shared folder beside it, took 22 min 22 s (1342 s) of wall time
-on 8 cores: the short tests, the model's compilation, the layout and its
-extraction, and the five configurations with their planted faults, one
-configuration after another. It ended green, with scord, scord_term,
-scord_det and scord_dac in SIGNOFF PASS and scord_crossings in SIGNOFF OPEN on
-its one pending row, and the lock compared. The run on commit 1af3e79, with
-the pair on the quasi-static model, took 9 min 57 s; the RF model needs finer
-time steps (273,619 time points in sqlaw at tt against 170,965 on commit
-074cc03, by `make cputime`) and more time a step. CI's limit is 30 minutes.
+Whole `.ci/run`s in a clean clone with an empty HOME and a copy of the shared
+folder beside it, on 8 cores: the short tests, the model's compilation, the
+layout and its extraction, and the five configurations with their planted
+faults, one configuration after another. Each ended green, with scord,
+scord_term, scord_det and scord_dac in SIGNOFF PASS and scord_crossings in
+SIGNOFF OPEN on its one pending row, and the lock compared.
 
-ngspice's analysis time for each RF bench at tt, one thread, with the extracted
-core on an otherwise idle machine (`make cputime`, on commit a59df86's
-circuit with the gate routes as a subcircuit of their own):
+| commit | wall time |
+|---|---|
+| a59df86 | 22 min 22 s (1342 s) |
+| cf48e84 | 16 min 42 s (1002 s) |
 
-| bench | analysis time | time points |
-|---|---|---|
-| sqlaw (21 levels and the zero step, 2.42 µs) | 283 s | 273,619 |
-| twotone (1.25 µs) | 103 s | 100,864 |
-| envelope (0.58 µs) | 39 s | 38,056 |
+The two commits simulate the same circuit; what else ran on the machine during
+the first run was not recorded. The run on
+commit 1af3e79, with the pair on the quasi-static model, took 9 min 57 s; the
+RF model needs finer time steps (273,619 time points in sqlaw at tt against
+170,965 on commit 074cc03, by `make cputime`) and more time a step. CI's limit
+is 30 minutes.
 
-In the `.ci/run` above, with the other corners and benches sharing the cores,
-the same runs took 440 s (sqlaw), 163 s (twotone) and 58 s (envelope), and
-highband 107 s. The trim bench runs one operating point for each code it
-tries, about eight per sample. The analysis time is ngspice's own figure for
-the transient analysis (`rusage trantime`).
+ngspice's analysis time for each RF bench, one thread, with the extracted
+core: at tt on an otherwise idle machine (`make cputime`, on commit a59df86's
+circuit with the gate routes as a subcircuit of their own), and at the three
+corners in the `.ci/run` on commit cf48e84, with the other runs sharing the
+cores:
+
+| bench | tt, idle | tt, CI | ss_cold, CI | ff_hot, CI | time points at tt |
+|---|---|---|---|---|---|
+| sqlaw (21 levels and the zero step, 2.42 µs) | 283 s | 313 s | 370 s | 267 s | 273,619 |
+| twotone (1.25 µs) | 103 s | 119 s | 126 s | 107 s | 100,864 |
+| envelope (0.58 µs) | 39 s | 41 s | 45 s | 41 s | 38,056 |
+| highband | | 64 s | 66 s | 59 s | 65,913 |
+
+sqlaw at ss_cold is over the plan's 6 minutes for one RF bench run, which
+stays in the pending list. The trim bench runs one operating point for each
+code it tries, about eight per sample. The analysis time is ngspice's own
+figure for the transient analysis (`rusage trantime`).
 
 ## Tools
 
