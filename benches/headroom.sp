@@ -32,10 +32,10 @@ isink xdut.xloop.vs 0 dc 0
 * no transient fallback, so a failed operating point stops the run
 optran 1 1 1 0 10u 0
 
-set bias_nmos = ( xmn0 xmnc0 xmnb xmn1 xmnc1 xmnvp )
-set bias_pmos = ( xmp0 xmp2 )
-set ota_nmos = ( xmbn xmbc xmnb xmt xmcb xm1 xm2 xmc1 xmc2 xm6 )
-set ota_pmos = ( xmpb xmpm xmpc xm3 xm4 xm5 )
+* every current source, cascode, mirror and amplifying device of the bias and the OTA
+set nmos = ( xbias.xmn0 xbias.xmnc0 xbias.xmnb xbias.xmn1 xbias.xmnc1 xbias.xmnvp
++ xota.xmbn xota.xmbc xota.xmnb xota.xmt xota.xmcb xota.xm1 xota.xm2 xota.xmc1 xota.xmc2 xota.xm6 )
+set pmos = ( xbias.xmp0 xbias.xmp2 xota.xmpb xota.xmpm xota.xmpc xota.xm3 xota.xm4 xota.xm5 )
 set dac_nmos = ( xs0 xs1 xs2 xs3 xs4 xs5 xsm xc0 xc1 xc2 xc3 xc4 xc5 xcm )
 
 setplot new
@@ -123,32 +123,18 @@ while pass < 2
 
   let worst = 1
   set name = none
-  foreach device $bias_nmos
-    let margin = abs(@n.xdut.xloop.xbias.{$device}.nsg13_lv_nmos[vds]) - abs(@n.xdut.xloop.xbias.{$device}.nsg13_lv_nmos[vdss])
+  foreach device $nmos
+    let margin = abs(@n.xdut.xloop.{$device}.nsg13_lv_nmos[vds]) - abs(@n.xdut.xloop.{$device}.nsg13_lv_nmos[vdss])
     if margin < worst
       let worst = margin
-      set name = xbias.$device
+      set name = $device
     end
   end
-  foreach device $bias_pmos
-    let margin = abs(@n.xdut.xloop.xbias.{$device}.nsg13_lv_pmos[vds]) - abs(@n.xdut.xloop.xbias.{$device}.nsg13_lv_pmos[vdss])
+  foreach device $pmos
+    let margin = abs(@n.xdut.xloop.{$device}.nsg13_lv_pmos[vds]) - abs(@n.xdut.xloop.{$device}.nsg13_lv_pmos[vdss])
     if margin < worst
       let worst = margin
-      set name = xbias.$device
-    end
-  end
-  foreach device $ota_nmos
-    let margin = abs(@n.xdut.xloop.xota.{$device}.nsg13_lv_nmos[vds]) - abs(@n.xdut.xloop.xota.{$device}.nsg13_lv_nmos[vdss])
-    if margin < worst
-      let worst = margin
-      set name = xota.$device
-    end
-  end
-  foreach device $ota_pmos
-    let margin = abs(@n.xdut.xloop.xota.{$device}.nsg13_lv_pmos[vds]) - abs(@n.xdut.xloop.xota.{$device}.nsg13_lv_pmos[vdss])
-    if margin < worst
-      let worst = margin
-      set name = xota.$device
+      set name = $device
     end
   end
   let least[pass] = worst

@@ -11,7 +11,7 @@ _INSTANCE = re.compile(r"^(?P<instance>.*?\.(?:nr1|n\w*mos))(?P<component>[_ ].+
 
 # by device kind inside a block, since an extracted block renumbers its devices
 GROUPS = (
-    ("gate_networks", r"\.xterm\.|\.rwg"),
+    ("gate_networks", r"\.xterm\.|\.xroute\."),
     ("source", r"^rs[pn]_"),
     ("pair", r"\.xdet\.\w+\.n\w*mos$"),
     ("load", r"\.xdet\.\w+\.nr1$"),

@@ -15,7 +15,7 @@ onoise_total_n.xdut.xdet.xm1.nsg13_lv_nmos_flicker = 0.0000000000e+00
 onoise_total_n.xdut.xdet.xm1.nsg13_lv_nmos_flicker = 3.0000000000e-04
 onoise_total_n.xdut.xdet.xm1.nsg13_lv_nmos_idid = 2.0000000000e-04
 onoise_total_rsp_thermal = 1.0000000000e-05
-onoise_total_r.xdut.xloop.rwgrp_thermal = 2.0000000000e-04
+onoise_total_r.xdut.xloop.xroute.rwgrp_thermal = 2.0000000000e-04
 """
 
 
