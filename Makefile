@@ -6,7 +6,7 @@ SQLAW_RUN := build/signoff/scord.sim.sqlaw/spec/sqlaw/tt
 
 .SECONDARY:
 
-.PHONY: all model layout extracted layout-plots plots records sqlaw test unit signoff cputime crossings clean
+.PHONY: all model layout extracted layout-plots plots records sqlaw test unit signoff cputime crossings clean tables
 
 all: model sqlaw
 
@@ -48,12 +48,25 @@ test: unit model layout extracted signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# the run's commit, which make tables stamps on every table it writes
 signoff:
 	@echo "open items (signoff/pending):"; cat signoff/pending
+	@mkdir -p build/signoff
+	@echo "$$(git rev-parse --short=7 HEAD)$$(git diff --quiet HEAD || echo -dirty)" > build/signoff/commit.txt
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
 clean:
 	rm -rf build
+
+# results tables of the README and the datasheet, from the report files of one
+# whole run of every configuration (RUN, by default this tree's last make test);
+# BEFORE names an earlier whole run, for the table of rows that moved, and
+# RECORDS the model's records of make records
+RUN ?= build/signoff
+BEFORE ?=
+RECORDS ?= build/records
+tables:
+	$(PYTHON) -m scord.publish $(if $(BEFORE),--before $(BEFORE)) --records $(RECORDS) $(RUN) README.md doc/datasheet.rst
 
 # datasheet curves from the last whole run of signoff/scord.toml
 SCORD_RUN := build/signoff/scord/spec
@@ -65,6 +78,7 @@ plots:
 CORNERS := tt ss_cold ff_hot
 records: model extracted
 	@mkdir -p build/records
+	@echo "$$(git rev-parse --short=7 HEAD)$$(git diff --quiet HEAD || echo -dirty)" > build/records/commit.txt
 	@for corner in $(CORNERS); do \
 	  $(SIGNOFF) sim signoff/scord.toml model --corner $$corner --out build/records/bench_$$corner \
 	    > build/records/bench_$$corner.txt 2>&1 || { cat build/records/bench_$$corner.txt; exit 1; }; \

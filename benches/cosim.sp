@@ -8,7 +8,10 @@ xdut VDD 0 RFP RFN IREF T0 T1 T2 T3 T4 T5 OUT scord
 rsp RFP 0 50
 rsn RFN 0 50
 
-iiref 0 IREF {iref}
+* the mcu's reference, a cascoded pmos mirror: 10 Mohm of output impedance,
+* 10 uA into the pin at its level of 0.745 V at tt
+iiref 0 IREF {iref - 45.5n}
+rref VDD IREF 10meg
 cl OUT 0 2p
 
 * tester bus: 20 ns clock, reset pulse, one load of code 31

@@ -2,7 +2,12 @@ scord_dac linearity over the 64 codes
 .include spice/scord_bias.spice
 
 vdd VDD 0 {vdd}
-iiref 0 IREF {iref}
+
+* the mcu's reference, a cascoded pmos mirror: 10 Mohm of output impedance,
+* 10 uA into the pin at its level of 0.745 V at tt
+iiref 0 IREF {iref - 45.5n}
+rref VDD IREF 10meg
+
 xbias VDD 0 IREF vp vbn vbnc scord_bias
 xdut VDD 0 T0 T1 T2 T3 T4 T5 vbn vbnc VS VR scord_dac
 
@@ -30,14 +35,20 @@ vt5 drive5 0 0
 * with vbn at 1e14 V
 optran 0 1 1 0 10u 0
 
+set rails = ( IREF vbn vbnc vp xdut.vbs xdut.vbc xdut.pr xdut.nr xdut.tail0 xdut.tail5 xdut.tailm xdut.drain0 xdut.drain5 xdut.drainm )
+
 op
 let supply = v(vdd)
+let outside = 0
+foreach node $rails
+  let outside = outside + (v($node) lt -0.001) + (v($node) gt (v(vdd) + 0.001))
+end
 set bench = $curplot
 
 * sink currents at every code
 let ir = vector(64)
 let is = vector(64)
-let unphysical = 0
+let unphysical = outside
 let code = 0
 while code < 64
   let rest = code
@@ -54,13 +65,16 @@ while code < 64
     let bit = bit - 1
   end
   op
+  let outside = 0
+  foreach node $rails
+    let outside = outside + (v($node) lt -0.001) + (v($node) gt (v(vdd) + 0.001))
+  end
   set point = $curplot
   setplot $bench
   let ir[code] = -{$point}.i(vvr)
   let is[code] = -{$point}.i(vvs)
-  let vbn = {$point}.v(vbn)
-  let vbnc = {$point}.v(vbnc)
-  if vbn < 0 or vbn > supply or vbnc < 0 or vbnc > supply
+  let false_point = {$point}.outside
+  if false_point > 0
     let unphysical = unphysical + 1
   end
   destroy $point
@@ -88,7 +102,7 @@ let carry_dnl_lsb = (ir[32] - ir[31]) / lsb - 1
 
 * no figures from a false solution, so the rows fail as not run
 if unphysical > 0
-  echo error: bias outside the supply at $&unphysical codes
+  echo error: nodes outside the rails at $&unphysical codes
 else
   print lsb_ua
   print fixed_ua

@@ -5,7 +5,10 @@ scord detector core balance at zero input
 .include spice/scord_ota.spice
 
 vdd VDD 0 {vdd}
-iiref 0 IREF {iref}
+* the mcu's reference, a cascoded pmos mirror: 10 Mohm of output impedance,
+* 10 uA into the pin at its level of 0.745 V at tt
+iiref 0 IREF {iref - 45.5n}
+rref VDD IREF 10meg
 xbias VDD 0 IREF vp vbn vbnc scord_bias
 
 * rf source at zero amplitude
@@ -25,11 +28,21 @@ cl OUT 0 2p
 optran 1 1 1 0 10u 0
 
 op
-let vs_v = v(vs)
-let vr_v = v(vr)
-let balance_mv = 1e3 * (v(vs) - v(vr))
-print balance_mv
-print vs_v
-print vr_v
+let outside = 0
+foreach node vs vr vp vbn vbnc gp gn grp grn inp inn out
+  let outside = outside + (v($node) lt -0.001) + (v($node) gt (v(vdd) + 0.001))
+end
+
+* no figures from a false solution, so the row fails as not run
+if outside > 0
+  echo error: $&outside nodes outside the supply at the operating point
+else
+  let vs_v = v(vs)
+  let vr_v = v(vr)
+  let balance_mv = 1e3 * (v(vs) - v(vr))
+  print balance_mv
+  print vs_v
+  print vr_v
+end
 .endc
 .end

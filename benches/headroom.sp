@@ -5,9 +5,8 @@ scord saturation margins of the bias, the OTA and the DAC at zero input and at t
 .param dac_probes = 0
 .csparam dac_flag = {dac_probes}
 
-* supply, reference, trim code 32
+* supply, trim code 32
 vdd VDD 0 {vdd}
-iiref 0 IREF {iref}
 vhi hi 0 {vdd}
 rt0 0 T0 1k
 rt1 0 T1 1k
@@ -15,6 +14,11 @@ rt2 0 T2 1k
 rt3 0 T3 1k
 rt4 0 T4 1k
 rt5 hi T5 1k
+
+* the mcu's reference, a cascoded pmos mirror: 10 Mohm of output impedance,
+* 10 uA into the pin at its level of 0.745 V at tt
+iiref 0 IREF {iref - 45.5n}
+rref VDD IREF 10meg
 
 * rf source at zero amplitude
 rsp RFP 0 50
@@ -32,23 +36,40 @@ isink xdut.xloop.vs 0 dc 0
 * no transient fallback, so a failed operating point stops the run
 optran 1 1 1 0 10u 0
 
-* every current source, cascode, mirror and amplifying device of the bias and the OTA
-set nmos = ( xbias.xmn0 xbias.xmnc0 xbias.xmnb xbias.xmn1 xbias.xmnc1 xbias.xmnvp
-+ xota.xmbn xota.xmbc xota.xmnb xota.xmt xota.xmcb xota.xm1 xota.xm2 xota.xmc1 xota.xmc2 xota.xm6 )
-set pmos = ( xbias.xmp0 xbias.xmp2 xota.xmpb xota.xmpm xota.xmpc xota.xm3 xota.xm4 xota.xm5 )
-set dac_nmos = ( xs0 xs1 xs2 xs3 xs4 xs5 xsm xc0 xc1 xc2 xc3 xc4 xc5 xcm )
+* Every current source, cascode, mirror and amplifying device of the bias and
+* the OTA. Diode-connected devices are left out, because they cannot leave
+* saturation.
+set nmos = ( xbias.xmn0 xbias.xmn1 xbias.xmnc1
++ xota.xmbn xota.xmbc xota.xmsf xota.xmt xota.xm1 xota.xm2 xota.xm4 xota.xm6 )
+set pmos = ( xbias.xmp2 xota.xmpm xota.xmf1 xota.xmf2 xota.xmc1 xota.xmc2 xota.xm5 )
+set dac_nmos = ( xmr xmrc xs0 xs1 xs2 xs3 xs4 xs5 xsm xc0 xc1 xc2 xc3 xc4 xc5 xcm )
+set dac_pmos = ( xps xpc )
+
+* nodes that a true operating point keeps between the rails
+set rails = ( out iref xdut.xloop.vs xdut.xloop.vr xdut.xloop.inp xdut.xloop.inn
++ xdut.otaout xdut.xloop.vp xdut.xloop.vbn xdut.xloop.vbnc
++ xdut.xloop.xbias.nref0 xdut.xloop.xbias.n1 xdut.xloop.xbias.pb
++ xdut.xloop.xota.nbs xdut.xloop.xota.pb xdut.xloop.xota.nb xdut.xloop.xota.vbp xdut.xloop.xota.vcp
++ xdut.xloop.xota.tail xdut.xloop.xota.f1 xdut.xloop.xota.f2
++ xdut.xloop.xota.o1 xdut.xloop.xota.o2 xdut.xloop.xota.nz )
 
 setplot new
 set bench = $curplot
 let sink = 0
+let false_points = 0
 let least = vector(2)
 let dac_least = vector(2)
 
 * zero input
 op
+let outside = 0
+foreach node $rails
+  let outside = outside + (v($node) lt -0.001) + (v($node) gt (v(vdd) + 0.001))
+end
 let out_now = v(out)
 set point = $curplot
 setplot $bench
+let false_points = false_points + {$point}.outside
 let out_zero = {$point}.out_now
 destroy $point
 
@@ -63,10 +84,15 @@ while step < 20
   let sink = (low + high) / 2
   alter isink dc = sink
   op
+  let outside = 0
+  foreach node $rails
+    let outside = outside + (v($node) lt -0.001) + (v($node) gt (v(vdd) + 0.001))
+  end
   let out_now = v(out)
   let output_margin = abs(@n.xdut.xloop.xota.xm5.nsg13_lv_pmos[vds]) - abs(@n.xdut.xloop.xota.xm5.nsg13_lv_pmos[vdss])
   set point = $curplot
   setplot $bench
+  let false_points = false_points + {$point}.outside
   let margin_read = {$point}.output_margin
   if margin_read > 0
     let low = sink
@@ -86,9 +112,14 @@ while step < 20
   let sink = (low + high) / 2
   alter isink dc = sink
   op
+  let outside = 0
+  foreach node $rails
+    let outside = outside + (v($node) lt -0.001) + (v($node) gt (v(vdd) + 0.001))
+  end
   let out_now = v(out)
   set point = $curplot
   setplot $bench
+  let false_points = false_points + {$point}.outside
   let out_read = {$point}.out_now
   if out_read < target
     let low = sink
@@ -109,10 +140,15 @@ while pass < 2
   end
   alter isink dc = sink
   op
+  let outside = 0
+  foreach node $rails
+    let outside = outside + (v($node) lt -0.001) + (v($node) gt (v(vdd) + 0.001))
+  end
   let vs_now = v(xdut.xloop.vs)
   let out_now = v(out)
   set point = $curplot
   setplot $bench
+  let false_points = false_points + {$point}.outside
   let out_read = {$point}.out_now
   let vs_read = {$point}.vs_now
   destroy $point
@@ -154,6 +190,13 @@ while pass < 2
         set name = xdac.$device
       end
     end
+    foreach device $dac_pmos
+      let margin = abs(@n.xdut.xloop.xdac.{$device}.nsg13_lv_pmos[vds]) - abs(@n.xdut.xloop.xdac.{$device}.nsg13_lv_pmos[vdss])
+      if margin < worst
+        let worst = margin
+        set name = xdac.$device
+      end
+    end
     let dac_least[pass] = worst
     if pass > 0
       set dac_top_device = $name
@@ -164,26 +207,31 @@ while pass < 2
   let pass = pass + 1
 end
 
-let out_zero_v = out_zero
-let out_limit_v = out_limit
-let out_top_v = out_top
-let vs_top_v = vs_top
-let sink_top_ua = 1e6 * sink_top
-let sat_margin_zero_mv = 1e3 * least[0]
-let sat_margin_top_mv = 1e3 * least[1]
-let sat_margin_mv = 1e3 * vecmin(least)
-print out_zero_v out_limit_v out_top_v vs_top_v sink_top_ua
-print sat_margin_zero_mv sat_margin_top_mv sat_margin_mv
-echo "least margin at zero input: $zero_device"
-echo "least margin at the top: $top_device"
+* a node outside the rails marks a false solution, so no figure is printed
+if false_points > 0
+  echo "error: $&false_points operating points put a node outside the rails"
+else
+  let out_zero_v = out_zero
+  let out_limit_v = out_limit
+  let out_top_v = out_top
+  let vs_top_v = vs_top
+  let sink_top_ua = 1e6 * sink_top
+  let sat_margin_zero_mv = 1e3 * least[0]
+  let sat_margin_top_mv = 1e3 * least[1]
+  let sat_margin_mv = 1e3 * vecmin(least)
+  print out_zero_v out_limit_v out_top_v vs_top_v sink_top_ua
+  print sat_margin_zero_mv sat_margin_top_mv sat_margin_mv
+  echo "least margin at zero input: $zero_device"
+  echo "least margin at the top: $top_device"
 
-if dac_flag > 0.5
-  let dac_margin_zero_mv = 1e3 * dac_least[0]
-  let dac_margin_top_mv = 1e3 * dac_least[1]
-  let dac_margin_mv = 1e3 * vecmin(dac_least)
-  print dac_margin_zero_mv dac_margin_top_mv dac_margin_mv
-  echo "least DAC margin at zero input: $dac_zero_device"
-  echo "least DAC margin at the top: $dac_top_device"
+  if dac_flag > 0.5
+    let dac_margin_zero_mv = 1e3 * dac_least[0]
+    let dac_margin_top_mv = 1e3 * dac_least[1]
+    let dac_margin_mv = 1e3 * vecmin(dac_least)
+    print dac_margin_zero_mv dac_margin_top_mv dac_margin_mv
+    echo "least DAC margin at zero input: $dac_zero_device"
+    echo "least DAC margin at the top: $dac_top_device"
+  end
 end
 .endc
 .end

@@ -75,13 +75,19 @@ def detector(runner):
     rise = difference[1:] - difference[0]
     fit = fit_law(LEVELS_DBM, emf_half_volts(LEVELS_DBM), rise)
 
-    gate = read_columns(folder / "model_det_gate.txt", 2)
     node = read_columns(folder / "model_det_node.txt", 2)
+
+    # the roll-off from the detector's own rise, so the device's gate
+    # resistance and channel charge count, not only the network to its pins
+    log = runner.run("model_high", "scord model bench, detector rise at 10.5 GHz", body("high"),
+                     [f".include {TOP}"])
+    rise_low, rise_high = reading(log, "rise_low"), reading(log, "rise_high")
     return {
         "fit": fit,
         "vs_zero": vs[0],
         "vr_zero": vr[0],
-        "input_pole": input_pole(gate[:, 0], gate[:, 1]),
+        "input_pole": input_pole(rise_high / rise_low),
+        "high_drop_db": -10 * math.log10(rise_high / rise_low),
         "carrier_pole": corner_frequency(node[:, 0], node[:, 1]),
         "node_ohm": node[0, 1],
     }
@@ -178,6 +184,7 @@ def run():
     print(f"pole_mhz = {amp['pole'] / 1e6:.6g}")
     print(f"carrier_pole_mhz = {det['carrier_pole'] / 1e6:.6g}")
     print(f"input_pole_ghz = {det['input_pole'] / 1e9:.6g}")
+    print(f"detector_drop_10g5_db = {det['high_drop_db']:.4f}")
     print(f"detector_node_ohm = {det['node_ohm']:.6g}")
     print(f"detector_zero_v = {det['vs_zero']:.6g}")
     print(f"replica_zero_v = {det['vr_zero']:.6g}")

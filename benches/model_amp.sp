@@ -1,6 +1,9 @@
 * supply and reference
 vdd VDD 0 {vdd}
-iiref 0 IREF {iref}
+* the mcu's reference, a cascoded pmos mirror: 10 Mohm of output impedance,
+* 10 uA into the pin at its level of 0.745 V at tt
+iiref 0 IREF {iref - 45.5n}
+rref VDD IREF 10meg
 
 * detector outputs at their zero-input levels
 vvs vs 0 dc {vs_zero} ac 1
@@ -18,14 +21,28 @@ iprobe 0 OUT dc 0 ac 0
 .control
 * no transient fallback, so a failed operating point stops the run
 optran 1 1 1 0 10u 0
-save v(OUT) v(inn)
+save v(OUT) v(inn) v(inp) v(otaout) v(vp) v(vbn) v(vbnc) v(vdd)
 op
+let outside = 0
+foreach node out inn inp otaout vp vbn vbnc
+  let outside = outside + (v($node) lt -0.001) + (v($node) gt (v(vdd) + 0.001))
+end
+if outside > 0
+  echo error: $&outside nodes outside the supply at the operating point
+end
 print v(OUT) v(inn)
 
 * top of the output swing, vs pulled down well past full scale
 let vs_low = vs_zero - 0.3
 alter vvs dc = vs_low
 op
+let outside = 0
+foreach node out inn inp otaout vp vbn vbnc
+  let outside = outside + (v($node) lt -0.001) + (v($node) gt (v(vdd) + 0.001))
+end
+if outside > 0
+  echo error: $&outside nodes outside the supply at the operating point
+end
 let out_top = v(OUT)
 print out_top
 alter vvs dc = vs_zero

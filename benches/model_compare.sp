@@ -2,7 +2,10 @@
 
 * supply, reference, trim code 32
 vdd VDD 0 {vdd}
-iiref 0 IREF {iref}
+* the mcu's reference, a cascoded pmos mirror: 10 Mohm of output impedance,
+* 10 uA into the pin at its level of 0.745 V at tt
+iiref 0 IREF {iref - 45.5n}
+rref VDD IREF 10meg
 vhi hi 0 {vdd}
 rt0 0 T0 1k
 rt1 0 T1 1k
@@ -34,7 +37,7 @@ cmload MOUT 0 2p
 pre_osdi {osdi}
 * no transient fallback, so a failed operating point stops the run
 optran 1 1 1 0 10u 0
-save v(OUT) v(MOUT)
+save v(OUT) v(MOUT) v(xdut.xloop.vs) v(xdut.xloop.vr) v(xdut.xloop.vp) v(xdut.xloop.vbn) v(xdut.xloop.vbnc) v(vdd)
 
 let t1 = settle
 let t2 = level
@@ -42,6 +45,16 @@ let t3 = level + settle
 let t4 = 2*level
 tran 25p $&t4 0 25p
 set sweep = $curplot
+
+* the starting point is the operating point, which must lie between the rails
+let outside = 0
+foreach node out xdut.xloop.vs xdut.xloop.vr xdut.xloop.vp xdut.xloop.vbn xdut.xloop.vbnc
+  let outside = outside + (v($node)[0] lt -0.001) + (v($node)[0] gt (v(vdd)[0] + 0.001))
+end
+if outside > 0
+  echo error: $&outside nodes outside the supply at the operating point
+end
+
 meas tran out_zero avg v(OUT) from=$&t1 to=$&t2
 meas tran out_on avg v(OUT) from=$&t3 to=$&t4
 meas tran mout_zero avg v(MOUT) from=$&t1 to=$&t2

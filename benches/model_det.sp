@@ -2,7 +2,10 @@
 
 * supply, reference, trim code 32
 vdd VDD 0 {vdd}
-iiref 0 IREF {iref}
+* the mcu's reference, a cascoded pmos mirror: 10 Mohm of output impedance,
+* 10 uA into the pin at its level of 0.745 V at tt
+iiref 0 IREF {iref - 45.5n}
+rref VDD IREF 10meg
 vhi hi 0 {vdd}
 rt0 0 T0 1k
 rt1 0 T1 1k
@@ -18,10 +21,8 @@ vamp amp 0 pwl(0 0 110n 0
 + 551n {half_emf(-10)} 660n {half_emf(-10)})
 bsp spx 0 v = v(amp)*sin(2*pi*1.9e9*time)
 bsn snx 0 v = -v(amp)*sin(2*pi*1.9e9*time)
-vacp spx sp dc 0 ac 0.5
-vacn snx sn dc 0 ac 0.5 180
-rsp sp RFP 50
-rsn sn RFN 50
+rsp spx RFP 50
+rsn snx RFN 50
 
 xbias VDD 0 IREF vp vbn vbnc scord_bias
 xterm 0 RFP RFN vp tgp tgn tgrp tgrn scord_term
@@ -35,24 +36,28 @@ xdac VDD 0 T0 T1 T2 T3 T4 T5 vbn vbnc vs vr scord_dac
 xamp VDD 0 vs vr inp inn otaout out scord_amp
 eota otaout 0 inp inn 1e5
 
+* a start near the working point, since gmin stepping from zero met a singular
+* matrix in the output resistor, which the model bench refuses
+.nodeset v(otaout)={0.2*vdd} v(out)={0.2*vdd}
+
 * current probe for the detector node's impedance
 iprobe 0 vs dc 0 ac 0
 
 .control
 * no transient fallback, so a failed operating point stops the run
-optran 1 1 1 0 10u 0
-save v(vs) v(vr) v(gp) v(gn) v(inn)
+optran 0 1 1 0 10u 0
+save v(vs) v(vr) v(gp) v(gn) v(grp) v(grn) v(inn) v(inp) v(vp) v(vbn) v(vbnc) v(vdd)
 op
+let outside = 0
+foreach node vs vr gp gn grp grn inn inp vp vbn vbnc
+  let outside = outside + (v($node) lt -0.001) + (v($node) gt (v(vdd) + 0.001))
+end
+if outside > 0
+  echo error: $&outside nodes outside the supply at the operating point
+end
 print v(vs) v(vr) v(inn)
 
-* gate drive against the source, unit emf
-ac dec 20 100meg 20g
-let gate_v = mag(v(gp) - v(gn))
-wrdata model_det_gate.txt gate_v
-
 * detector node impedance
-alter @vacp[acmag] = 0
-alter @vacn[acmag] = 0
 alter @iprobe[acmag] = 1
 ac dec 20 1meg 20g
 let node_ohm = mag(v(vs))

@@ -40,6 +40,7 @@ def main():
         "p_hi_dbm": law.p_hi_dbm,
         "e_m10_db": law.error_db[top],
         "rise_m10_mv": 1e3 * law.rise[top],
+        "rise_m20_mv": 1e3 * law.rise[point_at(law.p_dbm, -20.0)],
         "out_m10_v": steps["out_v"][top_row],
         "vs_zero_v": zero["vs_v"],
         "noise_uv": 1e6 * noise,

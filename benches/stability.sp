@@ -6,7 +6,10 @@ xdut VDD 0 RFP RFN IREF T0 T1 T2 T3 T4 T5 OUT otaout otafb scord_loop
 
 * supply, reference and load
 vdd VDD 0 {vdd}
-iiref 0 IREF {iref}
+* the mcu's reference, a cascoded pmos mirror: 10 Mohm of output impedance,
+* 10 uA into the pin at its level of 0.745 V at tt
+iiref 0 IREF {iref - 45.5n}
+rref VDD IREF 10meg
 cload OUT 0 2p
 
 * rf source at zero amplitude

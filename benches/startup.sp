@@ -3,7 +3,10 @@ scord power-up from a 1 us supply and reference ramp
 
 * supply and reference ramp together, trim code 32 follows the supply
 vdd VDD 0 dc {vdd} pwl(0 0 1u {vdd})
-iiref 0 IREF dc {iref} pwl(0 0 1u {iref})
+* the mcu's reference, a cascoded pmos mirror: 10 Mohm of output impedance,
+* 10 uA into the pin at its level of 0.745 V at tt
+iiref 0 IREF dc {iref - 45.5n} pwl(0 0 1u {iref - 45.5n})
+rref VDD IREF 10meg
 rt0 0 T0 1k
 rt1 0 T1 1k
 rt2 0 T2 1k
@@ -28,9 +31,12 @@ let op_gp = v(xdut.xloop.gp)
 let op_gn = v(xdut.xloop.gn)
 let op_grp = v(xdut.xloop.grp)
 let op_grn = v(xdut.xloop.grn)
+let head_v = v(VDD) - v(xdut.xloop.vs)
+let vp_v = v(xdut.xloop.vp)
+print head_v vp_v
 set dc = $curplot
 
-save v(VDD) v(OUT) v(xdut.xloop.vr) v(xdut.xloop.vs) v(xdut.xloop.gp) v(xdut.xloop.gn) v(xdut.xloop.grp) v(xdut.xloop.grn) i(vdd)
+save v(VDD) v(OUT) v(xdut.xloop.vr) v(xdut.xloop.vs) v(xdut.xloop.gp) v(xdut.xloop.gn) v(xdut.xloop.grp) v(xdut.xloop.grn) v(xdut.xloop.vp) i(vdd)
 tran 2n 20u 0 5n
 set run = $curplot
 let vdd_start_v = v(VDD)[0]
@@ -46,12 +52,22 @@ let off_gn = abs(v(xdut.xloop.gn) - {$dc}.op_gn) gt band
 let off_grp = abs(v(xdut.xloop.grp) - {$dc}.op_grp) gt band
 let off_grn = abs(v(xdut.xloop.grn) - {$dc}.op_grn) gt band
 let off_gates = (off_gp + off_gn + off_grp + off_grn) gt 0
-let off_any = (off_out + off_vr + off_vs + off_gates) gt 0
+
+* The operating point can itself be a dead or starved bias, which the band
+* above would call settled. VDD - VS and VP must also reach the working
+* windows: 0.41 to 0.54 V and 0.22 to 0.38 V over the corners and crossings,
+* each widened by about 0.1 V.
+let head = v(VDD) - v(xdut.xloop.vs)
+let off_head = (head lt 0.30) + (head gt 0.65)
+let off_vp = (v(xdut.xloop.vp) lt 0.12) + (v(xdut.xloop.vp) gt 0.48)
+let off_state = (off_head + off_vp) gt 0
+let off_any = (off_out + off_vr + off_vs + off_gates + off_state) gt 0
 let settle_out_us = (vecmax(time*off_out) - 1u)*1e6
 let settle_vr_us = (vecmax(time*off_vr) - 1u)*1e6
 let settle_gates_us = (vecmax(time*off_gates) - 1u)*1e6
+let settle_state_us = (vecmax(time*off_state) - 1u)*1e6
 let settle_us = (vecmax(time*off_any) - 1u)*1e6
-print settle_out_us settle_vr_us settle_gates_us settle_us
+print settle_out_us settle_vr_us settle_gates_us settle_state_us settle_us
 
 * supply current once everything has settled
 meas tran idd avg i(vdd) from=15u to=20u

@@ -5,7 +5,10 @@ xdut VDD 0 RFP RFN IREF T0 T1 T2 T3 T4 T5 OUT scord
 rsp RFP 0 50
 rsn RFN 0 50
 
-iiref 0 IREF {iref}
+* the mcu's reference, a cascoded pmos mirror: 10 Mohm of output impedance,
+* 10 uA into the pin at its level of 0.745 V at tt
+iiref 0 IREF {iref - 45.5n}
+rref VDD IREF 10meg
 cl OUT 0 2p
 
 * trim pins from the code
@@ -32,7 +35,17 @@ vt5 drive5 0 {vdd * bit5}
 * no transient fallback, so a failed operating point stops the run
 optran 1 1 1 0 10u 0
 op
-let out_v = v(out)
-print out_v
+let outside = 0
+foreach node out xdut.xloop.vs xdut.xloop.vr xdut.xloop.vp xdut.xloop.vbn xdut.xloop.vbnc xdut.xloop.inp xdut.xloop.inn
+  let outside = outside + (v($node) lt -0.001) + (v($node) gt (v(vdd) + 0.001))
+end
+
+* no figure from a false solution, so the search stops
+if outside > 0
+  echo error: $&outside nodes outside the supply at the operating point
+else
+  let out_v = v(out)
+  print out_v
+end
 .endc
 .end

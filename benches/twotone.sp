@@ -4,7 +4,10 @@ scord 2fm and 4fm products, two tones of -20 dBm at fm = 1 MHz
 
 * supply, reference, trim code 32
 vdd VDD 0 {vdd}
-iiref 0 IREF {iref}
+* the mcu's reference, a cascoded pmos mirror: 10 Mohm of output impedance,
+* 10 uA into the pin at its level of 0.745 V at tt
+iiref 0 IREF {iref - 45.5n}
+rref VDD IREF 10meg
 vhi hi 0 {vdd}
 rt0 0 T0 1k
 rt1 0 T1 1k

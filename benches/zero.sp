@@ -8,7 +8,10 @@ xdut VDD 0 RFP RFN IREF T0 T1 T2 T3 T4 T5 OUT scord
 rsp RFP 0 50
 rsn RFN 0 50
 
-iiref 0 IREF {iref}
+* the mcu's reference, a cascoded pmos mirror: 10 Mohm of output impedance,
+* 10 uA into the pin at its level of 0.745 V at tt
+iiref 0 IREF {iref - 45.5n}
+rref VDD IREF 10meg
 cl OUT 0 2p
 
 * trim pins at code 32
@@ -29,9 +32,13 @@ vt5 drive5 0 {vdd}
 * no transient fallback, so a failed operating point stops the run
 optran 1 1 1 0 10u 0
 
+* nodes that must lie between the rails, or the point is a false solution
+set rails = ( out xdut.xloop.vs xdut.xloop.vr xdut.xloop.vp xdut.xloop.vbn xdut.xloop.vbnc xdut.xloop.inp xdut.xloop.inn )
+
 op
 let supply = v(vdd)
 set bench = $curplot
+let unphysical = 0
 
 * outputs at every code
 let out = vector(64)
@@ -52,7 +59,12 @@ while code < 64
   end
   op
   set point = $curplot
+  let outside = 0
+  foreach node $rails
+    let outside = outside + (v($node) lt -0.001) + (v($node) gt (v(vdd) + 0.001))
+  end
   setplot $bench
+  let unphysical = unphysical + {$point}.outside
   let out[code] = {$point}.v(out)
   destroy $point
   let code = code + 1
@@ -85,21 +97,36 @@ alter vdd dc = low
 alter vt5 dc = low
 op
 set point = $curplot
+let outside = 0
+foreach node $rails
+  let outside = outside + (v($node) lt -0.001) + (v($node) gt (v(vdd) + 0.001))
+end
 setplot $bench
+let unphysical = unphysical + {$point}.outside
 let shift_low = {$point}.v(out) - 0.2 * low
 destroy $point
 alter vdd dc = high
 alter vt5 dc = high
 op
 set point = $curplot
+let outside = 0
+foreach node $rails
+  let outside = outside + (v($node) lt -0.001) + (v($node) gt (v(vdd) + 0.001))
+end
 setplot $bench
+let unphysical = unphysical + {$point}.outside
 let shift_high = {$point}.v(out) - 0.2 * high
 destroy $point
 let supply_shift_mv = 1e3 * abs(shift_high - shift_low)
 
-print offset_mv
-print supply_shift_mv
-print step_mv
-print dnl_worst_lsb
+* no figures from a false solution, so the rows fail as not run
+if unphysical > 0
+  echo error: nodes outside the supply at $&unphysical operating points
+else
+  print offset_mv
+  print supply_shift_mv
+  print step_mv
+  print dnl_worst_lsb
+end
 .endc
 .end

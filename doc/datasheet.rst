@@ -3,8 +3,9 @@ SCORD square-law RF power detector
 
 SCORD is a square-law RF power detector hard macro on IHP SG13G2 for a 1.9 GHz
 radio microcontroller. Its output rises in proportion to the input power over
-29.4 dB or more at every corner (see Electrical characteristics), so firmware
-can level the transmitter and run built-in tests from one ADC reading. A 6-bit current DAC, loaded through the
+more than the specification's 20 dB at every corner (see Electrical
+characteristics), so firmware can level the transmitter and run built-in tests
+from one ADC reading. A 6-bit current DAC, loaded through the
 trim register ``scord_trim``, trims the zero-input output in production.
 
 The RF pins are AC-coupled to the gates of a pseudo-differential pair of the
@@ -15,7 +16,8 @@ each gate sits at Vp. The drains of the pair are joined, so the odd-order
 currents cancel and the even-order current, mainly α2·v², lowers the detector
 node VS across an rppd load. An identical replica with the same gate network
 and no RF sets the reference VR. A difference amplifier built around a
-two-stage Miller OTA gives OUT = 0.2·VDD + G·(VR − VS) with G near 6.8, and
+two-stage Miller OTA, whose first stage is an NMOS-input folded cascode, gives
+OUT = 0.2·VDD + G·(VR − VS) with G near 6.8, and
 its RC output pole sets the envelope bandwidth and removes the carrier ripple.
 
 Vp comes from a diode-connected copy of the detector device, fed from IREF
@@ -61,7 +63,7 @@ Pins
      - RF input, 100 Ω differential, AC-coupled with no DC path
    * - IREF
      - input
-     - reference current of 10 µA into the pin
+     - reference current of 10 µA into the pin, from a source of 10 MΩ or more
    * - T0 to T5
      - input
      - trim code from ``scord_trim``, T5 the MSB. Code 32 is the untrimmed
@@ -108,7 +110,7 @@ unknown or differs from 32. A mixed-signal bench runs the register in ngspice
 through ``d_cosim`` and drives T0 to T5 of the whole circuit through bridges
 with 1 ns edges. The register is taken through the stock OpenROAD flow on
 ihp-sg13g2 (``flow/``) with the slow and fast Liberty corners and a 5 %
-derate, which gives 31 cells in a 100 µm core.
+derate, in a core of 100 µm, the least that the kit's power ring takes.
 
 Electrical characteristics
 --------------------------
@@ -119,19 +121,23 @@ at 1.9 GHz, 2 pF on OUT. Minimum and maximum are over the three corners tt
 ff_hot (ff, bcs, 1.32 V, 85 °C), and typical is tt. Input power is the
 available power of the source.
 
-Every figure below comes from the ``.ci/run`` on commit a59df86, which runs
-``signoff run`` on every configuration, except where the source column names
-another run. In that run
-the termination, the detector core and the DAC are simulated from their
-extracted netlists (Magic's, with parallel fingers joined and the RF fingers of
-M1 to M4 kept one device each), and the bias, the
+Every figure below is written by ``make tables`` (``scord/publish.py``) from
+the report files of one whole run of every configuration, named above each
+table by its commit. In that run the termination, the detector core and the
+DAC are simulated from their extracted netlists (Magic's, with parallel fingers
+joined and the RF fingers of M1 to M4 kept one device each), and the bias, the
 OTA and the amplifier from their schematics. The source column reads
-"extracted" for such rows, "model" for figures of the Verilog-A model, and
-"RTL" or "routed" for the register.
+"schematic" for such rows, as the sign-off command reports them, "extracted"
+for a drawn cell's own rows, and "configured" for the register's own benches.
+Where a row has mismatch samples, the worst sample at each corner is shown,
+or the span of the samples for a row with limits on both sides.
+
+.. table characteristics_detector
+
+Written by make tables (scord/publish.py) from the whole run on commit dfa0445.
 
 .. list-table:: Detector
    :header-rows: 1
-   :widths: 34 10 10 10 8 14 14
 
    * - Parameter
      - Min
@@ -141,93 +147,105 @@ OTA and the amplifier from their schematics. The source column reads
      - Limit
      - Source
    * - Square-law input range
-     - 29.27
-     - 29.34
-     - 29.40
+     - 29.56
+     - 29.69
+     - 29.77
      - dB
-     - ≥ 20, ≥ 25 (stretch)
-     - extracted
+     - ≥ 20
+     - schematic
    * - Bottom of the range, rise 10 dB over the output noise
-     - −34.8
-     - −32.5
-     - −30.3
+     - −35.12
+     - −32.86
+     - −30.74
      - dBm
      - ≤ −30
-     - extracted
+     - schematic
    * - Top of the range, law error passes 1 dB
-     - −5.5
-     - −3.1
-     - −0.9
+     - −5.56
+     - −3.16
+     - −0.973
      - dBm
      -
-     - extracted
+     - configured, schematic
    * - Law error, −30 to −10 dBm
-     -
-     - 0.03
-     - 0.04
+     - 0.027
+     - 0.027
+     - 0.045
      - dB
      - ≤ 1
-     - extracted
+     - schematic
    * - Output rise at −20 dBm
-     - 15.3
-     - 23.9
-     - 38.2
+     - 15.27
+     - 23.89
+     - 38.28
      - mV
      -
-     - extracted
+     - configured, schematic
    * - Output rise at −10 dBm
-     - 153
-     - 239
-     - 379
+     - 152.9
+     - 238.7
+     - 379.6
      - mV
      -
-     - extracted
+     - configured, schematic
    * - Output noise, zero input, 1 kHz to 1 GHz
-     - 404
-     - 430
-     - 452
+     - 374.8
+     - 394.1
+     - 409.8
      - µV rms
      -
-     - extracted
+     - configured, schematic
    * - Envelope response at 15 MHz, −20 dBm
-     - −1.72
-     - −1.30
-     - −0.92
+     - −2.01
+     - −1.67
+     - −1.35
      - dB
      - ≥ −3
-     - extracted
+     - schematic
    * - 2fm over 4fm, two tones of −20 dBm, fm = 1 MHz
-     - 70.0
-     - 70.0
-     - 77.7
+     - 73.27
+     - 76.06
+     - 76.06
      - dB
      - ≥ 25
-     - extracted
+     - schematic
    * - Response drop at 10.5 GHz against 1.9 GHz, −20 dBm
-     - 2.43
-     - 2.51
-     - 2.66
+     - 2.47
+     - 2.48
+     - 2.54
      - dB
-     - ≤ 3 (stretch)
-     - extracted
+     - ≤ 3
+     - schematic
    * - Output pole with 2 pF, from VS to OUT
-     - 18.8
-     - 21.0
-     - 23.4
+     - 16.67
+     - 17.78
+     - 19.25
      - MHz
      - ≥ 15
-     - amplifier run
+     - schematic
    * - Return loss at 1.9 GHz against 100 Ω
-     - 16.3
-     -
-     - 16.9
+     - 16.31
+     - 16.85
+     - 16.85
      - dB
      - ≥ 15
-     - extracted, note 1
+     - extracted
+   * - VS − VR at zero input, detector core alone, mean ± 3σ of 20 samples
+     - −7.18
+     -
+     - 8.10
+     - mV
+     - −12.1 to 12.1
+     - extracted
+
+.. end of table
+
+.. table characteristics_zero_trim
+
+Written by make tables (scord/publish.py) from the whole run on commit dfa0445.
 
 .. list-table:: Zero-input output and trim
    :header-rows: 1
-   :widths: 34 10 10 10 8 14 14
 
    * - Parameter
      - Min
@@ -237,86 +255,98 @@ OTA and the amplifier from their schematics. The source column reads
      - Limit
      - Source
    * - Zero-input output less 0.2·VDD, code 32, no mismatch
-     - −0.46
-     - −0.02
-     - +0.83
+     - −0.940
+     - −0.396
+     - −0.147
      - mV
-     - ±4
-     - extracted
+     - −4 to 4
+     - schematic
    * - Change of that from 1.08 to 1.32 V
-     - 0.20
-     - 0.31
-     - 0.48
+     - 0.969
+     - 1.10
+     - 1.20
      - mV
      - ≤ 2
-     - extracted
+     - schematic
    * - Zero-input output before trim, σ of 20 samples
      -
-     - 13.5
+     - 14.69
      -
      - mV
-     -
-     - extracted
+     - reported
+     - schematic
    * - Zero-input output after trim, 20 samples, worst
      -
-     - 1.01
+     - 0.981
      -
      - mV
      - ≤ 2
-     - extracted
-   * - After trim at 27 °C and 1.2 V, read at ss_cold and ff_hot, worst
+     - schematic
+   * - After trim at 27 °C and 1.2 V, read at ss_cold and ff_hot, 20 samples
+     - 0.031
      -
-     -
-     - 4.76
+     - 6.23
      - mV
-     -
-     - extracted
+     - reported
+     - schematic
    * - Trim step at OUT around code 32
-     - 1.86
-     - 2.10
-     - 2.40
+     - 1.82
+     - 1.98
+     - 2.04
      - mV
      - 1.5 to 2.5
-     - extracted
+     - schematic
    * - Largest |DNL| of the trim DAC, worst of 20 mismatch samples
-     - 0.160
-     - 0.189
-     - 0.220
+     - 0.124
+     - 0.154
+     - 0.203
      - LSB
      - ≤ 0.5
      - extracted
-   * - Trim step with the register in ``d_cosim``, code 32 to 31
-     - 1.86
-     - 2.10
-     - 2.40
+   * - Smallest step of the trim DAC, worst of 20 mismatch samples
+     - 0.819
+     - 0.860
+     - 0.885
+     - LSB
+     - ≥ 0
+     - extracted
+   * - Lowest VS and VR for the DAC's full-scale current within 1 %
+     - 0.216
+     - 0.269
+     - 0.322
+     - V
+     - ≤ 0.46
+     - extracted
+   * - Trim step with the register in d_cosim, code 32 to 31
+     - 1.82
+     - 1.98
+     - 2.04
      - mV
      - 1.5 to 2.5
-     - extracted
-   * - Code on T0 to T5 after reset, register in ``d_cosim``
+     - schematic
+   * - Code on T0 to T5 after reset, register in d_cosim
      - 32
      - 32
      - 32
      -
-     - 32
-     - extracted
-   * - Code on T0 to T5 after loading 31, register in ``d_cosim``
+     - 32 to 32
+     - schematic
+   * - Code on T0 to T5 after loading 31, register in d_cosim
      - 31
      - 31
      - 31
      -
-     - 31
-     - extracted
-   * - Trim code chosen at tt, 20 samples
-     - 21
-     -
-     - 43
-     -
-     - 1 to 62
-     - extracted
+     - 31 to 31
+     - schematic
+
+.. end of table
+
+.. table characteristics_supply
+
+Written by make tables (scord/publish.py) from the whole run on commit dfa0445.
 
 .. list-table:: Supply, stability and start-up
    :header-rows: 1
-   :widths: 34 10 10 10 8 14 14
 
    * - Parameter
      - Min
@@ -327,29 +357,41 @@ OTA and the amplifier from their schematics. The source column reads
      - Source
    * - Supply current, zero input, IREF excluded
      -
-     - 1.312
+     - 1.35
      -
      - mA
-     - ≤ 2.0
-     - extracted
+     - ≤ 2
+     - schematic
    * - Phase margin of the amplifier loop, 2 pF
-     - 68.1
-     - 70.2
-     - 70.6
-     - deg
+     - 82.34
+     - 87.47
+     - 92.74
+     - °
      - ≥ 60
-     - extracted
+     - schematic
    * - Start-up from a 1 µs supply ramp to a settled output
-     - 0.37
-     - 0.37
-     - 0.44
+     - 1.41
+     - 1.45
+     - 1.54
      - µs
      - ≤ 10
-     - extracted
+     - schematic
+   * - Least Vds − vdss of the bias and the OTA, diodes excluded
+     - 64.37
+     - 98.29
+     - 98.29
+     - mV
+     - ≥ 50
+     - schematic
+
+.. end of table
+
+.. table characteristics_model_register
+
+Written by make tables (scord/publish.py) from the whole run on commit dfa0445.
 
 .. list-table:: Model and register
    :header-rows: 1
-   :widths: 34 10 10 10 8 14 14
 
    * - Parameter
      - Min
@@ -359,53 +401,55 @@ OTA and the amplifier from their schematics. The source column reads
      - Limit
      - Source
    * - Model rise against transistors at −20 dBm
-     - 0.048
-     - 0.059
-     - 0.067
+     - 0.054
+     - 0.068
+     - 0.074
      - dB
      - ≤ 0.5
-     - model, ``.ci/run`` on commit cf48e84
-   * - Register bench, failed checks of 41,196
+     - schematic
+   * - Register bench, failed checks
      -
      - 0
      -
      -
-     - 0
-     - RTL
-   * - Reset test, unknown or wrong output bits of 24 checks
+     - ≤ 0
+     - configured
+   * - Reset test, unknown or wrong output bits
      -
      - 0
      -
      -
-     - 0
-     - RTL
+     - ≤ 0
+     - configured
    * - Setup slack, slow and fast corners, 5 % derate
+     -
      - 11.21
      -
-     - 11.67
      - ns
      - ≥ 0
-     - routed
+     - configured
    * - Hold slack, slow and fast corners, 5 % derate
-     - 0.18
      -
-     - 0.28
+     - 0.176
+     -
      - ns
      - ≥ 0
-     - routed
+     - configured
    * - Route and antenna violations
      -
      - 0
      -
      -
-     - 0
-     - routed
+     - ≤ 0
+     - configured
+
+.. end of table
 
 Notes:
 
 1. Return loss, areas, DRC and LVS come from the drawn cells' own
    configurations (``signoff/scord_term.toml``, ``scord_det.toml`` and
-   ``scord_dac.toml``) in the same ``.ci/run``, with each cell extracted on
+   ``scord_dac.toml``) in the same whole run, with each cell extracted on
    its own.
 2. Supply current is specified at tt only. The trim rows are at 27 °C and
    1.2 V, where production trim is taken.
@@ -413,9 +457,9 @@ Notes:
 Typical curves
 --------------
 
-The transistor curves are drawn by ``make plots`` from the ``.ci/run`` on
-commit a59df86 named above, and the model curves by ``make records`` on a tree
-whose circuit, model and benches are those of commit a59df86.
+The transistor curves are drawn by ``make plots`` from the whole run of the
+tables above, and the model curves by ``make records`` on the tree named in the
+table of records below.
 
 .. figure:: img/sqlaw_corners.png
 
@@ -466,21 +510,39 @@ each other in the same order (GP, GRP, GRN, GN). Each cell has zero DRC errors w
 deck and matches its schematic in LVS, and the areas and tie distances below
 are from the run of note 1 under Electrical characteristics.
 
+.. table cells
+
+Written by make tables (scord/publish.py) from the whole run on commit dfa0445.
+
 .. list-table::
    :header-rows: 1
 
-   * - Cell
-     - Area
-     - Largest distance from N+ to a substrate tie
+   * - cell
+     - area (µm²)
+     - DRC
+     - LVS
+     - rows, all corners and samples
+     - verdict
    * - scord_term
-     - 41,567 µm²
-     - no N+
+     - 41,567
+     - no violation
+     - 12 devices and 8 ports match
+     - term_match 16.31 to 16.85 (≥ 15 dB); wide_space_places 0 (≤ 0)
+     - PASS
    * - scord_det
-     - 6,267 µm²
-     - 1.5 µm
+     - 6,267
+     - no violation
+     - 8 devices and 8 ports match
+     - det_balance −7.18 to 8.10 (−12.1 to 12.1 mV); lub_distance 1.49 (≤ 20 µm); wide_space_places 0 (≤ 0)
+     - PASS
    * - scord_dac
-     - 11,369 µm²
-     - 14.4 µm
+     - 17,376
+     - no violation
+     - 46 devices and 12 ports match
+     - dac_dnl 0.021 to 0.203 (≤ 0.5 LSB); dac_monotonic 0.819 to 0.994 (≥ 0 LSB); lub_distance 13.50 (≤ 20 µm); wide_space_places 0 (≤ 0); dac_compliance 0.216 to 0.322 (≤ 0.46 V)
+     - PASS
+
+.. end of table
 
 .. figure:: img/layout_scord_term.png
 
@@ -538,7 +600,7 @@ Verilog-A model
 ngspice through ``pre_osdi``. It has the pins RFP, RFN, OUT, VDD and VSS and a
 50 Ω resistor from each RF pin to VSS. A sine of amplitude A at a matched
 source, which is A on V(RFP, RFN), raises OUT by α2·A² + α4·A⁴ in the mean, so
-the instantaneous law is 2·α2·v² + (8/3)·α4·v⁴. The gate network's roll-off is
+the instantaneous law is 2·α2·v² + (8/3)·α4·v⁴. The input's roll-off is
 a first-order pole with unit gain at 1.9 GHz, the detector node is a
 first-order carrier filter, and OUT is driven through Ro with Co at the pin,
 so the 2 pF load sets the output pole as in the circuit. The output saturates
@@ -548,13 +610,21 @@ The model bench (``benches/model.py``) fits the parameters from block runs at
 each corner. The termination and detector run with the real source, the bias
 and the DAC at code 32, and with VS and VR loaded by the amplifier's resistors
 into a virtual ground. Five levels from −30 to −10 dBm give α2 and α4 of VS
-against EMF/2, and AC runs give the gate roll-off and the carrier pole. The
+against EMF/2. The detector block's rise at −20 dBm at 10.5 GHz against
+1.9 GHz gives the input pole, and an AC run the carrier pole. The
 difference amplifier runs with VS and VR at their zero-input levels and gives
 its gain, zero-input output, output resistance, output pole and top of swing.
 The bench then runs the model and the whole transistor circuit at −20 dBm and
 prints the difference of their rises.
 
-.. list-table:: Model parameters from the run named above
+Model parameters from the model bench in the whole run of the tables above
+(input_pole and carrier_pole in Hz, co in F, headroom in V):
+
+.. table model_parameters
+
+Written by make tables (scord/publish.py) from the whole run on commit dfa0445.
+
+.. list-table::
    :header-rows: 1
 
    * - Parameter
@@ -564,44 +634,46 @@ prints the difference of their rises.
      - ff_hot
    * - alpha2
      - rise over A², V/V²
-     - 11.40
-     - 18.08
-     - 7.39
+     - 11.9
+     - 19.14
+     - 7.601
    * - alpha4
      - rise over A⁴, V/V⁴
-     - −2.56
-     - −13.17
-     - −0.26
+     - −1.329
+     - −11.34
+     - −0.1635
    * - out_zero
      - zero-input output, V
-     - 0.2405
-     - 0.2156
-     - 0.2660
+     - 0.2397
+     - 0.216
+     - 0.2629
    * - input_pole
-     - gate network roll-off, GHz
-     - 22.5
-     - 21.4
-     - 23.3
+     - gate network roll-off, Hz
+     - 1.162e+10
+     - 1.142e+10
+     - 1.164e+10
    * - carrier_pole
-     - detector node, MHz
-     - 321
-     - 299
-     - 367
+     - detector node, Hz
+     - 2.897e+08
+     - 2.687e+08
+     - 3.307e+08
    * - ro
      - output resistance, Ω
-     - 2168
-     - 2344
-     - 1997
+     - 2152
+     - 2333
+     - 1972
    * - co
-     - on-chip output capacitance from the fitted pole, pF
-     - 1.58
-     - 1.68
-     - 1.48
+     - on-chip output capacitance, F
+     - 2.158e−12
+     - 2.091e−12
+     - 2.193e−12
    * - headroom
-     - top of the swing below VDD, mV
-     - 25
-     - 20
-     - 29
+     - top of the swing below VDD, V
+     - 0.0271
+     - 0.02085
+     - 0.03404
+
+.. end of table
 
 Co lumps the OTA's closed-loop roll-off with the drawn capacitor, so it reads
 above the cmim's own value.
@@ -610,10 +682,13 @@ Records made with the model
 ---------------------------
 
 Sweeps too long for CI run on the model, with the parameters that the model
-bench fits at each corner (``make records`` on commit a59df86's circuit, with
-the model bench's detector run taking the gate routes of the wiring file). The
-transistor figures in the last column are from the ``.ci/run`` on commit
-a59df86 (sqlaw, twotone and highband rows, extracted core on the RF model).
+bench fits at each corner (``make records``). The transistor figures in the
+last column are the sqlaw, twotone and highband benches of the whole run of
+the tables above.
+
+.. table records
+
+Written by make tables (scord/publish.py) from make records on commit dfa0445 and the whole run on commit dfa0445.
 
 .. list-table::
    :header-rows: 1
@@ -624,59 +699,64 @@ a59df86 (sqlaw, twotone and highband rows, extracted core on the RF model).
      - ff_hot
      - transistors (tt, ss_cold, ff_hot)
    * - Top of the range, −40 to +5 dBm in 0.5 dB steps
-     - −3.0 dBm
-     - −4.9 dBm
-     - −1.2 dBm
-     - −3.1, −5.5, −0.9 dBm
+     - −3.06 dBm
+     - −4.99 dBm
+     - −1.26 dBm
+     - −3.16, −5.56, −0.973 dBm
    * - 2fm over 4fm, spectrum to 10·fm
-     - 73.0 dB
-     - 58.7 dB
-     - 85.0 dB
-     - 70.0, 75.3, 77.7 dB
+     - 73.26 dB
+     - 58.68 dB
+     - 87.51 dB
+     - 76.06, 73.27, 73.33 dB
    * - Response drop at 10.5 GHz, sweep from 0.5 to 12 GHz
-     - 1.69 dB
-     - 1.81 dB
-     - 1.60 dB
-     - 2.51, 2.66, 2.43 dB
+     - 2.48 dB
+     - 2.54 dB
+     - 2.47 dB
+     - 2.48, 2.54, 2.47 dB
 
-The model holds only the α2 and α4 terms and a smooth swing limit, so the top
-of its range lies within 0.6 dB of the transistors' but its 4fm product
-differs by up to 17 dB. Use it for the law, not for the spectrum's small
-products. Its 10.5 GHz drop is 0.8 to 0.9 dB less than the transistors': the
-model bench fits one pole to the gate drive that it reads at the detector's
-pins (14.2 to 15.4 GHz over the corners), and the RF device's own gate
-resistance and non-quasi-static charge lie inside the device, beyond those
-pins. Read the high-band response from the transistor column. The model does
-not hold the couplers' high-pass below 0.5 GHz, the output noise or the
-offset.
+.. end of table
+
+The model holds only the α2 and α4 terms and a smooth swing limit. Use it for
+the law, not for the spectrum's small products, which the table compares with
+the transistors. Its input pole is fitted from the detector block's own
+rectified rise at 10.5 GHz against 1.9 GHz, so the RF device's gate
+resistance and non-quasi-static charge are in it. The model does not hold the
+couplers' high-pass below 0.5 GHz, the output noise or the offset.
 
 Application information
 -----------------------
 
 **Reading the output.** OUT is 0.2·VDD at zero input and the rise is added
 to it, so the ADC should read OUT against the same supply, ratiometrically.
-The supply shift of the untrimmed zero is at most 0.42 mV from 1.08 to 1.32 V.
+The supply shift of the untrimmed zero is in the characteristics.
 
 **Zero subtraction.** The trim leaves the zero within ±2 mV at 27 °C and
-1.2 V, but read at ss_cold or ff_hot the trimmed zero moves by up to 3.6 mV,
-which is more than the rise at −30 dBm at ff_hot (1.5 mV). Firmware should read
-OUT with the transmitter off at the operating temperature and subtract it from
+1.2 V, but read at ss_cold or ff_hot the trimmed zero moves by more than the
+rise at −30 dBm at ff_hot (see the characteristics). Firmware should read OUT
+with the transmitter off at the operating temperature and subtract it from
 each reading.
 
 **Input match.** The termination is 100 Ω differential behind the couplers,
-with a return loss of 16.5 dB or more at 1.9 GHz. Feed RFP and RFN from a
+with the return loss given in the characteristics. Feed RFP and RFN from a
 balanced tap of the transmitter's output. The pins have no DC path, so no
 DC block is needed.
 
-**Output.** OUT drives 2 pF through about 2.2 kΩ. A larger load lowers the
-output pole and with it the envelope response at 15 MHz.
+**Output.** OUT drives 2 pF through the output resistance Ro of the model's
+parameters. A larger load lowers the output pole and with it the envelope
+response at 15 MHz.
 
-**Reference.** IREF takes 10 µA from a reference current source. With IREF
-at zero every branch but the V0 divider is off.
+**Reference.** IREF takes 10 µA from a reference current source whose output
+impedance must be 10 MΩ or more (a cascoded PMOS mirror, for example). The
+pin sits near 0.75 V at tt, and every bench drives it through 10 MΩ. With
+IREF at zero the bias, the OTA and the DAC are off, but the macro still draws
+about 0.1 mA at tt: with the replica off VR rises near VDD, and current flows
+from VDD through the replica's load and the amplifier's resistors, besides the
+V0 divider (a transient with IREF at zero, outside CI).
 
-**Power-up.** OUT settles within 1.4 µs of a 1 µs supply ramp. The register
-resets to code 32, and the trimmed code must be loaded again after every
-reset.
+**Power-up.** OUT, VR, VS and the four gates settle within the start-up time
+of the characteristics after a 1 µs supply ramp, and the start-up bench also
+checks that VDD − VS and Vp reach their working windows. The register resets
+to code 32, and the trimmed code must be loaded again after every reset.
 
 **Simulating the macro.** The model, compiled from ``model/scord.va``, stands
 for the macro in system simulations. Its parameters must be taken from the

@@ -226,9 +226,10 @@ In the detector core the first drawing had 14.4 fF from VS to VSS against
 13.3 fF from VR, from the load lines rather than the drain straps; the two
 lines now have the same length and the totals are 21.6 and 21.7 fF (Magic's
 extraction in ``signoff run signoff/scord_det.toml``, on the layout of commit
-d956c9b, which has not changed since). The first
-gate-bus order (GP, GN, GRP, GRN) coupled only GN to a replica gate. The order
-GRP, GP, GN, GRN couples each pair gate to one replica gate.
+d956c9b; the detector has been redrawn on the RF device since). The first
+gate-bus order (GP, GN, GRP, GRN) coupled only GN to a replica gate. The bus
+now runs GP, GRP, GRN, GN, the order of the termination's top edge, so each
+pair gate lies beside one replica gate.
 
 The detector core's balance row first read 0.014 mV against its 1 mV limit,
 and the sign-off command refused it as a figure that seems to lack its unit's
@@ -464,13 +465,17 @@ resistance, and stays under 3 dB. About 290 s of the 385 s are the rest of the
 circuit at the higher time-point count of the RF model (a two-point fit of the
 runs above, not a measured breakdown).
 
-At equal Vgs and Vds the kit's model gives a 27.5 um finger about 80 % more
-current per um than a 5 um finger (plain ngspice runs of single devices). With
-the Vp generator still one 5 um finger pair, the wider fingers pulled VS at
-zero input from 0.73 V down to 0.61 V (four fingers) and 0.51 V (two fingers)
-at tt. The Vp generator is now one 27.5 um finger, at the pair's current
-density. It draws 66.5 uA at tt against the plan's 50 uA, which is in the
-pending list.
+At equal Vgs and Vds the kit's model gives a 27.5 um finger 2.19 times the
+current per um of a 5 um finger, and a 5 um finger 37 % less than a 13.75 um
+one (plain ngspice runs of single devices at tt, Vgs 0.294 V). With the Vp
+generator still one 5 um finger pair, the wider fingers pulled VS at zero input
+from 0.73 V down to 0.61 V (four fingers) and 0.51 V (two fingers) at tt. The
+Vp generator is now one 27.5 um finger. Its diode sits at Vds = Vp, about
+0.29 V, against the pair's 0.73 V, so it runs at 2.42 uA per um against the
+pair's 3.17 uA per um at tt (pair over generator 1.17 to 1.43 over the corners
+and crossings). Vp still tracks, since the pair's overdrive stays between 62 and
+78 mV everywhere. The generator draws 66.5 uA at tt, inside the plan's budget
+of one pair finger (70 uA).
 
 Bias sinks in triode
 --------------------
@@ -553,8 +558,8 @@ Attempt 3 met the row everywhere, but the OTA's open-loop gain fell to 46 to
 pair did not win back enough gain without losing phase margin (36° with a
 256 um by 2 um pair). Attempt 4 is the design. At 1.08 V and 85 °C about
 0.35 V is left between d1 and the tail, against 0.39 V that the pair and its
-cascode need for 50 mV each, so the crossing row stays in the pending list. A
-folded-cascode first stage is the likely way out. In attempt 4 xmc2 lost 60 mV
+cascode need for 50 mV each, so the crossing row stayed in the pending list.
+The first stage is now a folded cascode (see "Folded-cascode first stage"). In attempt 4 xmc2 lost 60 mV
 between zero input and the top point before xm5 was widened, because d2 falls
 as xm5 nears its knee.
 
@@ -600,16 +605,19 @@ attempt 4:
      - 23.3
      - xs5, xsm
 
-With VS near 0.51 V at the top point, the fixed units' sink and cascode need
-about 0.56 V, so the DAC's cascodes must be resized. This is in the pending
-list. The DAC's rows (DNL and monotonicity over 20 samples) hold.
+The cause was not VS falling at the top point. The sinks ran at an overdrive
+of about 0.33 V (vdss 0.29 to 0.30 V) and the cascodes at 2.5 times the
+reference cascode's density, so the stack needed about 0.66 V on nodes that
+sit near VDD − 0.47 V. The DAC has since been resized (see "DAC sinks at a
+quarter density").
 
 The planted start-up fault drew the Vp generator's source a twentieth of its
 width. With the wider source that settles in 3.8 us at tt and 7.3 us at
 ss_cold, within the 10 us limit. A thirtieth read 6.57 us, and a sixtieth or a
 hundredth leave Vp so low that the start-up figure settles at once. The fault
-now draws a fortieth, which reads 19 us at tt and ss_cold. It is caught only
-over a narrow band of widths.
+then drew a fortieth, which read 19 us at tt and ss_cold. It was caught only
+over a narrow band of widths, and at 0.1 um a finger it was under the kit's
+least active width, so it was replaced (see "A starved bias read as settled").
 
 Mismatch rows at one corner
 ---------------------------
@@ -696,3 +704,231 @@ since the whole-circuit configuration is the long pole. The register's flow,
 started by the sign-off command under the parent make's jobserver, then
 stopped with no rule for its floorplan's SDC file, and the flow rows gave no
 value. The configurations run one after another again.
+
+Noise breakdown with built-in resistors
+---------------------------------------
+
+For a plain ``r`` element, ngspice's integrated noise listing gives a device
+total beside its thermal part, as it does for OSDI devices, but the sqlaw
+bench's breakdown skipped totals only for OSDI devices. The gate networks,
+whose 50 Ohm halves are plain resistors, read 129.65 uV against 114.59 uV, and
+the parts summed to 434.8 uV against ngspice's total of 430.41 uV at tt. The
+rows were not affected, since P_lo takes ngspice's total. ``scord/noise.py``
+now skips every listed total that has parts, and stops with an error when the
+parts miss the listed total by more than 0.5 %. On the sqlaw bench's tt
+listing of the whole run on commit 5ee616b the gate networks now read
+114.59 uV and the parts add up to 430.41 uV.
+
+A starved bias read as settled
+------------------------------
+
+The planted start-up fault drew the Vp generator's source 8.2 um wide in 82
+fingers, 0.1 um a finger, under the kit's least active width. The source then
+carried 0.555 uA, the detector was off at DC (VS 1.072 V, supply 0.613 mA), and
+the start-up bench read a settled state, because it only asked that every node
+reach its own operating point. The bench now also asks that VDD − VS and Vp
+reach their working windows, 0.30 to 0.65 V and 0.12 to 0.48 V, which are the
+spread over the corners and crossings (0.41 to 0.54 V and 0.22 to 0.38 V)
+widened by about 0.1 V. The planted fault is now a dropped digit in the
+source's width (38 um for 328 um). It settles with VDD − VS at 0.19, 0.17 and
+0.21 V at tt, ss_cold and ff_hot, and the start-up figure reads 19 us, the
+whole run (``signoff sim signoff/scord.toml startup`` on a patched copy of
+commit 8eab26e's circuit). The figures of the old fault are the review's.
+
+Model's high band read at the gate pins
+---------------------------------------
+
+The model bench fitted the input pole from the gate voltages at the
+detector's pins. The RF device's gate resistance and non-quasi-static charge
+lie inside the device, so the model's 10.5 GHz drop was 1.69 dB against
+2.51 dB on the transistors at tt. The bench now runs the detector block at
+−20 dBm at 1.9 and at 10.5 GHz (``benches/model_high.sp``) and solves the one
+pole that gives the ratio of the two rectified rises. In the .ci/run on commit
+dfa0445 the block's drop reads 2.48, 2.54 and 2.47 dB at tt, ss_cold and
+ff_hot, and the pole 11.6, 11.4 and 11.6 GHz (14.9 GHz at tt from the gate
+pins before).
+
+DC decks and false solutions
+----------------------------
+
+Every DC deck started its operating point with gmin stepping and no transient
+fallback, but none except the DAC's checked the point it found, and the
+termination's match deck was missing from the list of such decks. A false
+solution of the kind met in the DAC bench (a node at 1e14 V) would have given
+figures. Each DC deck now lists the nodes that must lie between the rails,
+checks them after every operating point, and prints an error and no figures
+when one lies more than 1 mV outside, so the row fails as not run.
+
+Reference source impedance
+--------------------------
+
+The benches drove IREF from an ideal current source. The MCU's reference is a
+cascoded PMOS mirror, and every bench now drives the pin through 10 MOhm to
+VDD, set for 10 uA into the pin at its level of 0.745 V at tt. The pin sits at
+0.745, 0.814 and 0.677 V at tt, ss_cold and ff_hot, so with the supply at
+1.08 and 1.32 V the reference gives 9.981 and 10.019 uA there (operating
+points of the whole circuit, a scratch deck run through ``signoff sim`` on
+commit 8eab26e's circuit, outside CI). The datasheet asks for an output impedance of
+10 MOhm or more.
+
+Source return of the pair's fingers
+-----------------------------------
+
+Each pair finger's source left on a 0.2 um Metal2 exit through a 1x2 Via2
+onto the source line, 8.8 Ohm a finger by hand (1.9 Ohm along the finger,
+2.4 Ohm in the exit, 4.5 Ohm in the vias). The extraction is for capacitance
+only, so no row saw it. A side run with Magic's RC extraction of the detector
+moved the detector's current by −3.1 % and the rise at −10 dBm by −0.43 dB at
+tt. Each source strip now has a 0.5 um Metal3 strap along the finger with a
+Via2 every 0.5 um, and leaves on a 1.33 um Metal2 exit through 3x3 Via2, the
+most that the 1.4 um source line holds: 2.2 Ohm a finger by hand (0.87, 0.30
+and 1.0 Ohm), 3.6 Ohm at the kit's highest sheet and via resistances.
+
+.. list-table:: Side run at tt, capacitance-only against RC extraction of the detector
+   :header-rows: 1
+
+   * - Drawing
+     - Detector current, C to RC
+     - Rise at −10 dBm, C to RC
+   * - Before (commit 5ee616b)
+     - 696.53 to 674.90 uA (−3.1 %)
+     - 238.66 to 227.13 mV (−0.43 dB)
+   * - After
+     - 695.19 to 678.71 uA (−2.4 %)
+     - 238.71 to 233.75 mV (−0.18 dB)
+
+The side run is a scratch copy of ``signoff/scord.toml`` with
+``parasitics = "rc"`` on ``scord_det`` and no joined netlist, and a deck that
+reads the detector's current and the rise at −10 dBm, run as ``signoff sim
+side_rc.toml side --corner tt`` and, for the C column, the same configuration
+with ``parasitics = "c"``, in a copy of each tree. It is outside CI. Magic's
+RC netlist still gives 4.2 to 7.3 Ohm from a finger's source to the VSS port,
+since it takes each finger's source terminal at one point and joins the four
+VSS pins into one port, so one column pays about 3 Ohm across the Metal4
+straps. The macro feeds VSS at all four pins.
+
+The same RC netlist gives the detector's part of the GP route about 7.7 Ohm
+against 5.2 Ohm by hand (8.9 against 6.3 Ohm before the 2x2 trunk vias),
+and the replica's gates show the same gap. Where the difference lies in the
+RC netlist was not traced. The estimate in ``scord_route`` keeps the
+hand figures. At ss_cold the 10.5 GHz drop grew by about 0.044 dB an Ohm of
+route (design notes, "Gate routes and the 10.5 GHz drop"), so the gap is
+worth about 0.1 dB there.
+
+The trunk taps are now 2x2 vias (1x2 before), and each route's R carries the
+metal's temperature coefficient of 3500 ppm/K (SG13G2 Process
+Specification, sections 2.13 and 2.14, which give none for vias, so the whole
+R takes the metal's). response_10g5 moved from 2.657 to 2.542 dB at ss_cold,
+2.509 to 2.476 dB at tt and 2.428 to 2.468 dB at ff_hot, where the
+coefficient adds about 20 % to the routes at 85 °C (``signoff sim
+signoff/scord.toml highband`` at each corner).
+
+DAC sinks at a quarter density
+------------------------------
+
+The DAC's sinks now run at a quarter of the bias unit's density, one 2 um by
+11 um unit a least significant bit, and take their gate from a diode of four
+sink units of their own (vbs), placed in the array's corners. A copy of the
+bias unit on VBN and VBNC, turned around by a PMOS mirror, feeds that diode
+and, at half the current, a long diode (0.5 um by 9.2 um) whose gate sets the
+cascodes, which run at half the sinks' density. The generator draws 5.6 uA at
+tt. Every sink and cascode now keeps 62 mV or more at zero input and at the
+top point at the three corners and seven crossings, against −61.6 mV before
+(``signoff sim signoff/scord.toml headroom --corner CORNER --schematic --at
+dac_probes=1``, and the same on ``signoff/scord_crossings.toml``). Start-up
+now takes about 1.1 to 1.8 us, set by VR, which the DAC's current holds; the
+sink gates on vbs charging from 2.25 uA would explain it, but no run has
+traced it. The DAC's share of the output noise rose from 43 to 61 uV at tt.
+
+Four failures were met on the way:
+
+- The first drawing of the generator band was 6.5 um high, so the PMOS well
+  overlapped the new top tie ring, and LVS found VDD shorted to VSS. The band
+  is 9.0 um high.
+- The taller array put its centre units 22 um from a substrate tie, over the
+  20 um of LU.b. A tie strip under every row's VSS rail brought the project's
+  own measure to 13.5 um.
+- The VBN and VBNC gate contacts broke the Metal1 minimum area, and each has a
+  Metal1 pad.
+- The compliance deck first read a plot's vector inside an ``if``, which
+  ngspice does not resolve. The value is assigned with ``let`` first.
+
+The row ``dac_compliance`` runs the bias block and the DAC alone at code 63,
+with VS and VR held together and stepped down from VDD − 0.3 V by a bisection
+of 16 steps, and gives the lowest level at which the full-scale current stays
+within 1 %. Its limit, 0.46 V, lies 61 mV under the lowest VS at the top
+point over the corners and crossings (0.521 V at ss_cold in the .ci/run on
+commit dfa0445), and the rows read 0.216 to 0.322 V there.
+
+Folded-cascode first stage
+--------------------------
+
+The telescopic first stage failed at the hot low-supply crossings through two
+mechanisms. The difference amplifier holds the OTA's input common mode near VR,
+about VDD − 0.47 V, which left 0.368 V between the mirror and the tail at ss,
+bcs, 85 °C and 1.08 V, and from zero input to the top point xm5's current swung
+from 190 to 360 uA as xm6 took more current and R2's current reversed, so d2
+drooped by 44 mV.
+
+The first stage is now an NMOS-input folded cascode. The input common mode
+rules out a PMOS pair, which needs about 0.62 V below VDD. The pair's drains
+sit at the PMOS fold sources xmf1 and xmf2, which run in strong inversion so
+that their noise stays below the pair's. PMOS cascodes fold the difference
+current down into the NMOS mirror xm3 and xm4, and the stage output o2 drives
+the NMOS output device xm6 against the PMOS source xm5, a weak-inversion copy
+of pb. The cascode gate sits near 0.15 V at 1.08 V and 85 °C, too low for a
+transistor sink, so its PMOS diode is loaded with a resistor, switched off
+with the bias. Every internal net carries 20 fF of wire estimate until the
+OTA is drawn. The change was reviewed before it was built (design review,
+"Review of the folded-cascode OTA").
+
+Failures met on the way, each in ``signoff sim`` runs of the stability,
+zero, headroom and envelope benches at the corners and crossings:
+
+- A PMOS output device was tried first. Its gate must sit within about
+  0.42 V of VDD at ff, 85 °C and 1.08 V, while the fold source and cascode
+  above o2 need about 0.47 V for 50 mV each. With the output device 32 um wide
+  the phase margin was 56° at tt and the swing limit fell by 0.16 V, and at
+  96 um xmc2 read −43 mV at ff, bcs, 85 °C, 1.08 V. The output device is NMOS.
+- The cascode gate's diode at 1 um by 6 um put vcp at 0.06 V and the pair in
+  triode (−44 mV), and a 5 uA sink as its load read −21 mV at the ss crossings
+  at 85 °C and 1.08 V. The diode is 1 um by 2.6 um on a resistor.
+- From zero input to the top point xm6's current falls as R2's current
+  reverses, and o2 falls with it. xm4 lost saturation at the top (−16.5 mV at
+  ff, bcs, 85 °C, 1.08 V with xm4 at 8 um by 1 um, 30.3 mV at ff_hot after the
+  output current was cut). xm6 is drawn at 0.3 um, where the kit's halo
+  implant gives the highest threshold, so its Vgs holds o2 above xm4's vdss.
+- o2 sitting above o1 gave a systematic offset of +2.5 to +3.0 mV at OUT at
+  the corners and +4.08 mV at ss, bcs and ss, wcs, 85 °C, 1.08 V, over the
+  ±4 mV of divider_balance. Longer mirror devices changed nothing. xm4 is
+  3 % narrower than xm3.
+- The first Miller capacitor (0.66 pF) with 7.3 kOhm put the crossing on the
+  resistor's shelf: 60.1° at ff, wcs, −40 °C, 1.32 V with no wire load and
+  57.4° with 20 fF on each internal net, and the loop had 7.2 dB at 15 MHz,
+  so the envelope response fell to −2.83 dB at ss, wcs, 85 °C, 1.08 V. The
+  mirror is now short (8 um by 0.5 um), so its pole is far above the
+  crossing, with 3.7 kOhm and 0.54 pF. A 0.40 pF capacitor gave a better
+  envelope response but 5 % more output noise (P_lo −30.30 against −30.54 dBm
+  at ss, bcs, 85 °C, 1.08 V), since the closed-loop band widened.
+- With IREF at zero, o2 floated up and xm6 drew about 65 uA from VDD through
+  the load and the amplifier's resistors. A small NMOS now holds o2 at VSS
+  when the bias is off, gated from the node below the cascode gate's switch,
+  since a clamp gated from vcp leaked up to 478 nA into o2 when biased.
+- The OTA first drew 471.5 uA at tt against the plan's 450 uA, and the macro
+  1.423 mA against 1.35 mA. The output source is now 18 units (191 uA), the
+  tail 12 units and the fold sources 37 um wide: the OTA draws 394.6 uA at tt.
+
+Singular matrix in the model bench at tt
+----------------------------------------
+
+In the whole run of commit 49edc69 the model bench's termination and detector
+deck stopped at tt (not at ss_cold or ff_hot): gmin stepping from zero met a
+singular matrix at an internal node of the amplifier's output resistor
+(``n.xamp.xro.nr1#i2``) before it recovered, and the model bench refuses any
+run with that warning. The same deck had run clean at tt on the tree before
+the detector, DAC and OTA changes; which change moved it was not traced (the
+deck holds the drawn cells, not the OTA). Starting with the plain Newton step
+cleared that deck, but the 10.5 GHz deck met the same warning at the operating
+point after its ``reset``. Both decks now also start the amplifier's network
+at 0.2·VDD with ``.nodeset``, and the model bench ran clean at the three
+corners in the .ci/run on commit dfa0445.

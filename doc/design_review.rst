@@ -93,8 +93,9 @@ First review
        240 core-minutes per CI run.
      - moderate
      - DAC as one instance per bit; faults aimed at short benches.
-     - CPU time of each bench at tt and the wall time of one whole run, in
-       the README. Met.
+     - CPU time of each RF bench at the three corners and the wall time of
+       one whole run, in the README. Open while an RF bench run takes more
+       than the plan's 6 minutes (pending row rf_bench_cpu).
    * - R9
      - Checks that held: input levels, polarity, the MSB-first search on a
        non-monotonic DAC, whole-period DFT windows, supply current, the
@@ -318,7 +319,9 @@ again, by a reader who had no part in them. The runs named below are from the
        29 Ohm on GRP and GRN, after a first estimate of 19 and 43 Ohm; design
        notes, "Gate routes and the 10.5 GHz drop"), as a subcircuit
        ``scord_route`` that the model bench's detector run takes too.
-     - The whole-circuit rows, which simulate the estimates. In the extracted
+     - The whole-circuit rows, which simulate the estimates, and the layout
+       test that the termination's and the detector's gate pins sit at the
+       same x on the facing edges, read from the GDS. In the extracted
        termination GRP couples 0.71 fF to GP and 0.54 fF to RFP (2.02 fF to GP
        before the Metal5 shield), so the replica gate, 5.8 Ohm to ground
        through its couplers at 1.9 GHz, picks up about −81 dB of the pair's
@@ -331,10 +334,10 @@ again, by a reader who had no part in them. The runs named below are from the
      - Reference cascode diode-connected from the pin, VBNC the pin lifted by
        4 uA through an rppd, xmn1 cascoded. xmn1 now carries 12.5 uA against
        12 expected.
-     - Rows saturation_margin and saturation_margin_crossings (headroom bench).
-       Every bias sink and cascode keeps at least 70 mV at 1.08 V and 85 °C
-       (scratch runs of the headroom deck).
-       The DAC's sinks and cascodes do not (design notes, pending list).
+     - Rows saturation_margin and saturation_margin_crossings, whose headroom
+       bench lists every bias sink and cascode and prints the device that sets
+       the least margin at each corner and crossing (README, Headroom). The
+       DAC's sinks and cascodes are in E2 below.
    * - D4
      - The OTA sat at the edge of triode at zero input: +1.9 mV on the output
        sink, +6 and +9 mV on the input cascodes at ss, wcs, 85 °C, 1.08 V, and
@@ -379,11 +382,251 @@ again, by a reader who had no part in them. The runs named below are from the
        bar 1.5 um. Every width is within the current densities of the SG13G2
        Process Specification, section 2.15. The bus's resistance is estimated
        in the wiring file.
-     - DRC, LVS and the detector's row in ``signoff run
-       signoff/scord_det.toml``. Fixed.
+     - DRC and LVS cannot see a resistance. The side run with RC extraction
+       of the detector (design notes, "Source return of the pair's
+       fingers", E6 below) measures what the capacitance-only netlist leaves
+       out. Fixed.
    * - D8
      - Every bench drew 1 MOhm across IREF, which took 0.44 to 0.54 uA of the
        10 uA reference.
      - minor
-     - IREF comes from an ideal current source alone.
+     - IREF comes from a current source with the MCU reference's output
+       impedance, 10 MOhm to VDD, set for 10 uA into the pin at tt, and the
+       datasheet asks for 10 MOhm or more.
      - Every bench. Fixed.
+
+Review of the RF-device landing
+-------------------------------
+
+The operating points, the GDS and the documents of the landing with the pair
+on the RF device (commit 5ee616b) were read again by a reader who had no part
+in them. Figures in the last column that come from the whole run are in the
+README's generated tables, which name their commit; other runs are named in
+the entry.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 32
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - E1
+     - The OTA left saturation at the hot low-supply crossings and inside the
+       used range: −2.5 mV at zero input (xmc1) and −40.5 mV at the top
+       (xmc2) at ss, bcs, 85 °C, 1.08 V. The cascoded stack between the
+       mirror and the tail had 0.368 V, and xm5's current swung from 190 to
+       360 uA from zero input to the top, so d2 drooped by 44 mV.
+     - serious
+     - An NMOS-input folded cascode with PMOS fold sources and cascodes, an
+       NMOS mirror, an NMOS output device and a PMOS output source (design
+       notes, "Folded-cascode first stage"). The change was reviewed before it
+       was built (below).
+     - Rows saturation_margin and saturation_margin_crossings (headroom
+       bench), divider_balance, divider_supply_shift, range_bottom and
+       range_bottom_crossings, ota_phase_margin and
+       ota_phase_margin_crossings, envelope_bw, startup and
+       startup_crossings, in the whole run. Met.
+   * - E2
+     - The DAC's sinks and cascodes lost saturation at zero input: 7.4 mV at
+       ff_hot, 9.9 mV at ss, wcs, 85 °C, 1.08 V and −61.6 mV at its top point.
+       The sinks ran at about 0.33 V of overdrive and the cascodes at 2.5
+       times the reference cascode's density.
+     - serious
+     - Sinks at a quarter of the density from a diode of their own, cascodes
+       at half the sinks' density with a gate of their own, the DAC redrawn
+       (design notes, "DAC sinks at a quarter density").
+     - Row dac_compliance on the extracted DAC at the three corners and seven
+       crossings, beside the headroom table in the README; dac_dnl,
+       dac_monotonic and trim_step in the whole run; the DAC's probes of the
+       headroom bench in a schematic run (design notes). Met.
+   * - E3
+     - The headroom bench counted eight diode-connected devices, which cannot
+       leave saturation. ff_hot's 56.7 mV was xmnvp's Vgs − vdss.
+     - moderate
+     - Diodes dropped, every other device of the bias and the OTA listed, the
+       limiting device printed at each corner and crossing, and the
+       operating point checked against the rails.
+     - The headroom table of the README, which names the device. Fixed.
+   * - E4
+     - The Vp generator's comments gave a 27.5 um finger 1.8 times the
+       current per um of a 5 um finger (2.19 in the kit's model) and a 5 um
+       finger 30 % less than a 13.75 um one (37 %).
+     - moderate
+     - Comments and design notes corrected from single-device runs. The
+       generator runs at 2.42 uA per um against the pair's 3.17, and Vp
+       still tracks.
+     - Plain ngspice runs of single devices at tt (design notes, "Fingers,
+       CPU time and the Vp generator"). The generator's 66.5 uA is inside the
+       plan's 70 uA. Fixed.
+   * - E5
+     - The matching tests read the drawing script's labels: with the pair
+       relabelled onto units A and C the centroids lay 3.30 um apart in the
+       GDS, and DRC, LVS and all three matching tests passed.
+     - moderate
+     - The tests build the GDS and read it back: gates grouped by the nets
+       that KLayout's netlist extraction gives them, moments from gate area,
+       the RF device from the PCell that each gate lies in. The relabel is a
+       planted patch.
+     - Layout tests, with ``det_pair_relabelled.patch`` caught (centroids
+       3.30 um apart). Fixed. The DAC's tests still read the script's records.
+   * - E6
+     - Each pair finger's source return was 10 to 13 Ohm in Magic's RC
+       extraction, in no simulation. A side run moved the detector current by
+       −3.1 % and the rise at −10 dBm by −0.43 dB at tt.
+     - moderate
+     - A 1.33 um Metal2 exit, a Metal3 strap along each source strip and 3x3
+       Via2: 2.2 Ohm a finger by hand.
+     - The side RC run before and after (design notes, "Source return of the
+       pair's fingers"): −2.4 % and −0.18 dB after. Fixed.
+   * - E9
+     - The gate-route estimate was fixed at typical, and the trunk tap was
+       1x2 vias (4.5 Ohm a finger).
+     - minor
+     - 2x2 vias at the trunk, the routes recomputed from the drawing, and
+       each route's R carries the metal's temperature coefficient.
+     - Row response_10g5 in the whole run. Fixed.
+   * - E10
+     - The loads' second moments (VS 20.25 um² against VR 2.25 um² in x) were
+       not recorded.
+     - minor
+     - A layout test that the loads share their centroid and that a 1 %
+       quadratic gradient at 30 um moves VS − VR by less than a tenth of the
+       loads' share of the balance budget.
+     - Layout tests. Fixed.
+   * - E11
+     - Published figures from runs on other circuits: the datasheet's model
+       parameters from the quasi-static commit, "29.4 dB or more" against a
+       table with 29.27 dB, a return loss of 16.5 dB against 16.31 dB, and
+       older start-up and offset figures.
+     - serious
+     - ``make tables`` writes the README's and the datasheet's tables of
+       figures from the report files of one whole run, stamped with its
+       commit. The prose quotes no figure of the run.
+     - The generated tables. Fixed.
+   * - E12
+     - The noise breakdown counted each built-in resistor twice: the gate
+       networks read 129.65 against 114.59 uV.
+     - serious
+     - Every listed total that has parts is skipped, and the breakdown stops
+       when the parts miss the total by 0.5 %.
+     - Short test with a real resistor's lines, and the sqlaw table of the
+       README. Fixed.
+   * - E13
+     - The planted start-up fault drew a source 0.1 um a finger, under the
+       kit's minimum, and left the detector dead at DC, which the start-up
+       bench read as settled.
+     - serious
+     - The bench checks that VDD − VS and Vp reach their working windows. The
+       fault is now a dropped digit in the width (38 for 328 um).
+     - Planted fault on the startup row, caught (19 us, the whole run). Fixed.
+   * - E14
+     - Review entries that did not cover their case: D7 named DRC and LVS for
+       an IR drop, D2's facing pins were checked by nothing, D3 named scratch
+       runs, D8 left IREF with no source impedance, and R8 read met while an
+       RF bench took more than the plan's CPU time.
+     - moderate
+     - Entries D2, D3, D7, D8 and R8 above rewritten, a layout test of the
+       facing pins, IREF driven through 10 MOhm in every bench.
+     - The entries above. R8 stays open.
+   * - E15
+     - The termination's match deck was missing from the list of DC decks
+       with no check against a false solution, and a comment in the crossings
+       configuration said that headroom and zero run outside CI.
+     - moderate
+     - Every DC deck checks its operating point against the rails and prints
+       no figures from a false one. The comment is corrected.
+     - Every DC row. Fixed, and the pending row is closed.
+   * - E16
+     - The model's 10.5 GHz drop was 1.69 dB against 2.51 dB on the
+       transistors, since the input pole was fitted at the gate pins.
+     - moderate
+     - The input pole is solved from the detector block's own rise at 10.5
+       against 1.9 GHz.
+     - ``make records`` against the transistors' response_10g5, in the
+       datasheet's table of records.
+   * - E17, E18
+     - Comments: "vs near vdd − 0.3 v" (0.47 V), ``rwdvss`` over 36 um
+       (24.4 um), the design notes' gate-bus order and "unchanged since", and
+       the scrambled-DAC fault's header (four units, not five).
+     - minor
+     - Corrected.
+     - Reading. Fixed.
+
+Review of the folded-cascode OTA
+--------------------------------
+
+The folded-cascode first stage (E1) was reviewed before it was built, by a
+reader who had no part in it, from the requirements, the plan and the changed
+netlist. Runs are ``signoff sim`` of the benches named, on scratch copies of
+the changed tree with the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 32
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - O1
+     - No OTA-internal net had a wire estimate. The stability bench gave
+       60.09° at ff, wcs, −40 °C, 1.32 V with none, and 57.36° with 20 fF on
+       f1, f2, o1, o2, nz and tail; ss_cold fell to 64.1°, under the plan's
+       65°. The crossing sat where the 7.3 kOhm zero resistor had flattened
+       the gain, so a larger capacitor did not help.
+     - serious
+     - 20 fF on every internal net of the OTA, a short mirror (pole far above
+       the crossing), 3.7 kOhm and 0.54 pF.
+     - Rows ota_phase_margin and ota_phase_margin_crossings in the whole run.
+       Met.
+   * - O2
+     - The envelope response lost 0.65 to 1.05 dB against the old OTA, to
+       −2.83 dB at ss, wcs, 85 °C, 1.08 V, because the larger Miller
+       capacitor left 7.2 dB of loop gain at 15 MHz against 10.0 dB. No row
+       runs the envelope bench at the crossings.
+     - moderate
+     - The same compensation as O1, with more loop gain at 15 MHz.
+     - Row envelope_bw in the whole run, and the envelope bench at ss, bcs and
+       ss, wcs, 85 °C, 1.08 V in a scratch crossings configuration: −1.36 and
+       −2.31 dB. Met.
+   * - O3
+     - divider_balance read +4.081 and +4.086 mV at ss, bcs and ss, wcs,
+       85 °C, 1.08 V (``signoff sim signoff/scord_crossings.toml zero``),
+       over ±4 mV, from a systematic input offset: o2 sat 72 mV above o1, so
+       xm4 carried 4 % more than xm3.
+     - moderate
+     - xm4 3 % narrower than xm3.
+     - divider_balance in the whole run, and the zero bench at the seven
+       crossings: 1.23 and 0.73 mV there. Met.
+   * - O4
+     - The OTA drew 471.5 uA at tt against the plan's 450 uA, and the macro
+       1.423 mA against 1.35 mA.
+     - moderate
+     - Output source 18 units, tail 12 units, fold sources narrower.
+     - Start-up bench's supply current at tt, row supply_current in the whole
+       run. Met, with little to spare against the plan's 1.35 mA.
+   * - O5
+     - With IREF at zero the cascode gate's resistor branch drew 5.9 uA at
+       tt, against the plan's statement that only the V0 divider stays on.
+     - minor
+     - A switch gated from VBNC in series with the resistor, and a device
+       that holds o2 at VSS when the bias is off (o2 floated up and xm6 drew
+       65 uA). The macro still draws about 0.1 mA at tt with IREF at zero,
+       through the replica's load and the amplifier's resistors, which the
+       datasheet states.
+     - A transient with IREF at zero at tt, outside CI: 171.8 uA before,
+       99.3 uA after. Fixed in the OTA.
+   * - O6
+     - Checks that held: headroom of every device (least 53.3 mV), no zero-
+       current state in the new bias branches, start-up with slow ramps and
+       with IREF late, large steps at OUT (settled to 1 mV within 50 ns),
+       output noise at ff_hot, random offset by hand (about 1.0 mV σ at the
+       input against 1.5 mV), supply shift.
+     - none
+     - none
+     - The rows named. Not checked by the review: sqlaw, twotone, the model,
+       the trim over 20 samples and the OTA after drawing.

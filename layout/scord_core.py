@@ -241,14 +241,23 @@ DET_ROW_PITCH = 3.30
 DET_CHANNEL = 5.0
 DET_ARRAY_Y = 5.0
 
-# inside a unit, from its outer corner: gate centre, strips, ring band, gate ring corner
-DET_GATE_AT = (DET_UNIT_W / 2, 1.84)
+# inside a unit, from its outer corner: strips, ring band, gate ring corner
 DET_STRIP_Y = {"S": 1.40, "D": 2.28}
 DET_STRIP_END = 1.5
 DET_BAND_Y = 0.19
 DET_RING_X = 0.19
 DET_GATE_VIA = (DET_UNIT_W - 1.06, 0.86, 2.82)
 DET_GATE_VIA_SHIFT = 0.45
+
+# Each source strip is strapped on Metal3 along its finger and leaves on a
+# wide Metal2 exit through 3 x 3 Via2, because the extracted netlist carries no
+# wire resistance and a source return degenerates the pair unseen. The return
+# is about 2.2 ohm a finger at typical sheet and via resistance.
+DET_EXIT_Y = (0.60, 1.93)
+DET_EXIT_VIAS = (3, 3)
+DET_SOURCE_STRAP_X = (1.3, 26.8)
+DET_SOURCE_STRAP_W = 0.5
+DET_SOURCE_VIA_PITCH = 0.5
 
 # gate trunks in the channel, under their pins on the bottom edge
 DET_TRUNK_X = {"GP": -3.95, "GRP": -2.0, "GRN": 2.0, "GN": 3.95}
@@ -287,19 +296,31 @@ def det_unit(sheet, side, y0, name):
 
     sheet.device("rfnmos", outer, y0, 0 if side < 0 else 180, side > 0, **DET_UNIT)
 
-    # strips out to their lines
+    # drain strip out to its line
     drains = "VSS" if name == "-" else DET_DRAINS[name]
-    for strip, net in (("S", "VSS"), ("D", drains)):
-        y = y0 + DET_STRIP_Y[strip]
-        line = at(-DET_LINE_DX[net])
-        sheet.box("Metal2", at(DET_STRIP_END), y - 0.1, line, y + 0.1)
-        sheet.via("Metal2", "Metal3", line, y, 1, 2)
+    y = y0 + DET_STRIP_Y["D"]
+    line = at(-DET_LINE_DX[drains])
+    sheet.box("Metal2", at(DET_STRIP_END), y - 0.1, line, y + 0.1)
+    sheet.via("Metal2", "Metal3", line, y, 1, 2)
+
+    # source strip strapped on Metal3, then out wide to the source line
+    y = y0 + DET_STRIP_Y["S"]
+    first, last = DET_SOURCE_STRAP_X
+    half = DET_SOURCE_STRAP_W / 2
+    sheet.box("Metal3", at(first), y - half, at(last), y + half)
+    u = first + 0.3
+    while u < last - 0.2:
+        sheet.box("Via2", at(u) - 0.095, y - 0.095, at(u) + 0.095, y + 0.095)
+        u += DET_SOURCE_VIA_PITCH
+    line = at(-DET_LINE_DX["VSS"])
+    low, high = (y0 + edge for edge in DET_EXIT_Y)
+    sheet.box("Metal2", at(DET_STRIP_END), low, at(-DET_LINE_DX["VSS"] - 0.6), high)
+    sheet.via("Metal2", "Metal3", line, (low + high) / 2, *DET_EXIT_VIAS)
 
     if name == "-":
         # dummy gate ring onto the guard ring
         sheet.box("Metal1", at(0.03), y0 + 1.64, at(1.01), y0 + 2.04)
         return None
-    sheet.finger(name, at(DET_GATE_AT[0]), y0 + DET_GATE_AT[1])
 
     # gate ring up to a stub on Metal3 along the ring's band, over to its
     # trunk; four vias a level, since the vias dominate the gate resistance
@@ -309,7 +330,7 @@ def det_unit(sheet, side, y0, name):
     sheet.via("Metal1", "Metal3", x, y, 1, 4)
     sheet.box("Metal2", x - 0.75, y - 0.145, x + 0.75, y + 0.145)
     sheet.wire("Metal3", x, y, trunk, y, DET_STUB_W)
-    sheet.via("Metal2", "Metal3", trunk, y, 1, 2)
+    sheet.via("Metal2", "Metal3", trunk, y, 2, 2)
     return DET_GATES[name], y
 
 
@@ -418,9 +439,10 @@ def draw_det(sheet):
     sheet.port("VDD", "Metal2", first, head, first + span, head + DET_VDD_W)
 
 
-# sink units by bit, top row first (m is the fixed path to VS, . a dummy)
+# sink units by bit, top row first (m is the fixed path to VS, d the gate
+# diode, . a dummy)
 DAC_UNITS = [
-    ".5m45m54m5.",
+    "d5m45m54m5d",
     "m35m4m4m53m",
     "5m45m2m54m5",
     "45m35153m54",
@@ -428,11 +450,12 @@ DAC_UNITS = [
     "45m35153m54",
     "5m45m2m54m5",
     "m35m4m4m53m",
-    ".5m45m54m5.",
+    "d5m45m54m5d",
 ]
 DAC_TAILS = "012345m"
 
-DAC_TILE = (12.4, 2.5)
+DAC_TILE = (12.4, 4.0)
+DAC_FINGER_W = 2.0
 DAC_CASCODE_PITCH = 5.5 + 0.38
 DAC_TRACK = 0.9
 DAC_BUS_PITCH = 0.8
@@ -441,13 +464,20 @@ DAC_WIDTH = 193.0
 DAC_RING = 0.78
 
 # cascode rows from the bottom, and the switch row from the left
-DAC_CASCODE_ROWS = [(16.5, "04321"), (19.8, "5"), (23.1, "m")]
+DAC_CASCODE_ROWS = [(16.5, "04321"), (21.3, "5"), (26.1, "m")]
 DAC_SWITCH_ORDER = "0453m21"
 DAC_SWITCH_Y = 12.5
 DAC_LINES = {"VR": 10.4, "VS": 9.6, "VDD": 8.8}
 DAC_INVERTER_Y = 2.0
-DAC_SEPARATOR_Y = 25.8
-DAC_ARRAY_Y = 27.3
+DAC_SEPARATOR_Y = 30.0
+DAC_ARRAY_Y = 31.5
+
+# gate generator over the array: devices from the left, and their foot above the array's ring
+DAC_GENERATOR_X = {"xcd": 3.0, "xmr": 18.0, "xmrc": 23.0, "xpr": 30.0, "xps": 37.0, "xpc": 44.0}
+DAC_GENERATOR_FOOT = 2.2
+DAC_GENERATOR_HEIGHT = 9.0
+DAC_VBC_X = DAC_X0 - 0.45
+DAC_VDD_X = 1.9
 
 
 def dac_stack(sheet, bottom, top, x, y):
@@ -462,36 +492,46 @@ def dac_length(ng, l):
     return ng * (l + 0.38) + 0.3
 
 
-def dac_fingers(sheet, x, y, ng, l, contact=True):
-    """Fingers of 0.5 um with even strips up to an M2 bar at y + 1.5 and odd strips down to y - 0.8."""
+def dac_top(width):
+    """Height of the even strips' M2 bar over the foot of a row of fingers."""
+    return width + 1.0
+
+
+def dac_fingers(sheet, x, y, ng, l, contact=True, width=0.5):
+    """Fingers with even strips up to an M2 bar at y + dac_top(width) and odd strips down to y - 0.8."""
     pitch = l + 0.38
-    sheet.device("nmos", x, y, w=f"{ng * 0.5}u", l=f"{l}u", ng=ng)
+    top = y + dac_top(width)
+    sheet.device("nmos", x, y, w=f"{ng * width:g}u", l=f"{l}u", ng=ng)
     for strip in range(ng + 1):
         sx = x + 0.15 + strip * pitch
-        end = y + 1.5 if strip % 2 == 0 else y - 0.8
+        end = top if strip % 2 == 0 else y - 0.8
         sheet.wire("Metal1", sx, y + 0.25, sx, end, 0.16)
         sheet.via("Metal1", "Metal2", sx, end, 1, 1)
     last_even, last_odd = ng - ng % 2, ng - 1 + ng % 2
-    sheet.wire("Metal2", x - 0.05, y + 1.5, x + 0.35 + last_even * pitch, y + 1.5, 0.3)
+    sheet.wire("Metal2", x - 0.05, top, x + 0.35 + last_even * pitch, top, 0.3)
     sheet.wire("Metal2", x - 0.05 + pitch, y - 0.8, x + 0.35 + last_odd * pitch, y - 0.8, 0.3)
 
     # gate fingers joined by a poly bar, contact at the left end
-    sheet.box("GatPoly", x - 0.6, y + 0.6, x + dac_length(ng, l) - 0.34, y + 0.9)
+    sheet.box("GatPoly", x - 0.6, y + width + 0.1, x + dac_length(ng, l) - 0.34, y + width + 0.4)
     if contact:
-        sheet.via("GatPoly", "Metal1", x - 0.45, y + 0.75, 1, 1)
+        sheet.via("GatPoly", "Metal1", x - 0.45, y + width + 0.25, 1, 1)
     return x + dac_length(ng, l)
 
 
-def dac_unit(sheet, x, y, track=None, line=None):
-    """One sink unit in its tile, from the VSS rail at y to the VBN rail at y + 1.9."""
-    sheet.device("nmos", x, y + 0.7, w="0.5u", l="11u", ng=1)
+def dac_unit(sheet, x, y, track=None, line=None, diode=False):
+    """One sink unit in its tile, from the VSS rail at y to the gate rail at y + 3.55."""
+    gate = y + 0.95 + DAC_FINGER_W
+    sheet.device("nmos", x, y + 0.7, w=f"{DAC_FINGER_W:g}u", l="11u", ng=1)
     sheet.box("Metal1", x + 0.07, y + 0.2, x + 0.23, y + 0.8)
-    sheet.via("GatPoly", "Metal1", x + 0.6, y + 1.45, 1, 1)
-    if track is None:
+    sheet.via("GatPoly", "Metal1", x + 0.6, gate, 1, 1)
+    if track is None and not diode:
         sheet.box("Metal1", x + 11.45, y + 0.2, x + 11.61, y + 0.8)
-        sheet.box("Metal1", x + 0.07, y + 0.7, x + 0.73, y + 1.53)
+        sheet.box("Metal1", x + 0.07, gate - 0.4, x + 0.73, gate + 0.08)
         return
-    sheet.box("Metal1", x + 0.47, y + 1.37, x + 0.73, y + 2.0)
+    sheet.box("Metal1", x + 0.47, gate - 0.08, x + 0.73, y + 3.5)
+    if diode:
+        sheet.box("Metal1", x + 11.45, y + 2.6, x + 11.61, y + 3.5)
+        return
     sheet.box("Metal1", x + track - 0.15, y + 0.8, x + 11.61, y + 1.1)
     sheet.via("Metal1", "Metal2", x + track, y + 0.95, 1, 1)
     low, high = sorted((y + 0.95, line))
@@ -503,6 +543,81 @@ def dac_ptap(sheet, x1, y1, x2, y2):
     sheet.device("ptap1", x1, y1, w=f"{x2 - x1:.2f}u", l=f"{y2 - y1:.2f}u")
 
 
+def dac_strip(sheet, x, y, end, via=None):
+    """A source or drain strip run on in Metal1 from the device to end, with a via stack there."""
+    sheet.wire("Metal1", x, y, x, end, 0.16)
+    if via:
+        dac_stack(sheet, "Metal1", via, x, end)
+
+
+def dac_generator(sheet, base):
+    """The sinks' diode current and the cascodes' gate, from a copy of the bias unit."""
+    y = base + DAC_GENERATOR_FOOT
+    x = DAC_GENERATOR_X
+    sizes = {"xcd": ("nmos", 0.5, 9.2, 1), "xmr": ("nmos", 0.45, 2.0, 1), "xmrc": ("nmos", 0.9, 1.0, 1),
+             "xpr": ("pmos", 8.0, 2.0, 2), "xps": ("pmos", 8.0, 2.0, 2), "xpc": ("pmos", 4.0, 2.0, 1)}
+    strips = {}
+    for name, (pcell, w, l, ng) in sizes.items():
+        sheet.device(pcell, x[name], y, w=f"{w:g}u", l=f"{l:g}u", ng=ng)
+        strips[name] = [x[name] + 0.15 + k * (l + 0.38) for k in range(ng + 1)]
+    ring = base - DAC_RING / 2
+    low, lower = y - 0.8, y - 1.6
+
+    # xcd, a diode onto the vbc line, which runs down to the cascodes on Metal5
+    sheet.via("GatPoly", "Metal1", x["xcd"] + 0.6, y + 0.75, 1, 1)
+    sheet.box("Metal1", DAC_VBC_X - 0.13, y + 0.35, x["xcd"] + 0.73, y + 0.83)
+    sheet.wire("Metal1", DAC_VBC_X, lower, DAC_VBC_X, y + 0.6, 0.26)
+    dac_stack(sheet, "Metal1", "Metal5", DAC_VBC_X, lower)
+    dac_strip(sheet, strips["xcd"][1], y + 0.25, ring)
+
+    # bias pins up through the top ring on Metal2
+    ceiling = base + DAC_GENERATOR_HEIGHT + DAC_RING + 1.6
+    for name, at, pin in (("xmr", y + 0.7, "VBN"), ("xmrc", y + 1.15, "VBNC")):
+        column = x[name] + 0.6
+        sheet.box("Metal1", column - 0.15, at - 0.17, column + 0.15, at + 0.17)
+        sheet.via("Metal1", "Metal2", column, at, 1, 1)
+        sheet.wire("Metal2", column, at, column, ceiling, 0.3)
+        sheet.port(pin, "Metal2", column - 0.15, ceiling - 0.5, column + 0.15, ceiling)
+
+    # xmr on VBN and xmrc on VBNC, joined at nr on Metal1
+    sheet.via("GatPoly", "Metal1", x["xmr"] + 0.6, y + 0.7, 1, 1)
+    sheet.via("GatPoly", "Metal1", x["xmrc"] + 0.6, y + 1.15, 1, 1)
+    dac_strip(sheet, strips["xmr"][1], y + 0.2, ring)
+    dac_strip(sheet, strips["xmr"][0], y + 0.2, y + 1.8)
+    dac_strip(sheet, strips["xmrc"][0], y + 0.2, y + 1.8)
+    sheet.wire("Metal1", strips["xmr"][0], y + 1.8, strips["xmrc"][0], y + 1.8, 0.26)
+    dac_strip(sheet, strips["xmrc"][1], y + 0.2, low, "Metal2")
+
+    # pmos mirror in one well, gates on one poly bar, sources on a Metal2 bar
+    gate = x["xpr"] - 0.45
+    sheet.box("GatPoly", x["xpr"] - 0.6, y + 4.1, strips["xpc"][1] - 0.19, y + 4.4)
+    sheet.via("GatPoly", "Metal1", gate, y + 4.25, 1, 1)
+    sheet.wire("Metal1", gate, low, gate, y + 4.25, 0.26)
+    sheet.via("Metal1", "Metal2", gate, low, 1, 1)
+    dac_strip(sheet, strips["xpr"][1], y + 0.2, low, "Metal2")
+    sheet.wire("Metal2", strips["xmrc"][1], low, strips["xpr"][1], low, 0.3)
+    dac_strip(sheet, strips["xps"][1], y + 0.2, low, "Metal3")
+    dac_strip(sheet, strips["xpc"][1], y + 0.2, lower, "Metal4")
+    sheet.wire("Metal4", DAC_VBC_X, lower, strips["xpc"][1], lower, 0.3)
+    supply = y + 5.0
+    tap = strips["xpc"][1] + 3.0
+    for name in ("xpr", "xps", "xpc"):
+        for strip in strips[name][::2]:
+            dac_strip(sheet, strip, y + 3.8, supply, "Metal2")
+    sheet.box("NWell", x["xpr"] - 0.8, y - 0.6, tap + 1.6, y + 4.9)
+    sheet.device("ntap1", tap, y, w="1u", l="4u")
+    dac_strip(sheet, tap + 0.5, y + 3.8, supply, "Metal2")
+    sheet.wire("Metal2", strips["xpr"][0], supply, tap + 0.5, supply, 0.3)
+
+    # VDD up from its line on Metal5
+    dac_stack(sheet, "Metal2", "Metal5", strips["xpr"][0], supply)
+    sheet.wire("Metal5", DAC_VDD_X, DAC_LINES["VDD"], DAC_VDD_X, supply, 0.3)
+    sheet.wire("Metal5", DAC_VDD_X, supply, strips["xpr"][0], supply, 0.3)
+    dac_stack(sheet, "Metal4", "Metal5", DAC_VDD_X, DAC_LINES["VDD"])
+
+    return strips["xps"][1], low, lower
+
+
 def draw_dac(sheet):
     tile_x, tile_y = DAC_TILE
     columns, rows = len(DAC_UNITS[0]) + 2, len(DAC_UNITS) + 2
@@ -511,38 +626,47 @@ def draw_dac(sheet):
     centre = DAC_ARRAY_Y + rows * tile_y / 2
     bus = {bit: centre + (index - 3) * DAC_BUS_PITCH for index, bit in enumerate(DAC_TAILS)}
     top = DAC_ARRAY_Y + rows * tile_y + 0.5
+    roof = top + DAC_RING + DAC_GENERATOR_HEIGHT
     spines = (ax - 1.0, ax + array_width + 1.0)
 
-    # guard ring, with a strip between the array and the switches
+    # guard ring, with strips between the array and the switches and under the generator
     dac_ptap(sheet, 0, 0, DAC_WIDTH, DAC_RING)
     dac_ptap(sheet, 0, top, DAC_WIDTH, top + DAC_RING)
-    dac_ptap(sheet, 0, DAC_RING, DAC_RING, top)
-    dac_ptap(sheet, DAC_WIDTH - DAC_RING, DAC_RING, DAC_WIDTH, top)
+    dac_ptap(sheet, 0, roof, DAC_WIDTH, roof + DAC_RING)
+    for x in (0, DAC_WIDTH - DAC_RING):
+        dac_ptap(sheet, x, DAC_RING, x + DAC_RING, top)
+        dac_ptap(sheet, x, top + DAC_RING, x + DAC_RING, roof)
     dac_ptap(sheet, DAC_RING, DAC_SEPARATOR_Y, DAC_WIDTH - DAC_RING, DAC_SEPARATOR_Y + DAC_RING)
     middle = DAC_RING / 2
-    for y in (middle, DAC_SEPARATOR_Y + middle, top + middle):
+    for y in (middle, DAC_SEPARATOR_Y + middle, top + middle, roof + middle):
         sheet.wire("Metal1", middle, y, DAC_WIDTH - middle, y, 0.5)
     for x in (middle, DAC_WIDTH - middle):
-        sheet.wire("Metal1", x, middle, x, top + middle, 0.5)
+        sheet.wire("Metal1", x, middle, x, roof + middle, 0.5)
+
+    # gate generator, its vbs drain over to the left spine on Metal3
+    drain, level, vbc_level = dac_generator(sheet, top + DAC_RING)
+    dac_stack(sheet, "Metal2", "Metal3", spines[0], level)
+    sheet.wire("Metal3", spines[0], level, drain, level, 0.3)
 
     # unit array inside a ring of dummies, row 0 of the table on top
     table = ["." * columns] + ["." + row + "." for row in DAC_UNITS] + ["." * columns]
+    rail = tile_y - 0.45
     for row, units in enumerate(table):
         y = DAC_ARRAY_Y + (rows - 1 - row) * tile_y
         sheet.wire("Metal1", 0.3, y + 0.15, DAC_WIDTH - 0.3, y + 0.15, 0.3)
-        sheet.wire("Metal1", spines[0] - 0.15, y + 2.05, spines[1] + 0.15, y + 2.05, 0.3)
+        dac_ptap(sheet, 1.5, y, DAC_WIDTH - 1.5, y + 0.3)
+        sheet.wire("Metal1", spines[0] - 0.15, y + rail, spines[1] + 0.15, y + rail, 0.3)
         for spine in spines:
-            sheet.via("Metal1", "Metal2", spine, y + 2.05, 1, 1)
+            sheet.via("Metal1", "Metal2", spine, y + rail, 1, 1)
         for column, bit in enumerate(units):
             x = ax + column * tile_x
-            if bit == ".":
-                dac_unit(sheet, x, y)
+            if bit in ".d":
+                dac_unit(sheet, x, y, diode=bit == "d")
             else:
                 sheet.finger(bit, x + 5.8, y + 0.95)
                 dac_unit(sheet, x, y, 1.4 + (row - 1) * DAC_TRACK, bus[bit])
-    # the left spine runs on out through the ring to the VBN port
-    sheet.wire("Metal2", spines[0], DAC_ARRAY_Y + 2.05, spines[0], top + 1.6, 0.3)
-    sheet.wire("Metal2", spines[1], DAC_ARRAY_Y + 2.05, spines[1], top, 0.3)
+    sheet.wire("Metal2", spines[0], DAC_ARRAY_Y + rail, spines[0], level, 0.3)
+    sheet.wire("Metal2", spines[1], DAC_ARRAY_Y + rail, spines[1], top, 0.3)
     for y in bus.values():
         sheet.wire("Metal3", 1.5, y, DAC_WIDTH - 1.5, y, 0.36)
 
@@ -553,20 +677,20 @@ def draw_dac(sheet):
         for bit in bits:
             ng = 32 if bit == "m" else 2 ** int(bit)
             cascodes[bit] = (x, y, ng)
-            end = dac_fingers(sheet, x, y, ng, DAC_CASCODE_PITCH - 0.38, x == DAC_X0)
+            end = dac_fingers(sheet, x, y, ng, DAC_CASCODE_PITCH - 0.38, x == DAC_X0, DAC_FINGER_W)
             # xc5 and xcm tap a few fingers in, clear of the tails rising from the rows below
             tail = x + 0.15 + {"5": 2, "m": 4}.get(bit, 0) * DAC_CASCODE_PITCH
-            dac_stack(sheet, "Metal2", "Metal4", tail, y + 1.5)
-            sheet.wire("Metal4", tail, y + 1.5, tail, bus[bit], 0.3)
+            dac_stack(sheet, "Metal2", "Metal4", tail, y + dac_top(DAC_FINGER_W))
+            sheet.wire("Metal4", tail, y + dac_top(DAC_FINGER_W), tail, bus[bit], 0.3)
             dac_stack(sheet, "Metal3", "Metal4", tail, bus[bit])
             x = end + 1.0
-        sheet.box("GatPoly", DAC_X0, y + 0.6, end - 0.34, y + 0.9)
-    sheet.wire("Metal1", DAC_X0 - 0.45, DAC_CASCODE_ROWS[0][0] + 0.75,
-             DAC_X0 - 0.45, DAC_CASCODE_ROWS[-1][0] + 0.75, 0.26)
-    vbnc_y = DAC_CASCODE_ROWS[1][0] + 0.75
-    dac_stack(sheet, "Metal1", "Metal2", DAC_X0 - 0.45, vbnc_y)
-    sheet.wire("Metal2", DAC_X0 - 0.45, vbnc_y, -1.0, vbnc_y, 0.3)
-    sheet.port("VBNC", "Metal2", -1.0, vbnc_y - 0.15, -0.5, vbnc_y + 0.15)
+        sheet.box("GatPoly", DAC_X0, y + DAC_FINGER_W + 0.1, end - 0.34, y + DAC_FINGER_W + 0.4)
+    contact = DAC_FINGER_W + 0.25
+    sheet.wire("Metal1", DAC_VBC_X, DAC_CASCODE_ROWS[0][0] + contact,
+             DAC_VBC_X, DAC_CASCODE_ROWS[-1][0] + contact, 0.26)
+    vbc_y = DAC_CASCODE_ROWS[1][0] + 0.75
+    dac_stack(sheet, "Metal1", "Metal5", DAC_VBC_X, vbc_y)
+    sheet.wire("Metal5", DAC_VBC_X, vbc_y, DAC_VBC_X, vbc_level, 0.3)
 
     # switches under their cascodes, each drain on one Metal3 drop
     y = DAC_SWITCH_Y
@@ -627,7 +751,6 @@ def draw_dac(sheet):
         sheet.wire("Metal4", 1.5, y, DAC_WIDTH + 1.0, y, 0.4)
         sheet.port(name, "Metal4", DAC_WIDTH + 0.5, y - 0.2, DAC_WIDTH + 1.0, y + 0.2)
     sheet.port("VSS", "Metal1", DAC_WIDTH - 3.0, 0.09, DAC_WIDTH - 1.0, 0.69)
-    sheet.port("VBN", "Metal2", spines[0] - 0.15, top + 1.1, spines[0] + 0.15, top + 1.6)
 
 
 CELLS = {"scord_term": draw_term, "scord_det": draw_det, "scord_dac": draw_dac}

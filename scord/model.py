@@ -15,6 +15,7 @@ PARAMETERS = ("alpha2", "alpha4", "out_zero", "input_pole", "carrier_pole", "ro"
 MODEL_NAME = "scord_model"
 MODULE_NAME = "scord"
 REFERENCE_HZ = 1.9e9
+HIGH_HZ = 10.5e9
 LOAD_FARADS = 2e-12
 
 LINE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*(\S+)$")
@@ -90,21 +91,16 @@ def corner_frequency(frequency, magnitude):
     return math.exp(x0 + (math.log(level) - y0) * (x1 - x0) / (y1 - y0))
 
 
-def input_pole(frequency, gate, reference=REFERENCE_HZ, top=12e9):
-    # |H|^-2 = c (1 + f^2 / fp^2) for one pole, a straight line in f^2
-    frequency = np.asarray(frequency, dtype=float)
-    gate = np.asarray(gate, dtype=float)
-    selected = (frequency >= reference * (1 - 1e-6)) & (frequency <= top * (1 + 1e-6))
-    if np.count_nonzero(selected) < 3 or np.any(gate[selected] <= 0):
-        raise MeasurementError(f"too few gate readings from {reference:.4g} to {top:.4g} Hz")
-    square = (frequency[selected] / reference) ** 2
-    inverse = gate[selected] ** -2
-    slope, intercept = np.polyfit(square, inverse, 1)
-    roll_off = slope * (top / reference) ** 2 / intercept if intercept > 0 else 0.0
-    if not roll_off > 1e-3:
-        raise MeasurementError(f"the gate drive does not roll off from {reference:.4g} to "
-                               f"{top:.4g} Hz (power ratio {roll_off:.3g})")
-    return reference * math.sqrt(intercept / slope)
+def input_pole(ratio, high=HIGH_HZ, reference=REFERENCE_HZ):
+    """The one pole whose squared roll-off gives the rectified rise at high over that at reference."""
+    # rise ~ |H|^2 = 1 / (1 + f^2 / fp^2), so ratio (1 + h^2 / fp^2) = 1 + r^2 / fp^2
+    lowest = (reference / high) ** 2
+    if not 0 < ratio < 1:
+        raise MeasurementError(f"the rise does not roll off from {reference:.4g} to {high:.4g} Hz "
+                               f"(ratio {ratio:.4g})")
+    if ratio <= lowest:
+        raise MeasurementError(f"a rise ratio of {ratio:.4g} falls faster than one pole can give")
+    return math.sqrt((ratio * high ** 2 - reference ** 2) / (1 - ratio))
 
 
 def output_capacitance(ro, pole, load=LOAD_FARADS):

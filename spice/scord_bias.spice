@@ -21,10 +21,12 @@ xmn1 n1 VBN VSS VSS sg13_lv_nmos w=2.4u l=2u ng=1 ; 1.2 units
 xmnc1 pb VBNC n1 VSS sg13_lv_nmos w=4.8u l=1u ng=1
 xmp0 pb pb VDD VDD sg13_lv_pmos w=64u l=1u ng=16 ; deep weak inversion, keeps pb high for xmnc1
 
-* vp generator: one detector finger at the pair's current density
-* The finger must have the detector's own finger width, 27.5 um. At equal Vgs a
-* 5 um finger carries 30 % less per um than a 13.75 um one, and a mismatch of
-* this kind moved VS by 0.1 V.
+* vp generator: one detector finger, so vp follows the pair's device
+* The finger must have the detector's own finger width, 27.5 um. At equal Vgs
+* and Vds a 5 um finger carries 37 % less per um than a 13.75 um one, and a
+* mismatch of this kind moved VS by 0.1 V. The diode sits at Vds = Vp, about
+* 0.29 V against the pair's 0.73 V, so the pair runs 1.2 to 1.4 times its
+* current per um.
 xmp2 VP pb VDD VDD sg13_lv_pmos w=328u l=1u ng=82 ; 5.1 xmp0, 66 uA at tt, 2.4 uA per um of finger
 xmnvp VP VP VSS VSS sg13_lv_nmos w=27.5u l=0.5u ng=1 ; one 27.5u/0.5u detector finger
 

@@ -4,40 +4,55 @@ xmbn nbs VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1 ; unit sink, 10 uA
 xmbc pb VBNC nbs VSS sg13_lv_nmos w=4u l=1u ng=1 ; wide cascode, lifts the sink's drain
 xmpb pb pb VDD VDD sg13_lv_pmos w=32u l=1u ng=8 ; weak inversion, keeps pb high for xmbc
 xmpm nb pb VDD VDD sg13_lv_pmos w=32u l=1u ng=8 ; 1:1 copy into nb
-xmpc vc pb VDD VDD sg13_lv_pmos w=32u l=1u ng=8 ; 1:1 copy into vc
+xmnb nb nb VSS VSS sg13_lv_nmos w=16u l=2u ng=4 ; reference for the sinks
 
-* The tail and xm6 run from nb, a diode at an eighth of the unit's density, and
-* not from VBN. A VBN device needs about 0.35 V across it, more than OTAOUT has at zero input.
-xmnb nb nb VSS VSS sg13_lv_nmos w=8u l=1u ng=2 ; reference for tail and sink
-xmt tail nb VSS VSS sg13_lv_nmos w=104u l=1u ng=26 ; 13 diodes, 126 uA incl. vc current
+* fold source gate
+xmsf vbp nb VSS VSS sg13_lv_nmos w=8u l=2u ng=2 ; half of xmnb, 6 uA
+xmpf vbp vbp VDD VDD sg13_lv_pmos w=2.5u l=2u ng=1 ; 1:14.8 into each fold source
 
-* cascode bias rides on the tail
-* vc sits one strong-inversion vgs above the tail, so the pair keeps its vdss
-* plus 50 mV over the input common-mode range and the cascodes take the rest.
-* Note that this holds from 1.2 V up. At 1.08 V and 85 C the stack has about
-* 0.35 V, and the pair and a cascode need 0.39 V for 50 mV each.
-xmcb vc vc tail VSS sg13_lv_nmos w=1.5u l=2u ng=1 ; narrow, vgs above the cascodes
+* cascode gate
+* The gate sits near 0.15 V at 1.08 V and 85 C, too low for a sink, so the
+* diode is loaded with a resistor. The switch opens it when IREF is off.
+xmpv vcp vcp VDD VDD sg13_lv_pmos w=1u l=2.6u ng=1 ; strong inversion, tracks vsg of the cascodes plus vdss of the sources
+xrcp vcp ncp VSS rppd w=0.5u l=88u ; about 47 kohm, 4 to 7 uA
+xmcp ncp VBNC VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2 ; triode, about 1 % of xrcp
 
-* input pair and cascodes
-xm1 s1 INN tail VSS sg13_lv_nmos w=64u l=0.5u ng=8 ; w*l = 32 um^2 for offset
-xm2 s2 INP tail VSS sg13_lv_nmos w=64u l=0.5u ng=8 ; w*l = 32 um^2 for offset
-xmc1 d1 vc s1 VSS sg13_lv_nmos w=48u l=0.5u ng=8 ; weak inversion, low vdsat
-xmc2 d2 vc s2 VSS sg13_lv_nmos w=48u l=0.5u ng=8 ; weak inversion, low vdsat
+* input pair and tail
+xmt tail nb VSS VSS sg13_lv_nmos w=192u l=2u ng=48 ; 12 units, 132 uA
+xm1 f1 INN tail VSS sg13_lv_nmos w=64u l=0.5u ng=8 ; w*l = 32 um^2 for offset
+xm2 f2 INP tail VSS sg13_lv_nmos w=64u l=0.5u ng=8 ; w*l = 32 um^2 for offset
 
-* mirror load
-xm3 d1 d1 VDD VDD sg13_lv_pmos w=114u l=0.42u ng=24 ; low vsg for cascode headroom
-xm4 d2 d1 VDD VDD sg13_lv_pmos w=114u l=0.42u ng=24 ; low vsg for cascode headroom
+* folded cascode
+xmf1 f1 vbp VDD VDD sg13_lv_pmos w=37u l=2u ng=10 ; strong inversion, low gm for noise, 85 uA, 19 uA on to the cascode
+xmf2 f2 vbp VDD VDD sg13_lv_pmos w=37u l=2u ng=10 ; strong inversion, low gm for noise, 85 uA, 19 uA on to the cascode
+xmc1 o1 vcp f1 VDD sg13_lv_pmos w=48u l=0.5u ng=4 ; weak inversion, low vdss
+xmc2 o2 vcp f2 VDD sg13_lv_pmos w=48u l=0.5u ng=4 ; weak inversion, low vdss
+xm3 o1 o1 VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2 ; short and narrow, so the mirror pole stays far above the crossing
+xm4 o2 o1 VSS VSS sg13_lv_nmos w=7.76u l=0.5u ng=2 ; 3 % under xm3, offsets o2 sitting above o1
 
 * second stage
-* xm5 has the mirror's current density at 190 uA, which keeps d2 at d1 and the
-* systematic offset near zero. The sink also takes about 54 uA that R2 feeds in.
-* The mirror and xm5 are wide, so d2 falls little as OUT nears its top and
-* xmc2 stays in saturation there.
-xm5 OTAOUT d2 VDD VDD sg13_lv_pmos w=372u l=0.42u ng=78 ; mirror density at 190 uA
-xm6 OTAOUT nb VSS VSS sg13_lv_nmos w=200u l=1u ng=50 ; 25 diodes, 240 uA
+* xm6 is drawn at 0.3 um, where the halo gives the highest vth, so o2 keeps
+* xm4 in saturation when OUT is at the top and R2 takes current from the output.
+xm5 OTAOUT pb VDD VDD sg13_lv_pmos w=576u l=1u ng=144 ; 18 xmpb, 190 uA, weak inversion for swing
+xm6 OTAOUT o2 VSS VSS sg13_lv_nmos w=62.4u l=0.3u ng=16 ; 245 uA at zero input
+
+* With IREF off, ncp rises to vcp and this device holds o2 at VSS. Otherwise o2
+* floats up, and xm6 draws about 70 uA from VDD through RL, R1 and R2.
+xmoff o2 ncp VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 ; gate at a few mV when biased, under 4 nA
 
 * compensation
-* rz sits well above 1/gm of xm5, so its zero adds lead near the crossing
-xrz d2 nz VSS rppd w=1u l=28u ; 7.3 kohm
-xcc nz OTAOUT cap_cmim w=15u l=15u ; 0.34 pF
+xrz o2 nz VSS rppd w=1u l=14u ; 3.7 kohm, zero near 80 MHz for lead at the crossing
+xcc nz OTAOUT cap_cmim w=18.9u l=18.9u ; 0.54 pF, 8 dB of loop gain or more at 15 MHz, and no wider, for noise
+
+* wire estimates until the ota is drawn
+cwf1 f1 VSS 20f
+cwf2 f2 VSS 20f
+cwo1 o1 VSS 20f
+cwo2 o2 VSS 20f
+cwnz nz VSS 20f
+cwtail tail VSS 20f
+cwvbp vbp VSS 20f
+cwvcp vcp VSS 20f
+cwnb nb VSS 20f
+cwpb pb VSS 20f
 .ends

@@ -144,14 +144,16 @@ def test_corner_frequency_needs_a_corner():
 
 
 def test_input_pole_of_one_pole():
-    frequency = np.logspace(8, math.log10(20e9), 121)
-    assert input_pole(frequency, one_pole(frequency, 22e9, 0.5)) == pytest.approx(22e9, rel=1e-6)
+    ratio = (1 + (1.9e9 / 14e9) ** 2) / (1 + (10.5e9 / 14e9) ** 2)
+    assert input_pole(ratio) == pytest.approx(14e9, rel=1e-9)
+    # a slower pole gives a deeper drop
+    assert input_pole(ratio * 0.9) < 14e9
 
 
-def test_input_pole_needs_a_roll_off():
-    frequency = np.logspace(8, math.log10(20e9), 121)
-    with pytest.raises(MeasurementError, match="does not roll off"):
-        input_pole(frequency, np.full(len(frequency), 0.5))
+@pytest.mark.parametrize("ratio", [1.0, 1.2, 0.0, -0.5, (1.9 / 10.5) ** 2, 0.01])
+def test_input_pole_needs_a_one_pole_roll_off(ratio):
+    with pytest.raises(MeasurementError):
+        input_pole(ratio)
 
 
 def test_output_capacitance():

@@ -9,7 +9,8 @@ in proportion to the input power. The RF pins are AC-coupled to the gates, and
 the two 50 Ω halves of the 100 Ω termination run from each gate to the
 decoupled bias node Vp, so each gate sees 50 Ω in band. An identical replica
 with the same gate network and no RF sets the reference VR. A difference
-amplifier with a two-stage Miller OTA gives OUT = 0.2·VDD + G·(VR − VS)
+amplifier with a two-stage Miller OTA (an NMOS-input folded cascode, then an
+NMOS output device) gives OUT = 0.2·VDD + G·(VR − VS)
 through an output pole that sets the envelope bandwidth, and a 6-bit current
 DAC trims the zero-input output in production. Firmware reads OUT with an ADC
 for transmit-power levelling and built-in test.
@@ -36,171 +37,232 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-The figures below are from the `.ci/run` on commit a59df86 in a clean clone,
-on an 8-core machine, which runs `signoff run` on every configuration. The
+The tables in this section are written by `make tables` (`scord/publish.py`)
+from the report files of one whole `make test` run, which runs `signoff run`
+on every configuration, and each table names the commit of its run. The
 termination, the detector core and the DAC are simulated from their extracted
 netlists (Magic's, with parallel fingers joined and the RF fingers of M1 to M4
 kept one device each, on the kit's RF model), and the bias, the OTA and the
-amplifier from their schematics. The sign-off command marks such rows "met on
-the schematic", since part of the circuit is still a schematic. The gate
-routes between the termination and the detector carry the R and C estimates
-of `spice/scord.spice`. `signoff/scord.toml` ended in SIGNOFF PASS, and
-`signoff/scord_crossings.toml` in SIGNOFF OPEN, with one row of the pending
-list missed (below). model_agreement is from the `.ci/run` on commit cf48e84,
-where the model bench's detector run first takes the gate routes (design
-notes, "Model bench without the gate routes"); on commit a59df86 it read
-0.028, 0.015 and 0.035 dB. Every other row's worst figure and spread over the
-corners, as the sign-off command prints them, are the same in both runs.
+amplifier from their schematics. The sign-off command reports such rows "on
+the schematic", since part of the circuit is still a schematic, and the
+netlist column says so. The gate routes between the termination and the
+detector carry the R and C estimates of `scord_route` in `spice/scord.spice`.
 
-| row | limit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|
-| range_typical: square-law range at 1.9 GHz, tt | ≥ 20 dB | 29.3 dB | | | met |
-| range: square-law range at 1.9 GHz | ≥ 20 dB | 29.3 dB | 29.3 dB | 29.4 dB | met |
-| range_25db (stretch) | ≥ 25 dB | 29.3 dB | 29.3 dB | 29.4 dB | met |
-| sqlaw_error: law error, −30 to −10 dBm | ≤ 1 dB | 0.03 dB | 0.04 dB | 0.03 dB | met |
-| envelope_bw: response at 15 MHz, −20 dBm | ≥ −3 dB | −1.30 dB | −1.72 dB | −0.92 dB | met |
-| im4_rejection: 2fm over 4fm, two tones of −20 dBm | ≥ 25 dB | 70.0 dB | 75.3 dB | 77.7 dB | met |
-| zero_trimmed: after trim, 20 samples, worst | ≤ 2 mV | 1.01 mV | | | met |
-| zero_untrimmed_sigma: before trim, σ of 20 samples (reported) | none | 13.5 mV | | | reported |
-| zero_trimmed_corners: trimmed at 27 °C and 1.2 V, read at the corner, worst of 20 (reported) | none | | 4.76 mV | 4.07 mV | reported |
-| ota_phase_margin | ≥ 60° | 70.2° | 70.6° | 68.1° | met |
-| startup: OUT, VR, VS and the four gates settled | ≤ 10 µs | 0.37 µs | 0.39 µs | 0.44 µs | met |
-| supply_current, IREF excluded | ≤ 2.0 mA | 1.31 mA | | | met |
-| response_10g5 (stretch): drop at 10.5 GHz | ≤ 3 dB | 2.51 dB | 2.66 dB | 2.43 dB | met |
-| model_agreement: model against transistors at −20 dBm (`.ci/run` on commit cf48e84) | ≤ 0.5 dB | 0.059 dB | 0.048 dB | 0.067 dB | met |
-| logic_bench: failed checks of the register bench (41,196 checks) | 0 | 0 | | | met |
-| logic_reset: unknown or wrong output bits in the Icarus reset test | 0 | 0 | | | met |
-| flow_setup_slack: routed register, slow and fast corners, 5 % derate | ≥ 0 ns | 11.21 ns | | | met |
-| flow_hold_slack: the same | ≥ 0 ns | 0.18 ns | | | met |
-| flow_violations: route and antenna | 0 | 0 | | | met |
+<!-- table results -->
 
-The project's own rows, from the plan's budgets, in the same run:
+Written by make tables (scord/publish.py) from the whole run on commit dfa0445.
 
-| row | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| range_bottom: P_lo, where the rise is 10 dB over the output noise | ≤ −30 dBm | −32.5 dBm | −34.8 dBm | −30.3 dBm |
-| divider_balance: OUT − 0.2·VDD at code 32, no mismatch | ±4 mV | −0.02 mV | −0.46 mV | +0.83 mV |
-| divider_supply_shift: 1.08 V against 1.32 V | ≤ 2 mV | 0.31 mV | 0.20 mV | 0.48 mV |
-| trim_step at OUT | 1.5 to 2.5 mV | 2.10 mV | 2.40 mV | 1.86 mV |
-| register_reset_code: code on T0 to T5 after reset, register in `d_cosim` | 32 | 32 | 32 | 32 |
-| register_load_code: code on T0 to T5 after loading 31 | 31 | 31 | 31 | 31 |
-| register_trim_step: OUT from code 32 to 31, register in `d_cosim` | 1.5 to 2.5 mV | 2.10 mV | 2.40 mV | 1.86 mV |
-| output_pole: VS to OUT with 2 pF, model bench's amplifier run | ≥ 15 MHz | 21.0 MHz | 18.8 MHz | 23.4 MHz |
-| saturation_margin: least Vds − vdss of the bias and the OTA | ≥ 50 mV | 65.3 mV | 57.6 mV | 56.7 mV |
+| row | limit | tt | ss_cold | ff_hot | netlist | status |
+|---|---|---|---|---|---|---|
+| range_typical | ≥ 20 dB | 29.69 |  |  | schematic | met |
+| range | ≥ 20 dB | 29.69 | 29.56 | 29.77 | schematic | met |
+| range_25db | ≥ 25 dB | 29.69 | 29.56 | 29.77 | schematic | met (stretch) |
+| sqlaw_error | ≤ 1 dB | 0.027 | 0.045 | 0.031 | schematic | met |
+| envelope_bw | ≥ −3 dB | −1.67 | −2.01 | −1.35 | schematic | met |
+| im4_rejection | ≥ 25 dB | 76.06 | 73.27 | 73.33 | schematic | met |
+| zero_trimmed | ≤ 2 mV | 0.981 |  |  | schematic | met |
+| zero_untrimmed_sigma | reported | 14.69 |  |  | schematic | reported |
+| zero_trimmed_corners | reported |  | 0.044 to 6.23 | 0.031 to 3.76 | schematic | reported |
+| ota_phase_margin | ≥ 60 ° | 87.47 | 92.74 | 82.34 | schematic | met |
+| startup | ≤ 10 µs | 1.45 | 1.41 | 1.54 | schematic | met |
+| supply_current | ≤ 2 mA | 1.35 |  |  | schematic | met |
+| model_agreement | ≤ 0.5 dB | 0.068 | 0.054 | 0.074 | schematic | met |
+| response_10g5 | ≤ 3 dB | 2.48 | 2.54 | 2.47 | schematic | met (stretch) |
+| logic_bench | ≤ 0 | 0 |  |  | configured | met |
+| logic_reset | ≤ 0 | 0 |  |  | configured | met |
+| flow_setup_slack | ≥ 0 ns | 11.21 |  |  | configured | met |
+| flow_hold_slack | ≥ 0 ns | 0.176 |  |  | configured | met |
+| flow_violations | ≤ 0 | 0 |  |  | configured | met |
+
+<!-- end of table -->
+
+The project's own rows, from the plan's budgets:
+
+<!-- table project_rows -->
+
+Written by make tables (scord/publish.py) from the whole run on commit dfa0445.
+
+| row | limit | tt | ss_cold | ff_hot | netlist | status |
+|---|---|---|---|---|---|---|
+| range_bottom | ≤ −30 dBm | −32.86 | −35.12 | −30.74 | schematic | met |
+| divider_balance | −4 to 4 mV | −0.396 | −0.147 | −0.940 | schematic | met |
+| divider_supply_shift | ≤ 2 mV | 1.10 | 0.969 | 1.20 | schematic | met |
+| trim_step | 1.5 to 2.5 mV | 1.98 | 1.82 | 2.04 | schematic | met |
+| register_reset_code | 32 to 32 | 32 | 32 | 32 | schematic | met |
+| register_load_code | 31 to 31 | 31 | 31 | 31 | schematic | met |
+| register_trim_step | 1.5 to 2.5 mV | 1.98 | 1.82 | 2.04 | schematic | met |
+| output_pole | ≥ 15 MHz | 17.78 | 16.67 | 19.25 | schematic | met |
+| saturation_margin | ≥ 50 mV | 98.29 | 78.57 | 64.37 | schematic | met |
+
+<!-- end of table -->
 
 The logic and flow rows are judged once, at tt, since no analog corner bears
 on them. The flow times its own slow and fast Liberty corners.
 
-### Before and after the RF device
+### Rows that moved
 
-The rows that moved, against the whole run on commit 73d25bf (the pair on the
-kit's quasi-static model, the old bias and OTA, no gate-route estimates), with
-the new figures from the run above:
+The rows whose figure changed against the whole run of the circuit that the
+last review read (the pair on the RF device, the cascoded OTA and the DAC
+sinks at their old density):
 
-| row | tt before → after | ss_cold before → after | ff_hot before → after |
+<!-- table moved -->
+
+Written by make tables (scord/publish.py) from the whole runs on commit 5ee616b (before) and dfa0445 (after).
+
+| configuration | row | limit | before → after |
 |---|---|---|---|
-| range | 29.4 → 29.3 dB | 29.5 → 29.3 dB | 29.5 → 29.4 dB |
-| range_bottom (P_lo) | −32.5 → −32.5 dBm | −34.9 → −34.8 dBm | −30.4 → −30.3 dBm |
-| sqlaw_error | 0.07 → 0.03 dB | 0.11 → 0.04 dB | 0.05 → 0.03 dB |
-| envelope_bw | −1.44 → −1.30 dB | −1.83 → −1.72 dB | −1.08 → −0.92 dB |
-| im4_rejection (4fm) | 79.2 → 70.0 dB | 63.0 → 75.3 dB | 77.1 → 77.7 dB |
-| ota_phase_margin | 80.8 → 70.2° | 78.1 → 70.6° | 78.3 → 68.1° |
-| supply_current | 1.21 → 1.31 mA | | |
-| zero_trimmed (worst of 20) | 0.97 → 1.01 mV | | |
-| trim_step | 2.00 → 2.10 mV | 2.20 → 2.40 mV | 1.84 → 1.86 mV |
-| response_10g5 | 0.85 → 2.51 dB | 0.93 → 2.66 dB | 0.80 → 2.43 dB |
+| scord | range_typical | ≥ 20 dB | tt 29.34 → 29.69 |
+| scord | range | ≥ 20 dB | tt 29.34 → 29.69; ss_cold 29.27 → 29.56; ff_hot 29.40 → 29.77 |
+| scord | range_25db | ≥ 25 dB | tt 29.34 → 29.69; ss_cold 29.27 → 29.56; ff_hot 29.40 → 29.77 |
+| scord | sqlaw_error | ≤ 1 dB | tt 0.026 → 0.027 |
+| scord | envelope_bw | ≥ −3 dB | tt −1.30 → −1.67; ss_cold −1.72 → −2.01; ff_hot −0.923 → −1.35 |
+| scord | im4_rejection | ≥ 25 dB | tt 70.04 → 76.06; ss_cold 75.33 → 73.27; ff_hot 77.73 → 73.33 |
+| scord | zero_trimmed | ≤ 2 mV | tt 1.01 → 0.981 |
+| scord | zero_untrimmed_sigma | reported | tt 13.45 → 14.69 |
+| scord | zero_trimmed_corners | reported | ss_cold 0.078 to 4.76 → 0.044 to 6.23; ff_hot 0.104 to 4.07 → 0.031 to 3.76 |
+| scord | ota_phase_margin | ≥ 60 ° | tt 70.24 → 87.47; ss_cold 70.59 → 92.74; ff_hot 68.06 → 82.34 |
+| scord | startup | ≤ 10 µs | tt 0.374 → 1.45; ss_cold 0.387 → 1.41; ff_hot 0.437 → 1.54 |
+| scord | supply_current | ≤ 2 mA | tt 1.31 → 1.35 |
+| scord | model_agreement | ≤ 0.5 dB | tt 0.059 → 0.068; ss_cold 0.048 → 0.054; ff_hot 0.067 → 0.074 |
+| scord | response_10g5 | ≤ 3 dB | tt 2.51 → 2.48; ss_cold 2.66 → 2.54; ff_hot 2.43 → 2.47 |
+| scord | range_bottom | ≤ −30 dBm | tt −32.47 → −32.86; ss_cold −34.78 → −35.12; ff_hot −30.32 → −30.74 |
+| scord | divider_balance | −4 to 4 mV | tt −0.019 → −0.396; ss_cold −0.463 → −0.147; ff_hot 0.831 → −0.940 |
+| scord | divider_supply_shift | ≤ 2 mV | tt 0.314 → 1.10; ss_cold 0.201 → 0.969; ff_hot 0.476 → 1.20 |
+| scord | trim_step | 1.5 to 2.5 mV | tt 2.10 → 1.98; ss_cold 2.40 → 1.82; ff_hot 1.86 → 2.04 |
+| scord | register_trim_step | 1.5 to 2.5 mV | tt 2.10 → 1.98; ss_cold 2.40 → 1.82; ff_hot 1.86 → 2.04 |
+| scord | output_pole | ≥ 15 MHz | tt 20.97 → 17.78; ss_cold 18.83 → 16.67; ff_hot 23.42 → 19.25 |
+| scord | saturation_margin | ≥ 50 mV | tt 65.33 → 98.29; ss_cold 57.62 → 78.57; ff_hot 56.68 → 64.37 |
+| scord_crossings | ota_phase_margin_crossings | ≥ 60 ° | ss_bcs_hot_low 69.42 → 81.12; ff_wcs_cold_high 64.75 → 92.36; ss_hot_low 75.02 → 88.93; ff_cold_high 63.86 → 83.80; ff_hot_low 68.78 → 81.10; tt_wcs 71.88 → 91.61; tt_bcs 67.91 → 83.01 |
+| scord_crossings | startup_crossings | ≤ 10 µs | ss_bcs_hot_low 0.439 → 1.69; ff_wcs_cold_high 0.325 → 1.22; ss_hot_low 0.515 → 1.81; ff_cold_high 0.267 → 1.13; ff_hot_low 0.435 → 1.54; tt_wcs 0.412 → 1.51; tt_bcs 0.344 → 1.40 |
+| scord_crossings | range_bottom_crossings | ≤ −30 dBm | ss_bcs_hot_low −30.07 → −30.52; ff_wcs_cold_high −35.00 → −35.33; ss_hot_low −31.55 → −31.99; ff_cold_high −33.65 → −34.00; ff_hot_low −30.31 → −30.76; tt_wcs −33.14 → −33.51; tt_bcs −31.71 → −32.11 |
+| scord_crossings | dac_compliance | ≤ 0.46 V | ss_bcs_hot_low not run → 0.314; ff_wcs_cold_high not run → 0.224; ss_hot_low not run → 0.314; ff_cold_high not run → 0.224; ff_hot_low not run → 0.311; tt_wcs not run → 0.269; tt_bcs not run → 0.269 |
+| scord_crossings | saturation_margin_crossings | ≥ 50 mV | ss_bcs_hot_low −40.54 → 56.14; ff_wcs_cold_high 52.06 → 99.99; ss_hot_low −2.41 → 57.31; ff_cold_high 47.29 → 100.00; ff_hot_low −20.46 → 53.37; tt_wcs 68.04 → 98.82; tt_bcs 62.47 → 91.83 |
+| scord_det | det_balance | −12.1 to 12.1 mV | tt −5.95 to 6.30 → −6.02 to 6.89; ss_cold −7.09 to 7.42 → −7.18 to 8.10; ff_hot −5.16 to 5.64 → −5.27 to 6.03 |
+| scord_dac | dac_dnl | ≤ 0.5 LSB | tt 0.188 → 0.154; ss_cold 0.220 → 0.203; ff_hot 0.160 → 0.124 |
+| scord_dac | dac_monotonic | ≥ 0 LSB | tt 0.812 → 0.860; ss_cold 0.780 → 0.819; ff_hot 0.840 → 0.885 |
+| scord_dac | lub_distance | ≤ 20 µm | tt 14.36 → 13.50 |
+| scord_dac | dac_compliance | ≤ 0.46 V | tt not run → 0.269; ss_cold not run → 0.216; ff_hot not run → 0.322 |
 
-The 10.5 GHz drop is the RF model's: its gate resistance and non-quasi-static
-channel, the wider fingers that keep the RF benches' CPU time down, and the
-gate routes' 9 Ohm (design notes, "Gate routes and the 10.5 GHz drop"). The
-phase margin fell with the wider mirror and second stage of the OTA, and the
-supply current rose with the Vp generator, which now copies one 27.5 um
-detector finger.
+<!-- end of table -->
 
-Other figures that the sqlaw bench prints in the same run:
+### Detector figures
 
-| figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| top of the range P_hi (law error passes 1 dB) | −3.1 dBm | −5.5 dBm | −0.9 dBm |
-| output rise at −10 dBm | 239 mV | 379 mV | 153 mV |
-| OUT at −10 dBm | 0.479 V | 0.594 V | 0.418 V |
-| VS at zero input | 0.731 V | 0.612 V | 0.854 V |
-| rms output noise, 1 kHz to 1 GHz | 430 µV | 404 µV | 452 µV |
-| of which the pair's channels | 292 µV | 292 µV | 287 µV |
-| of which the OTA | 212 µV | 177 µV | 246 µV |
-| of which the gate networks, routes included | 130 µV | 136 µV | 121 µV |
-| α4/α2, referred to EMF/2 of the source | −0.07 V⁻² | −0.64 V⁻² | +0.05 V⁻² |
+Other figures that the sqlaw bench prints:
+
+<!-- table sqlaw -->
+
+Written by make tables (scord/publish.py) from the whole run on commit dfa0445.
+
+| figure | unit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| top of the range P_hi, law error passes 1 dB | dBm | −3.16 | −5.56 | −0.973 |
+| bottom of the range P_lo, rise 10 dB over the output noise | dBm | −32.86 | −35.12 | −30.74 |
+| output rise at −10 dBm | mV | 238.7 | 379.6 | 152.9 |
+| OUT at −10 dBm | V | 0.478 | 0.595 | 0.416 |
+| VS at zero input | V | 0.732 | 0.617 | 0.853 |
+| rms output noise, 1 kHz to 1 GHz | µV | 394.1 | 374.8 | 409.8 |
+| of which the pair's channels | µV | 277.1 | 280.2 | 269.8 |
+| of which the OTA | µV | 171.7 | 140.0 | 201.8 |
+| of which the gate networks and routes | µV | 106.1 | 110.1 | 100.6 |
+| of which R1, R2 and the divider | µV | 152.4 | 137.6 | 163.5 |
+| of which the loads | µV | 101.3 | 88.03 | 112.4 |
+| α4/α2, referred to EMF/2 of the source | V⁻² | −0.108 | −0.640 | 0.027 |
+
+<!-- end of table -->
 
 ![Output rise and law error against input power at tt](doc/img/sqlaw_tt.png)
 
-The plot is drawn by `make` (`scord/plots.py`) from the sqlaw bench's table;
-the one committed is from the run named above.
-
-The trim codes chosen at tt run from 21 to 43 over the 20 samples, so no
-sample needs code 0 or 63.
+The plot is drawn by `make` (`scord/plots.py`) from the sqlaw bench's table.
 
 ### Headroom
 
-The headroom bench prints the least Vds − vdss over every current source,
-cascode, mirror and amplifying device of the bias and the OTA, at zero input
-and at the top point, where OUT stands 0.1 V below the level at which the
-OTA's output device leaves saturation. The run above gave:
+The headroom bench prints the least Vds − vdss over every device of the bias
+and the OTA that can leave saturation (diode-connected devices are left out),
+at zero input and at the top point, where OUT stands 0.1 V below the level at
+which the OTA's output device leaves saturation, with the device that sets
+each. VS at the top point is the lowest level that the DAC's outputs see, and
+the DAC's compliance row (the lowest VS and VR at which its full-scale current
+holds within 1 %) must lie 50 mV or more below it.
 
-| corner or crossing | zero input | top point | device (zero / top) | OUT at the top point |
-|---|---|---|---|---|
-| tt | 67.8 mV | 65.3 mV | xm1 / xm2 | 0.951 V |
-| ss_cold | 59.7 mV | 57.6 mV | xm2 / xm2 | 0.856 V |
-| ff_hot | 56.7 mV | 56.7 mV | xbias.xmnvp / xmc2 | 1.050 V |
-| ss, bcs, 85 °C, 1.08 V | −2.5 mV | −40.5 mV | xmc1 / xmc2 | 0.813 V |
-| ff, wcs, −40 °C, 1.32 V | 53.9 mV | 52.1 mV | xm1 / xm2 | 1.091 V |
-| ss, wcs, 85 °C, 1.08 V | 38.6 mV | −2.4 mV | xmc1 / xmc2 | 0.813 V |
-| ff, bcs, −40 °C, 1.32 V | 49.1 mV | 47.3 mV | xm1 / xm2 | 1.091 V |
-| ff, bcs, 85 °C, 1.08 V | 13.0 mV | −20.5 mV | xmc1 / xmc2 | 0.813 V |
-| tt, wcs | 70.5 mV | 68.0 mV | xm1 / xm2 | 0.951 V |
-| tt, bcs | 64.9 mV | 62.5 mV | xm1 / xm2 | 0.951 V |
+<!-- table headroom -->
 
-The devices are the OTA's unless named. The four crossings under 50 mV keep
-saturation_margin_crossings in the pending list. The DAC's sinks and cascodes
-are probed in a schematic run of the same bench, in the design notes.
+Written by make tables (scord/publish.py) from the whole run on commit dfa0445.
+
+| corner or crossing | zero input (mV) | top point (mV) | device (zero / top) | OUT at the top (V) | VS at the top (V) | DAC compliance (V) |
+|---|---|---|---|---|---|---|
+| tt | 98.29 | 100.00 | xota.xm6 / xota.xm5 | 0.969 | 0.625 | 0.269 |
+| ss_cold | 78.84 | 78.57 | xota.xmt / xota.xmt | 0.872 | 0.521 | 0.216 |
+| ff_hot | 75.42 | 64.37 | xota.xm1 / xota.xm4 | 1.07 | 0.734 | 0.322 |
+| ss_bcs_hot_low | 56.14 | 69.43 | xota.xm6 / xota.xmbn | 0.828 | 0.584 | 0.314 |
+| ff_wcs_cold_high | 144.2 | 99.99 | xota.xm6 / xota.xm5 | 1.11 | 0.660 | 0.224 |
+| ss_hot_low | 57.31 | 75.80 | xota.xm6 / xota.xmbc | 0.828 | 0.526 | 0.314 |
+| ff_cold_high | 113.7 | 100.00 | xbias.xmn0 / xota.xm5 | 1.11 | 0.725 | 0.224 |
+| ff_hot_low | 53.37 | 75.16 | xota.xm6 / xbias.xmn0 | 0.830 | 0.573 | 0.311 |
+| tt_wcs | 98.82 | 99.99 | xota.xm6 / xota.xm5 | 0.969 | 0.595 | 0.269 |
+| tt_bcs | 91.83 | 91.83 | xbias.xmn0 / xbias.xmn0 | 0.969 | 0.656 | 0.269 |
+
+<!-- end of table -->
 
 ### Crossings
 
 The crossings of process, passives, supply and temperature that the corners
 leave out are in `signoff/scord_crossings.toml`, which CI runs whole on the
-same extracted core: phase margin 63.9° to 75.0°, start-up 0.27 to 0.52 µs
-and P_lo −30.07 to −35.00 dBm over the seven crossings in the run above. The
-hot crossings at 1.08 V hold P_lo with 0.07 and 0.31 dB to spare.
+same extracted core.
+
+<!-- table crossings -->
+
+Written by make tables (scord/publish.py) from the whole run on commit dfa0445.
+
+| row | limit | ss_bcs_hot_low | ff_wcs_cold_high | ss_hot_low | ff_cold_high | ff_hot_low | tt_wcs | tt_bcs | netlist | status |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ota_phase_margin_crossings | ≥ 60 ° | 81.12 | 92.36 | 88.93 | 83.80 | 81.10 | 91.61 | 83.01 | schematic | met |
+| startup_crossings | ≤ 10 µs | 1.69 | 1.22 | 1.81 | 1.13 | 1.54 | 1.51 | 1.40 | schematic | met |
+| range_bottom_crossings | ≤ −30 dBm | −30.52 | −35.33 | −31.99 | −34.00 | −30.76 | −33.51 | −32.11 | schematic | met |
+| dac_compliance | ≤ 0.46 V | 0.314 | 0.224 | 0.314 | 0.224 | 0.311 | 0.269 | 0.269 | schematic | met |
+| saturation_margin_crossings | ≥ 50 mV | 56.14 | 99.99 | 57.31 | 100.00 | 53.37 | 98.82 | 91.83 | schematic | met |
+
+<!-- end of table -->
 
 ### Drawn cells
 
 Each drawn cell has a configuration of its own (`signoff/scord_term.toml`,
 `scord_det.toml`, `scord_dac.toml`), of kind analog, whose `signoff run`
-checks DRC with the kit's KLayout deck, LVS, extraction, one row on the block
-alone at the three corners, and the project's own measure of LU.b and the
-wide-line spacing (`scord/rules.py`). Each ended in SIGNOFF PASS in the
-`.ci/run` named under Run time.
+checks DRC with the kit's KLayout deck, LVS, extraction, its rows on the
+block alone at the three corners, and the project's own measure of LU.b and
+the wide-line spacing (`scord/rules.py`).
 
-| cell | area | DRC errors | LVS | rows on the extracted block | own rule measure |
+<!-- table cells -->
+
+Written by make tables (scord/publish.py) from the whole run on commit dfa0445.
+
+| cell | area (µm²) | DRC | LVS | rows, all corners and samples | verdict |
 |---|---|---|---|---|---|
-| scord_term | 41,567 µm² | 0 | match | return loss against 100 Ω at 1.9 GHz ≥ 15 dB: 16.3 to 16.9 dB | no N+ area; 0 places under the spacing rule |
-| scord_det | 6,267 µm² | 0 | match | VS − VR at zero input, mean ± 3σ of 20 mismatch samples within ±12.1 mV: −7.09 to +7.42 mV | N+ at most 1.5 µm from a tie; 0 places |
-| scord_dac | 11,369 µm² | 0 | match | largest \|DNL\| over the 64 codes, 20 mismatch samples, ≤ 0.5 LSB: at most 0.220 LSB; smallest step > 0: at least 0.780 LSB | N+ at most 14.4 µm from a tie; 0 places |
+| scord_term | 41,567 | no violation | 12 devices and 8 ports match | term_match 16.31 to 16.85 (≥ 15 dB); wide_space_places 0 (≤ 0) | PASS |
+| scord_det | 6,267 | no violation | 8 devices and 8 ports match | det_balance −7.18 to 8.10 (−12.1 to 12.1 mV); lub_distance 1.49 (≤ 20 µm); wide_space_places 0 (≤ 0) | PASS |
+| scord_dac | 17,376 | no violation | 46 devices and 12 ports match | dac_dnl 0.021 to 0.203 (≤ 0.5 LSB); dac_monotonic 0.819 to 0.994 (≥ 0 LSB); lub_distance 13.50 (≤ 20 µm); wide_space_places 0 (≤ 0); dac_compliance 0.216 to 0.322 (≤ 0.46 V) | PASS |
+
+<!-- end of table -->
 
 The detector's balance limit is the Pelgrom estimate of the pair, the loads
-and the amplifier behind them (σ of 2.74 mV at ss_cold), widened for a
-20-sample estimate; the arithmetic stands beside the row. The DAC's largest
-|DNL| lies at 0.189, 0.220 and 0.160 LSB at tt, ss_cold and ff_hot, against a
-Pelgrom σ of 0.090 LSB at the worst carry.
+and the amplifier behind them, widened for a 20-sample estimate, and the DAC's
+DNL limit sits several Pelgrom σ above the worst carry; the arithmetic stands
+beside each row.
 
-The layout tests (`tests/test_layout.py`) read the gate fingers that the
-script places. The pair and the replica share their centroid exactly and their
-second moments (395.6 µm² in x and 13.6 µm² in y about the array's centre)
-exactly. Each DAC bit shares its centroid with the 32 fixed units within
-0.001 µm. A bit's second moment cannot match the fixed units' for the small
-bits, so the test bounds the error that a quadratic gradient of 1 % at the
-array's edge gives each bit against the fixed units: 0.025 LSB summed over
-the six bits at the worst carry, against a bound of 0.05 LSB. Every finger of
-M1 to M4 must sit in an `rfnmos` PCell.
+The layout tests (`tests/test_layout.py`) build the GDS and read the detector
+back from it. KLayout's netlist extraction gives every gate shape its net, so
+the pair (GP, GN) and the replica (GRP, GRN) are found by net, and their
+centroids and second moments are taken from gate area: the centroids must
+agree within 0.01 µm and the second moments within 1 %. Every gate of M1 to
+M4 must lie in an `rfnmos` PCell of the GDS, since the sign-off command's LVS
+does not tell `rfnmos` from `nmos`. The loads VS and VR must share their
+centroid, and the error that a quadratic gradient of 1 % at 30 µm gives
+between them must stay under a tenth of their share of the balance budget.
+The termination's and the detector's gate pins must sit at the same x on the
+facing edges. The DAC's tests still read the fingers that the drawing script
+records: each bit must share its centroid with the fixed units, and the error
+that a quadratic gradient of 1 % at the array's edge gives each bit against
+the fixed units, summed over the six bits at the worst carry, must stay under
+0.05 LSB.
 
 | termination | detector core | DAC |
 |---|---|---|
@@ -212,50 +274,40 @@ The pictures are drawn from the built GDS by `make layout-plots`
 ### Model
 
 The model bench (`benches/model.py`) fits α2, α4, the zero-input output, the
-gate roll-off, the carrier pole, the output resistance and pole, and the top
-of the swing from block runs at each corner, writes them into its run folder,
-and runs the compiled model against the whole transistor circuit at −20 dBm.
-The parameters and the records made with the model (`make records`) are in
-the datasheet.
+detector's roll-off from its own rise at 10.5 against 1.9 GHz, the carrier
+pole, the output resistance and pole, and the top of the swing from block runs
+at each corner, writes them into its run folder, and runs the compiled model
+against the whole transistor circuit at −20 dBm. The parameters and the
+records made with the model (`make records`) are in the datasheet.
 
 ### Open items and planted faults
 
-`signoff/pending`, which CI prints, holds six rows, each with its reason and,
-where it has one, its best figure:
+`signoff/pending`, which CI prints, holds the rows that are not met yet, each
+with its reason and its best figure and the run that gave it. None is a limit
+of the specification.
 
-| row | best figure | against |
-|---|---|---|
-| saturation_margin_crossings, bias and OTA at the crossings | −40.5 mV at ss, bcs, 85 °C, 1.08 V | the plan's 50 mV |
-| dac_saturation, the DAC's sinks and cascodes | −61.9 mV at ss, wcs, 85 °C, 1.08 V (schematic run) | the plan's 50 mV |
-| rf_bench_cpu, one sqlaw run | 370 s of analysis time at ss_cold in the `.ci/run` on commit cf48e84 | the plan's 6 min |
-| vp_generator_current | 66.5 µA at tt | the plan's 50 µA |
-| rf_device_drawn (tool) | the sign-off command cannot see a pair drawn with the plain MOS device; a layout test stands in | |
-| dc_bench_false_solution | the DC decks other than the DAC's have no check against a false operating point | |
+Planted faults are patches under `tests/faults/`, each applied to a copy. The
+sign-off command applies those listed in the configurations and reruns the
+row that must fail, and the layout tests apply the layout faults themselves.
 
-None is a limit of the specification. The first holds four recorded attempts
-(design notes, "Headroom at 1.08 V and 85 C").
-
-Five planted faults are caught in every run, each a patch under
-`tests/faults/` that the sign-off command applies to a copy, and two more are
-applied to a copy of the layout script by the layout tests:
-
-| fault | caught by | figure |
-|---|---|---|
-| the OTA's compensation returned to the mirror's diode side | scord, ota_phase_margin | below 0° |
-| the Vp generator's source drawn a fortieth of its width | scord, startup | over 10 µs at tt and ss_cold |
-| the output pole's capacitor ten times too long (a model figure) | scord, output_pole | below 15 MHz |
-| the register's reset code written as 6'h32 (code 50) | scord, logic_bench | failed checks |
-| one DAC unit strapped to the wrong bit line in the layout | scord_dac, LVS | mismatch |
-| the detector's right column not swapped with the left | layout test | pair's second moment in y nine times the replica's |
-| five bit-5 DAC units traded with fixed units | layout test | bit 5's centroid 1.55 µm off, 0.067 LSB of gradient error |
+| fault | caught by |
+|---|---|
+| the OTA's compensation taken from the wrong node | scord, ota_phase_margin |
+| the Vp generator's source width with a dropped digit | scord, startup |
+| the output pole's capacitor ten times too long (a model figure) | scord, output_pole |
+| the register's reset code written as 6'h32 (code 50) | scord, logic_bench |
+| one DAC unit strapped to the wrong bit line in the layout | scord_dac, LVS |
+| the detector's right column not swapped with the left | layout test, second moments |
+| the pair relabelled onto units A and C | layout tests, centroids from the GDS |
+| bit-5 DAC units traded with fixed units | layout test, centroid and gradient error |
 
 ## Pins
 
 | pin | direction | function |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
-| RFP, RFN | input | RF at 1.9 GHz, AC-coupled, no DC path; 100 Ω differential termination behind the couplers, return loss 16.5 dB or more at 1.9 GHz (extracted, `.ci/run` on 074cc03) |
-| IREF | input | 10 µA reference current into the pin |
+| RFP, RFN | input | RF at 1.9 GHz, AC-coupled, no DC path; 100 Ω differential termination behind the couplers (return loss in the cells table) |
+| IREF | input | 10 µA reference current into the pin, from a source of 10 MΩ or more |
 | T0 to T5 | input | trim code from `scord_trim`, T5 the MSB; code 32 is the untrimmed midpoint, a higher code lowers OUT |
 | OUT | output | 0.2·VDD at zero input, rising with input power; drives 2 pF |
 
@@ -301,44 +353,42 @@ from −40 to +5 dBm in 0.5 dB steps, the two-tone spectrum to 10·fm and the
 response from 0.5 to 12 GHz), writes them under `build/records` with a summary
 of their figures, and draws their curves. It takes about 5 minutes.
 
+`make tables` rewrites the generated tables of this file and the datasheet
+from the report files of a whole run (`RUN`, by default `build/signoff` of the
+last `make test`), the model's records (`RECORDS`, by default `build/records`)
+and, for the table of rows that moved, an earlier whole run (`BEFORE`). Each
+table names the commit of its run. It stops with an error when a report,
+a figure or a commit stamp is missing.
+
 ## Run time
 
-Whole `.ci/run`s in a clean clone with an empty HOME and a copy of the shared
-folder beside it, on 8 cores: the short tests, the model's compilation, the
-layout and its extraction, and the five configurations with their planted
-faults, one configuration after another. Each ended green, with scord,
-scord_term, scord_det and scord_dac in SIGNOFF PASS and scord_crossings in
-SIGNOFF OPEN on its one pending row, and the lock compared.
+A whole `.ci/run` in a clean clone with an empty HOME, on 8 cores, runs the
+short tests, the model's compilation, the layout and its extraction, and the
+five configurations with their planted faults, one configuration after
+another. CI's limit is 30 minutes. The run on commit dfa0445, the run of the
+tables in this file, took 20 min 0 s (1200 s) with a copy of the shared folder
+beside it, while `make records` ran at low priority on the same machine.
 
-| commit | wall time |
-|---|---|
-| a59df86 | 22 min 22 s (1342 s) |
-| cf48e84 | 16 min 42 s (1002 s) |
+ngspice's analysis time for each RF bench (one thread, its own figure for the
+transient analysis) and its time points, in the whole run of the tables above,
+with the other runs sharing the cores:
 
-The two commits simulate the same circuit; what else ran on the machine during
-the first run was not recorded. The run on
-commit 1af3e79, with the pair on the quasi-static model, took 9 min 57 s; the
-RF model needs finer time steps (273,619 time points in sqlaw at tt against
-170,965 on commit 074cc03, by `make cputime`) and more time a step. CI's limit
-is 30 minutes.
+<!-- table cputime -->
 
-ngspice's analysis time for each RF bench, one thread, with the extracted
-core: at tt on an otherwise idle machine (`make cputime`, on commit a59df86's
-circuit with the gate routes as a subcircuit of their own), and at the three
-corners in the `.ci/run` on commit cf48e84, with the other runs sharing the
-cores:
+Written by make tables (scord/publish.py) from the whole run on commit dfa0445.
 
-| bench | tt, idle | tt, CI | ss_cold, CI | ff_hot, CI | time points at tt |
-|---|---|---|---|---|---|
-| sqlaw (21 levels and the zero step, 2.42 µs) | 283 s | 313 s | 370 s | 267 s | 273,619 |
-| twotone (1.25 µs) | 103 s | 119 s | 126 s | 107 s | 100,864 |
-| envelope (0.58 µs) | 39 s | 41 s | 45 s | 41 s | 38,056 |
-| highband | | 64 s | 66 s | 59 s | 65,913 |
+| bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| sqlaw | 363 s, 273,077 points | 425 s, 329,530 points | 311 s, 234,222 points |
+| twotone | 138 s, 100,890 points | 146 s, 105,599 points | 131 s, 94,789 points |
+| envelope | 49 s, 38,096 points | 55 s, 40,272 points | 47 s, 36,041 points |
+| highband | 77 s, 65,767 points | 77 s, 67,280 points | 67 s, 59,067 points |
 
-sqlaw at ss_cold is over the plan's 6 minutes for one RF bench run, which
-stays in the pending list. The trim bench runs one operating point for each
-code it tries, about eight per sample. The analysis time is ngspice's own
-figure for the transient analysis (`rusage trantime`).
+<!-- end of table -->
+
+The plan allows 6 minutes for one RF bench run, and a bench over it stays in
+the pending list. The trim bench runs one operating point for each code it
+tries, about eight per sample.
 
 ## Tools
 
