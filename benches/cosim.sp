@@ -2,7 +2,7 @@ scord trim register in d_cosim driving the trim pins of the whole circuit
 .include spice/scord.spice
 
 vdd VDD 0 {vdd}
-xdut VDD 0 RFP RFN IREF T0 T1 T2 T3 T4 T5 OUT scord
+xdut VDD 0 RFP RFN IREF T0 T1 T2 T3 T4 T5 G0 G1 G2 G3 G4 G5 OUT scord
 
 * rf source at zero amplitude
 rsp RFP 0 50
@@ -41,6 +41,15 @@ rt2 T2 drive2 1k
 rt3 T3 drive3 1k
 rt4 T4 drive4 1k
 rt5 T5 drive5 1k
+
+* gain pins at code 32
+vghi ghi 0 {vdd}
+rg0 G0 0 1k
+rg1 G1 0 1k
+rg2 G2 0 1k
+rg3 G3 0 1k
+rg4 G4 0 1k
+rg5 G5 ghi 1k
 
 .control
 shell iverilog -g2012 -s scord_trim_cosim -o scord_trim_cosim.vvp $ROOT/tb/scord_trim_cosim.sv $ROOT/rtl/scord_trim.sv

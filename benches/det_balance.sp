@@ -19,8 +19,17 @@ rsn RFN 0 50
 xdut VDD 0 gp gn grp grn vs vr scord_det
 
 * difference amplifier as in the top level, dac left out
-xamp VDD 0 vs vr inp inn otaout OUT scord_amp
+xamp VDD 0 vs vr inp inn otaout OUT G0 G1 G2 G3 G4 G5 scord_amp
 xota VDD 0 inp inn otaout vbn vbnc scord_ota
+
+* gain code 32
+vghi ghi 0 {vdd}
+rg0 G0 0 1k
+rg1 G1 0 1k
+rg2 G2 0 1k
+rg3 G3 0 1k
+rg4 G4 0 1k
+rg5 G5 ghi 1k
 cl OUT 0 2p
 
 .control

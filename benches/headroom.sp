@@ -5,7 +5,7 @@ scord saturation margins of the bias, the OTA and the DAC at zero input and at t
 .param dac_probes = 0
 .csparam dac_flag = {dac_probes}
 
-* supply, trim code 32
+* supply, trim and gain codes 32
 vdd VDD 0 {vdd}
 vhi hi 0 {vdd}
 rt0 0 T0 1k
@@ -14,6 +14,12 @@ rt2 0 T2 1k
 rt3 0 T3 1k
 rt4 0 T4 1k
 rt5 hi T5 1k
+rg0 0 G0 1k
+rg1 0 G1 1k
+rg2 0 G2 1k
+rg3 0 G3 1k
+rg4 0 G4 1k
+rg5 hi G5 1k
 
 * the mcu's reference, a cascoded pmos mirror: 10 Mohm of output impedance,
 * 10 uA into the pin at its level of 0.745 V at tt
@@ -24,7 +30,7 @@ rref VDD IREF 10meg
 rsp RFP 0 50
 rsn RFN 0 50
 
-xdut VDD 0 RFP RFN IREF T0 T1 T2 T3 T4 T5 OUT scord
+xdut VDD 0 RFP RFN IREF T0 T1 T2 T3 T4 T5 G0 G1 G2 G3 G4 G5 OUT scord
 cload OUT 0 2p
 
 * The pair's rectified current is a DC current into the load, so a DC sink at

@@ -11,8 +11,17 @@ vvr vr 0 dc {vr_zero}
 .csparam vs_zero = {vs_zero}
 
 xbias VDD 0 IREF vp vbn vbnc scord_bias
-xamp VDD 0 vs vr inp inn otaout OUT scord_amp
+xamp VDD 0 vs vr inp inn otaout OUT G0 G1 G2 G3 G4 G5 scord_amp
 xota VDD 0 inp inn otaout vbn vbnc scord_ota
+
+* gain code 32
+vghi ghi 0 {vdd}
+rg0 G0 0 1k
+rg1 G1 0 1k
+rg2 G2 0 1k
+rg3 G3 0 1k
+rg4 G4 0 1k
+rg5 G5 ghi 1k
 cload OUT 0 2p
 
 * current probe for the output resistance

@@ -1,6 +1,6 @@
 .func half_emf(p) = {sqrt(0.8*pow(10, p/10))/2}
 
-* supply, reference, trim code 32
+* supply, reference, trim and gain codes 32
 vdd VDD 0 {vdd}
 * the mcu's reference, a cascoded pmos mirror: 10 Mohm of output impedance,
 * 10 uA into the pin at its level of 0.745 V at tt
@@ -13,6 +13,12 @@ rt2 0 T2 1k
 rt3 0 T3 1k
 rt4 0 T4 1k
 rt5 hi T5 1k
+rg0 0 G0 1k
+rg1 0 G1 1k
+rg2 0 G2 1k
+rg3 0 G3 1k
+rg4 0 G4 1k
+rg5 hi G5 1k
 
 * 100 ohm differential source, zero then five levels of 110 ns
 vamp amp 0 pwl(0 0 110n 0
@@ -33,7 +39,7 @@ xdac VDD 0 T0 T1 T2 T3 T4 T5 vbn vbnc vs vr scord_dac
 
 * vs and vr load into the virtual ground through r1 as in the circuit: the
 * amplifier's own resistors around an ideal amplifier in place of the ota
-xamp VDD 0 vs vr inp inn otaout out scord_amp
+xamp VDD 0 vs vr inp inn otaout out G0 G1 G2 G3 G4 G5 scord_amp
 eota otaout 0 inp inn 1e5
 
 * a start near the working point, since gmin stepping from zero met a singular

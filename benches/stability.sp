@@ -2,7 +2,7 @@ scord difference amplifier loop gain, loop broken at otaout
 
 .include spice/scord.spice
 
-xdut VDD 0 RFP RFN IREF T0 T1 T2 T3 T4 T5 OUT otaout otafb scord_loop
+xdut VDD 0 RFP RFN IREF T0 T1 T2 T3 T4 T5 G0 G1 G2 G3 G4 G5 OUT otaout otafb scord_loop
 
 * supply, reference and load
 vdd VDD 0 {vdd}
@@ -18,7 +18,7 @@ vrfn srcn 0 0
 rrfp RFP srcp 50
 rrfn RFN srcn 50
 
-* trim code 32
+* trim and gain codes 32
 vcodelo codelo 0 0
 vcodehi codehi 0 {vdd}
 rt0 T0 codelo 1k
@@ -27,6 +27,12 @@ rt2 T2 codelo 1k
 rt3 T3 codelo 1k
 rt4 T4 codelo 1k
 rt5 T5 codehi 1k
+rg0 G0 codelo 1k
+rg1 G1 codelo 1k
+rg2 G2 codelo 1k
+rg3 G3 codelo 1k
+rg4 G4 codelo 1k
+rg5 G5 codehi 1k
 
 * loop probe: a series voltage run, then a shunt current run into the amp side
 vprobe otafb otaout dc 0 ac 1

@@ -1,7 +1,7 @@
 scord power-up from a 1 us supply and reference ramp
 .include spice/scord.spice
 
-* supply and reference ramp together, trim code 32 follows the supply
+* supply and reference ramp together, trim and gain codes 32 follow the supply
 vdd VDD 0 dc {vdd} pwl(0 0 1u {vdd})
 * the mcu's reference, a cascoded pmos mirror: 10 Mohm of output impedance,
 * 10 uA into the pin at its level of 0.745 V at tt
@@ -13,12 +13,18 @@ rt2 0 T2 1k
 rt3 0 T3 1k
 rt4 0 T4 1k
 rt5 VDD T5 1k
+rg0 0 G0 1k
+rg1 0 G1 1k
+rg2 0 G2 1k
+rg3 0 G3 1k
+rg4 0 G4 1k
+rg5 VDD G5 1k
 
 * zero RF through the 100 ohm source
 rsp 0 RFP 50
 rsn 0 RFN 50
 
-xdut VDD 0 RFP RFN IREF T0 T1 T2 T3 T4 T5 OUT scord
+xdut VDD 0 RFP RFN IREF T0 T1 T2 T3 T4 T5 G0 G1 G2 G3 G4 G5 OUT scord
 cload OUT 0 2p
 
 .control

@@ -7,14 +7,21 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from scord.trim import (TARGET_FRACTION, TRIM_TEMP, TRIM_VDD, UNTRIMMED_CODE,  # noqa: E402
-                        TrimError, record, search)
+from scord.trim import (LEVELS_DBM, TARGET_FRACTION, TARGET_RESPONSIVITY, TRIM_TEMP,  # noqa: E402
+                        TRIM_VDD, UNTRIMMED_CODE, GainResult, TrimError, gain_search, ratio_db,
+                        record, responsivity, search)
 from scord.spice import SimulationError, run_deck, setting  # noqa: E402
 
-BODY = ROOT / "benches" / "trim_body.sp"
+ZERO_BODY = ROOT / "benches" / "trim_body.sp"
+RF_BODY = ROOT / "benches" / "trim_rf.sp"
 TOP = ROOT / "spice" / "scord.spice"
 
-READING = re.compile(r"^out_v\s*=\s*(\S+)\s*$", re.MULTILINE)
+# the gain proxy's offset step: codes 24 and 40 move OUT by about +-16 mV at gain code 32
+PROXY_CODES = (24, 40)
+
+# an RF deck's operating point must repeat the zero deck's, or the two decks drew
+# different mismatch
+SAME_PART_V = 1e-6
 
 
 class BenchError(Exception):
@@ -30,40 +37,66 @@ def trim_header(text):
     return text
 
 
+def reading(output, name, log):
+    values = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", output, re.MULTILINE)
+    if len(values) != 1:
+        raise BenchError(f"{log}: expected one {name} reading, found {len(values)}")
+    value = float(values[0])
+    if not math.isfinite(value):
+        raise BenchError(f"{log}: {name} is {value}")
+    return value
+
+
 class Part:
-    def __init__(self, folder, netlist, body):
+    def __init__(self, folder, netlist):
         self.folder = folder
         self.netlist = netlist
-        self.body = body
-        self.readings = {}
+        self.zero_body = ZERO_BODY.read_text()
+        self.rf_body = RF_BODY.read_text()
+        self.zeros = {}
 
-    def reader(self, name, header):
-        def measure(code):
-            key = (name, code)
-            if key not in self.readings:
-                self.readings[key] = self.simulate(f"{name}_code{code}", header, code)
-            return self.readings[key]
-        return measure
-
-    def simulate(self, stem, header, code):
-        # every deck of a part is the same but for the code line, so each draws the same mismatch
+    def simulate(self, stem, title, header, lines, body):
+        # every deck of a part holds the same circuit, so each draws the same mismatch
         output = run_deck(self.folder, stem, "\n".join([
-            f"scord trim bench, code {code}",
+            title,
             f".include {header}",
             f".include {self.netlist}",
             f".include {TOP}",
-            f".param code = {code}",
-            self.body,
+            *lines,
+            body,
         ]))
-        log = self.folder / f"{stem}.log"
+        return output, self.folder / f"{stem}.log"
 
-        readings = READING.findall(output)
-        if len(readings) != 1:
-            raise BenchError(f"{log}: expected one out_v reading, found {len(readings)}")
-        value = float(readings[0])
-        if not math.isfinite(value):
-            raise BenchError(f"{log}: out_v is {value}")
-        return value
+    def zero(self, name, header, gain_code, code):
+        key = (name, gain_code, code)
+        if key not in self.zeros:
+            output, log = self.simulate(f"{name}_gain{gain_code}_code{code}",
+                                        f"scord trim bench, gain code {gain_code}, code {code}",
+                                        header, [f".param gcode = {gain_code}", f".param code = {code}"],
+                                        self.zero_body)
+            self.zeros[key] = reading(output, "out_v", log)
+        return self.zeros[key]
+
+    def zero_reader(self, name, header, gain_code):
+        return lambda code: self.zero(name, header, gain_code, code)
+
+    def responsivity(self, name, header, gain_code, code):
+        output, log = self.simulate(f"{name}_rf_gain{gain_code}_code{code}",
+                                    f"scord trim bench, two levels, gain code {gain_code}, code {code}",
+                                    header, [f".param gcode = {gain_code}", f".param code = {code}",
+                                             f".param p_low = {LEVELS_DBM[0]:g}",
+                                             f".param p_high = {LEVELS_DBM[1]:g}"],
+                                    self.rf_body)
+        zero = reading(output, "zero_v", log)
+        expected = self.zero(name, header, gain_code, code)
+        if abs(zero - expected) > SAME_PART_V:
+            raise BenchError(f"{log}: zero-input OUT {zero:.7f} V against {expected:.7f} V from the "
+                             f"zero deck, so the two decks are not the same part")
+        return responsivity(reading(output, "out_low_v", log), reading(output, "out_high_v", log))
+
+    def gain(self, name, header, gain_code):
+        low, high = (self.zero(name, header, gain_code, code) for code in PROXY_CODES)
+        return low - high
 
 
 def run():
@@ -77,26 +110,47 @@ def run():
 
     trim_conditions = folder / "trim_header.spice"
     trim_conditions.write_text(trim_header(header.read_text()))
+    part = Part(folder, netlist)
 
-    part = Part(folder, netlist, BODY.read_text())
-    result = search(part.reader("trim", trim_conditions), TRIM_VDD)
-    name = f"{corner}_sample_{seed}" if seed else corner
-    record(folder / "trim_record.txt", name, result)
+    # The tester reads two RF levels at each trial code. The bench reads them at
+    # code 32 only, and scales by the amplifier's gain at each trial code, read
+    # from the DAC's offset step at zero input: the DAC's current enters VS and
+    # VR as the detector's does, so it sees the same gain.
+    before = part.responsivity("trim", trim_conditions, UNTRIMMED_CODE, UNTRIMMED_CODE)
+    mid_gain = part.gain("trim", trim_conditions, UNTRIMMED_CODE)
+    gain = gain_search(lambda code: before * part.gain("trim", trim_conditions, code) / mid_gain)
+    zero = search(part.zero_reader("trim", trim_conditions, gain.code), TRIM_VDD)
+    predicted = gain.after
 
-    if temp == TRIM_TEMP and vdd == TRIM_VDD:
-        out_after = result.out_after
-        out_before = result.out_before
+    # At the trim's own conditions the responsivity after both trims is read
+    # with RF. Elsewhere the record keeps the predicted figure, and RF is read
+    # at the corner's own conditions.
+    trim_corner = temp == TRIM_TEMP and vdd == TRIM_VDD
+    if trim_corner:
+        after = part.responsivity("trim", trim_conditions, gain.code, zero.code)
+        out_after, out_before, read = zero.out_after, zero.out_before, after
     else:
-        corner_reading = part.reader("corner", header)
-        out_after = corner_reading(result.code)
-        out_before = corner_reading(UNTRIMMED_CODE)
+        after = predicted
+        out_after = part.zero("corner", header, gain.code, zero.code)
+        out_before = part.zero("corner", header, UNTRIMMED_CODE, UNTRIMMED_CODE)
+        read = part.responsivity("corner", header, gain.code, zero.code)
+
+    gain = GainResult(gain.code, TARGET_RESPONSIVITY, before, after)
+    name = f"{corner}_sample_{seed}" if seed else corner
+    record(folder / "trim_record.txt", name, gain, zero)
 
     target = TARGET_FRACTION * vdd
     residual = out_after - target
     print(f"residual_mv = {1e3 * abs(residual):.4f}")
     print(f"untrimmed_mv = {1e3 * (out_before - target):.4f}")
-    print(f"code = {result.code}")
+    print(f"code = {zero.code}")
     print(f"residual_signed_mv = {1e3 * residual:.4f}")
+    print(f"gain_code = {gain.code}")
+    print(f"responsivity_v_per_mw = {read:.5f}")
+    print(f"resp_shift_db = {ratio_db(read, TARGET_RESPONSIVITY):.4f}")
+    print(f"resp_untrimmed_db = {gain.untrimmed_db:.4f}")
+    if trim_corner:
+        print(f"resp_prediction_db = {ratio_db(after, predicted):.4f}")
 
 
 def main():

@@ -1,5 +1,5 @@
 vdd VDD 0 {vdd}
-xdut VDD 0 RFP RFN IREF T0 T1 T2 T3 T4 T5 OUT scord
+xdut VDD 0 RFP RFN IREF T0 T1 T2 T3 T4 T5 G0 G1 G2 G3 G4 G5 OUT scord
 
 * rf source at zero amplitude
 rsp RFP 0 50
@@ -30,6 +30,26 @@ vt2 drive2 0 {vdd * bit2}
 vt3 drive3 0 {vdd * bit3}
 vt4 drive4 0 {vdd * bit4}
 vt5 drive5 0 {vdd * bit5}
+
+* gain pins from the gain code
+.param gbit0 = {gcode - 2 * floor(gcode / 2)}
+.param gbit1 = {floor(gcode / 2) - 2 * floor(gcode / 4)}
+.param gbit2 = {floor(gcode / 4) - 2 * floor(gcode / 8)}
+.param gbit3 = {floor(gcode / 8) - 2 * floor(gcode / 16)}
+.param gbit4 = {floor(gcode / 16) - 2 * floor(gcode / 32)}
+.param gbit5 = {floor(gcode / 32)}
+rg0 G0 gdrive0 1k
+rg1 G1 gdrive1 1k
+rg2 G2 gdrive2 1k
+rg3 G3 gdrive3 1k
+rg4 G4 gdrive4 1k
+rg5 G5 gdrive5 1k
+vg0 gdrive0 0 {vdd * gbit0}
+vg1 gdrive1 0 {vdd * gbit1}
+vg2 gdrive2 0 {vdd * gbit2}
+vg3 gdrive3 0 {vdd * gbit3}
+vg4 gdrive4 0 {vdd * gbit4}
+vg5 gdrive5 0 {vdd * gbit5}
 
 .control
 * no transient fallback, so a failed operating point stops the run

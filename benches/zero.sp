@@ -2,7 +2,7 @@ scord zero-input output, supply shift and trim step
 .include spice/scord.spice
 
 vdd VDD 0 {vdd}
-xdut VDD 0 RFP RFN IREF T0 T1 T2 T3 T4 T5 OUT scord
+xdut VDD 0 RFP RFN IREF T0 T1 T2 T3 T4 T5 G0 G1 G2 G3 G4 G5 OUT scord
 
 * rf source at zero amplitude
 rsp RFP 0 50
@@ -27,6 +27,15 @@ vt2 drive2 0 0
 vt3 drive3 0 0
 vt4 drive4 0 0
 vt5 drive5 0 {vdd}
+
+* gain pins at code 32
+vghi ghi 0 {vdd}
+rg0 G0 0 1k
+rg1 G1 0 1k
+rg2 G2 0 1k
+rg3 G3 0 1k
+rg4 G4 0 1k
+rg5 G5 ghi 1k
 
 .control
 * no transient fallback, so a failed operating point stops the run

@@ -5,8 +5,9 @@ SCORD is a square-law RF power detector hard macro on IHP SG13G2 for a 1.9 GHz
 radio microcontroller. Its output rises in proportion to the input power over
 more than the specification's 20 dB at every corner (see Electrical
 characteristics), so firmware can level the transmitter and run built-in tests
-from one ADC reading. A 6-bit current DAC, loaded through the
-trim register ``scord_trim``, trims the zero-input output in production.
+from one ADC reading. Two 6-bit trims, loaded through the trim register
+``scord_trim``, set the responsivity and the zero-input output in
+production.
 
 The RF pins are AC-coupled to the gates of a pseudo-differential pair of the
 PDK's RF NMOS devices, simulated on the PDK's non-quasi-static RF model with
@@ -17,8 +18,12 @@ currents cancel and the even-order current, mainly α2·v², lowers the detector
 node VS across an rppd load. An identical replica with the same gate network
 and no RF sets the reference VR. A difference amplifier built around a
 two-stage Miller OTA, whose first stage is an NMOS-input folded cascode, gives
-OUT = 0.2·VDD + G·(VR − VS) with G near 6.8, and
+OUT = 0.2·VDD + G·(VR − VS) with G near 6.8 at gain code 32, and
 its RC output pole sets the envelope bandwidth and removes the carrier ripple.
+The gain code G switches a floating shunt between the two halves of the
+amplifier's feedback networks. At zero input the two halves sit at the same
+voltage, so the shunt changes the gain and leaves the zero, the amplifier's
+common mode and the detector's load as they are.
 
 Vp comes from a diode-connected copy of the detector device, fed from IREF
 through a cascoded mirror, so the pair runs at the same current density at
@@ -38,12 +43,12 @@ Block diagram
   VSS ──┤├── grp,grn ─ 50Ω ─ vp         VDD ─ RL ─┴─ vr          R2 = divider to 0.2·VDD
         Cc (replica)                              ▲ code × ILSB  ▲ 32 × ILSB into vs
   IREF ─▶ scord_bias ─▶ vp, vbn, vbnc         T[5:0] ─▶ scord_dac
-                                                 ▲
-  tester bus ─▶ clk, rst_n, load, code[5:0] ─▶ scord_trim (MCU logic)
+                                              G[5:0] ─▶ shunt between the midpoints of the two R2 (gain)
+  tester bus ─▶ clk, rst_n, load, sel, code[5:0] ─▶ scord_trim (MCU logic) ─▶ T[5:0], G[5:0]
 
 The termination, the detector core and the DAC are drawn cells. The bias, the
 OTA and the amplifier are schematics. ``scord_trim`` is placed in the MCU's
-standard-cell logic and drives T0 to T5.
+standard-cell logic and drives T0 to T5 and G0 to G5.
 
 Pins
 ----
@@ -68,6 +73,10 @@ Pins
      - input
      - trim code from ``scord_trim``, T5 the MSB. Code 32 is the untrimmed
        midpoint, and a higher code lowers OUT
+   * - G0 to G5
+     - input
+     - responsivity trim code from ``scord_trim``, G5 the MSB. Code 32 is the
+       untrimmed responsivity, and a higher code raises it
    * - OUT
      - output
      - 0.2·VDD at zero input, rising with input power, for a load of 2 pF
@@ -341,6 +350,19 @@ Written by make tables (scord/publish.py) from the whole run on commit dfa0445.
 
 .. end of table
 
+.. table characteristics_gain_trim
+
+.. end of table
+
+The trim's range and steps are ratios of rppd resistors, so they are held at
+tt. The responsivity after both trims moves with temperature and supply, and
+firmware that levels the transmitter should take it from the table below,
+made from the trimmed parts of the trim bench read at each condition.
+
+.. table firmware
+
+.. end of table
+
 .. table characteristics_supply
 
 Written by make tables (scord/publish.py) from the whole run on commit dfa0445.
@@ -559,20 +581,34 @@ Written by make tables (scord/publish.py) from the whole run on commit dfa0445.
 Production trim
 ---------------
 
-Trim is taken once, at 27 °C and 1.2 V, with the RF input at zero (the source
-connected and its amplitude zero). The procedure (``scord/trim.py``) reads OUT
-against the target 0.2·VDD.
+Both trims are taken once, at 27 °C and 1.2 V, with the RF source connected.
+The procedure (``scord/trim.py``, ``trim_part``) sets the responsivity first
+and the zero second. The responsivity is read as the difference of two OUT
+readings over the difference of the two input powers in mW, so the zero and
+its residual cancel, and the zero is trimmed at the chosen gain code, since
+the gain code scales the DAC's offset at OUT. The zero trim moves VS and VR by
+a few mV, which leaves the responsivity within a small part of a gain step, so
+neither trim is repeated.
 
-1. Read OUT at code 32 and keep it as the untrimmed output.
-2. Search the code bit by bit from the MSB. A bit is kept set when OUT at the
-   trial code is still at or above the target, since a higher code lowers OUT.
-3. Read OUT at the code found and at the next code up, and keep the one nearer
-   the target.
-4. Reject the part if the chosen code is 0 or 63, where the offset is beyond
-   the trim's reach.
-5. Write the code into ``scord_trim`` and append a line to the record file.
+1. With T at 32, apply −25 and −15 dBm and read OUT at each, at gain code 32
+   and then at each trial code. The responsivity is
+   (OUT(−15 dBm) − OUT(−25 dBm)) / (31.62 µW − 3.16 µW).
+2. Search the gain code bit by bit from the MSB against the target
+   2.39 V/mW. A bit is kept set while the responsivity at the trial code is
+   at or below the target, since a higher gain code raises it.
+3. Read the code found and its two neighbours, and keep the one nearest the
+   target in dB. Reject the part if it lies more than 0.2 dB from the target.
+4. With the RF input at zero and the gain code loaded, search the zero trim
+   code T as follows. Read OUT at code 32 and keep it as the untrimmed output.
+   Search the code bit by bit from the MSB, keeping a bit set while OUT at the
+   trial code is at or above 0.2·VDD, since a higher code lowers OUT.
+5. Read OUT at the code found and at the next code up, and keep the one
+   nearer the target. Reject the part if the chosen code is 0 or 63, where
+   the offset is beyond the trim's reach.
+6. Load both codes into ``scord_trim`` and append a line to the record file.
 
-A part takes at most nine readings of OUT, fewer where a code repeats. The record file holds one line for each
+A part takes at most ten readings of the responsivity and nine of OUT at zero
+input, fewer where a code repeats. The record file holds one line for each
 part, after a header line.
 
 .. list-table::
@@ -582,16 +618,30 @@ part, after a header line.
      - Content
    * - part
      - the part's identifier, one word
+   * - gain_code
+     - chosen gain code G, 0 to 63
+   * - responsivity_v_per_mw
+     - responsivity at the chosen gain code, in V/mW
    * - code
-     - chosen code, 1 to 62
+     - chosen zero trim code T, 1 to 62
    * - out_before_v
-     - OUT at code 32, in V
+     - OUT at zero input with T at 32, at the chosen gain code, in V
    * - out_after_v
-     - OUT at the chosen code, in V
+     - OUT at zero input at the chosen codes, in V
    * - residual_mv
-     - OUT at the chosen code less 0.2·VDD, in mV
+     - OUT at the chosen codes less 0.2·VDD, in mV
 
-An example line is ``tt_sample_1 33 0.241198 0.239163 -0.837``.
+An example line is ``tt_sample_3 29 2.38324 22 0.222057 0.240867 0.867``. A
+record that is missing, has another header or holds a line that does not
+parse is refused by ``read_records``.
+
+In the trim bench (``benches/trim.py``) each part's two RF levels are read at
+gain code 32 only. The responsivity at each trial gain code is taken from that
+reading, scaled by the amplifier's gain at the trial code, which the bench
+reads from the DAC's offset step at zero input (T at 24 and at 40): the DAC's
+current enters VS and VR as the detector's does, so it sees the same gain. The
+responsivity after both trims is then read with RF, and the bench prints how
+far the scaled figure lay from it.
 
 Verilog-A model
 ---------------

@@ -932,3 +932,140 @@ cleared that deck, but the 10.5 GHz deck met the same warning at the operating
 point after its ``reset``. Both decks now also start the amplifier's network
 at 0.2·VDD with ``.nodeset``, and the model bench ran clean at the three
 corners in the .ci/run on commit dfa0445.
+
+Responsivity trim
+-----------------
+
+The rise at 27 °C and 1.2 V spreads with process more than with mismatch. In
+design runs of a two-level deck (−25 and −15 dBm, 60 ns settling and 50 ns
+averaging at each level) on the extracted core of commit 1c3423f, the
+responsivity, the difference of the two OUT readings over the difference of
+the two input powers, was 2.392 V/mW at tt, 2.746 V/mW at ss with wcs passives
+(+0.60 dB) and 2.061 V/mW at ff with bcs passives (−0.65 dB). Twenty tt
+mismatch samples gave 2.371 to 2.443 V/mW. Here and below a ratio of rises is
+given in dB as 10·log10, since the rise follows power. With the trim built,
+the trim bench put the spread at +0.72 dB (ss with wcs passives, +0.62 dB,
+plus the highest tt sample, +0.10 dB) and −0.75 dB (ff with bcs passives,
+−0.68 dB, plus the lowest, −0.08 dB), so with 25 % to spare the trim must
+reach −0.90 and +0.94 dB around code 32. Rows gain_range_low and
+gain_range_high hold those two figures.
+
+Where the trim acts
+~~~~~~~~~~~~~~~~~~~
+
+The pair's current and the load RL were ruled out first. Either one moves VS
+and VR with the code, by about 0.15 V over a ±1 dB range, which the detector's
+headroom and the DAC's compliance cannot take, and both sit in drawn cells.
+
+A switched parallel resistor across part of R2 at the OTA's input end keeps
+every switch at a steady voltage, but that voltage is the OTA's input common
+mode, about VDD − 0.53 V. A 2 um PMOS switch with its gate at VSS reads
+4.9 kOhm there at tt and 167 kOhm at ss, wcs, −40 °C and 1.08 V, and a
+transmission gate 70 kOhm, so the trim would stop working at the cold corner.
+
+A T network in each feedback path, with a switched shunt from its middle to
+VSS, gives strong switches, but the shunt carries DC current. It lowers the
+OTA's input common mode and loads VS and VR by a different amount at each
+code.
+
+The trim is a floating shunt between the two halves of the difference
+amplifier. R2 on the inverting side is split into Ra (from OTAOUT to mn) and
+Rb (from mn to INN), and the non-inverting side has the same arms, with the
+V0 divider's Thevenin resistance as Ra (node mp). A switched conductance g
+joins mn and mp. With the OTA's inputs at one voltage, the output is::
+
+    OUT = V0 + (VR − VS) · (Ra + Rb + 2·g·Ra·Rb) / R1
+
+so the gain is linear in g. At zero input mn and mp sit at the same voltage
+at every code, apart from the OTA's offset, and the shunt carries no current,
+so the zero, the OTA's input common mode and the detector's DC load do not
+move with the code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - element
+     - value
+     - reason
+   * - Ra, Rb
+     - 2.98 kOhm each (11.25 um)
+     - equal arms give the most gain for a given g; Ra + Rb with g at code 32 is the old R2
+   * - V0 divider
+     - 14.9 kOhm over 3.72 kOhm
+     - Thevenin resistance equal to Ra at 0.2·VDD
+   * - gain shunt
+     - branch k holds 2^(5−k) units of 32.28 um in series and an NMOS of 2^k × 2 um
+     - g(code) = code × 3.7 uS, so the rise follows 1 + 0.011·code
+
+Each switch sits at mp, the non-inverting side's node, which carries only a
+small part of the signal (0.440 V at zero input and 0.452 V at the top at
+tt, code 63). A branch's switch is scaled with its conductance, so the ratio
+of Ron to the branch resistance is the same for every bit and the weights stay
+binary. A set bit (G high) closes its branch, so the gain rises with the code.
+
+The first proposal also split R1 and joined the midpoints of the two R1 with
+a fixed shunt, which took the gain down by the factor that g adds back at
+code 32, so that Ra + Rb could stay the old R2 and the DC state stay exactly
+as before. Its review (design review, "Review of the responsivity trim")
+found that the input shunt lowered the loop's feedback factor: the loop gain
+fell from 44.2 to 35.8 dB at code 32, the envelope response at 15 MHz failed
+at code 63, the output noise rose by a third, and divider_supply_shift failed.
+The input shunt is gone, and Ra + Rb is 5.95 kOhm so that code 32 gives the
+old gain. The price is a lower DC gain from VR to the OTA's inputs: the input
+common mode sits 29 mV lower (0.6404 against 0.6697 V at tt), and VS and VR
+carry about 12 uA more. The least saturation margin at zero input fell from
+78.8 to 58.7 mV at ss_cold and from 56.1 to 55.5 mV at ss, bcs, 85 °C,
+1.08 V (headroom bench, code 32).
+
+Figures of the design runs, ``signoff sim`` of scratch copies of the benches
+with the G pins driven from the code, on the extracted core, before the change
+was committed:
+
+- Responsivity at tt: 1.766, 2.383 and 2.982 V/mW at codes 0, 32 and 63
+  (−1.32, −0.02 and +0.95 dB against 2.392 V/mW before the trim).
+- Loop gain and unity frequency at tt: 45.5 dB and 69.3 MHz at code 0,
+  41.6 dB and 46.7 MHz at code 32, 39.0 dB and 36.1 MHz at code 63; phase
+  margin 76.7, 85.1 and 89.9°.
+- Zero bench at tt at codes 0, 32 and 63: offset 0.14, 0.19 and 0.24 mV,
+  supply shift 0.69, 1.00 and 1.30 mV, trim step 1.47, 1.98 and 2.48 mV.
+- Envelope response at 15 MHz at code 63: −2.07 dB at tt, −2.37 dB at
+  ss_cold, and −3.01 dB at ss, wcs, 85 °C, 1.08 V, a crossing that no row
+  holds. An ss part trims to a code near 17, since its rise is 0.62 dB over
+  the target, so that case is not met in use.
+
+The trim step at OUT follows the gain, since the DAC's current enters VS and
+VR, so it is 1.47 mV at code 0 and 2.48 mV at code 63. The rows trim_step
+and register_trim_step hold it at code 32, where the plan's budget is set.
+In the same way the top point of the headroom bench, 0.1 V under the swing
+limit, lies beyond the top of the range at code 0, where the detector must
+fall 1.35 times as far for the same OUT. VS at −10 dBm does not depend on the
+code, so the DAC's compliance over the specified range is that of code 32.
+
+The law of the code is held by the gain_step bench at DC: at each code it
+reads OUT at trim codes 24 and 40, since the DAC's current enters VS and VR as
+the detector's does, and it reads the rise with RF at codes 0, 32 and 63 to
+tie the two. A transient that stepped the code with RF on read steps of −0.49
+to +0.58 dB, because the longest branches (up to 1 mm of rppd) settle in tens
+of nanoseconds against the 20 ns that each code had.
+
+The divider's current rises from 24 to 65 uA, since its Thevenin resistance
+halves and more, over the plan's 60 uA for the DAC and the divider.
+
+Trim order
+~~~~~~~~~~
+
+The responsivity trim comes first. It reads the difference of two OUT
+readings, so the zero and its residual cancel, and the G code is found with
+the T code at 32. The zero trim follows with the chosen G code, because the
+G code scales the DAC's offset and changes the noise gain that multiplies the
+OTA's offset. The zero trim does not move the gain: the DAC's currents shift
+VS and VR by a few mV, which changes the pair's responsivity by far less than
+a G step, so no second pass is made.
+
+The trim bench reads the two RF levels at gain code 32 only, and takes each
+trial code's responsivity from that reading scaled by the amplifier's gain at
+the trial code (the DAC's step at zero input, as in gain_step). After both
+trims it reads the responsivity with RF again; over 20 tt samples the scaled
+figure lay within 0.006 dB of that reading. Each level settles 50 ns and is
+averaged over 30 ns (57 carrier periods), which reads the rise 0.005 dB under
+the 60 ns and 50 ns of the first runs and saves a quarter of each RF run.

@@ -630,3 +630,204 @@ the changed tree with the extracted core.
      - none
      - The rows named. Not checked by the review: sqlaw, twotone, the model,
        the trim over 20 samples and the OTA after drawing.
+
+Review of the responsivity trim
+-------------------------------
+
+The first proposal of the responsivity trim (design notes, "Responsivity
+trim") was reviewed before it was built, by a reader who had no part in it,
+from the requirement, the plan and the changed netlists on commit 1c3423f.
+Runs are ``signoff sim`` of scratch copies of the benches with the G pins
+driven from the code, on the extracted core, one corner and one thread a run;
+the same benches on the netlists of commit 1c3423f reproduced the README's
+figures. Codes are gain codes, with the trim code at 32. The status of each
+finding after the change is given at the end of its last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 32
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - G1
+     - The fixed input shunt (1.95 kOhm between the midpoints of R1) lowers
+       the impedance that the OTA's inputs see and so the feedback factor,
+       and g raises the feedback resistance on top. Loop gain at DC and unity
+       frequency at tt (``stab``): 44.2 dB and 56.1 MHz today, 39.8 dB and
+       32.4 MHz at code 0, 35.8 dB and 21.6 MHz at code 32, 33.1 dB and
+       16.6 MHz at code 63; 13.9 MHz at ss, bcs, 85 °C, 1.08 V at code 63.
+       Envelope response at 15 MHz (``envelope``, limit −3 dB): −2.87 dB at
+       tt code 32 (today −1.67 dB), −3.99 dB at tt code 63, −4.08 dB at
+       ss_cold code 63 and −4.39 dB at ss, wcs, 85 °C, 1.08 V at code 32,
+       where the folded-cascode review measured −2.31 dB. envelope_bw fails
+       at the mid code at a crossing and at code 63 at tt.
+     - serious
+     - Drop the input shunt and the split of R1. Shorten Ra + Rb so that
+       code 32 gives today's feedback resistance (Ra + Rb + 2·g·Ra·Rb at
+       code 32 equal to the old R2), and narrow the range to what the
+       requirement asks: with rise ∝ 1 + k·code, k near 0.0095 reaches
+       −1.15 to +0.88 dB around code 32 with steps of 0.04 dB at most.
+       The loop gain is then today's at code 32 and 1.8 dB less at code 63
+       (reasoned, not run).
+     - Row envelope_bw at codes 0, 32 and 63 at the three corners, and the
+       envelope bench at the hot low-supply crossings at code 63; the loop's
+       unity frequency printed by the stability bench. Status: Taken: no input shunt, Ra + Rb of 5.95 kOhm. Loop gain at tt 45.5, 41.6 and 39.0 dB at codes 0, 32 and 63; envelope at code 63 −2.07 dB at tt and −2.37 dB at ss_cold (design runs in the design notes). Row envelope_bw in the whole run at code 32.
+   * - G2
+     - Output noise rises faster than the gain. ``noise`` (1 kHz to 1 GHz,
+       zero input) at tt: 394.1 uV today against 395.9, 523.9 and 630.5 uV
+       at codes 0, 32 and 63, while the proposal's rise is 1.661, 2.388 and
+       3.085 V/mW against 2.392 V/mW. Noise over responsivity is worse by
+       1.60, 1.24 and 0.93 dB. At code 32 the OTA's share doubles (171.7 to
+       347.2 uV), the input shunt adds 146.9 uV and each R1 half next to the
+       OTA 132 uV. ``sqlaw`` at ff_hot, code 32: P_lo −29.32 dBm against
+       −30.74 dBm today, so range_bottom fails at the mid code. At ss, bcs,
+       85 °C, 1.08 V the noise is 555.0 uV at code 32 against 397.0 uV, which
+       puts P_lo near −29.1 dBm (estimate from the noise ratio, not a sqlaw
+       run); code 0 is worse by about 0.4 dB more.
+     - serious
+     - The fix of G1 removes the shunt and most of the rise in noise gain.
+       A narrower range also lifts code 0, which sets the worst
+       noise-to-responsivity ratio.
+     - Rows range_bottom and range_bottom_crossings at codes 0, 32 and 63,
+       with the noise by contributor printed by sqlaw. Status: Taken with G1. Output noise and range_bottom at codes 0 and 63 in the design notes' runs; row range_bottom in the whole run at code 32.
+   * - G3
+     - divider_supply_shift (at most 2 mV) fails at the mid code: 2.17 mV at
+       tt, 1.89 mV at ss_cold and 2.33 mV at ff_hot at code 32 (today 1.10,
+       0.97 and 1.20 mV); 2.85, 2.49 and 3.07 mV at code 63, 3.76 mV at ss,
+       wcs, 85 °C, 1.08 V. The supply dependence of the OTA's systematic
+       offset reaches OUT through the noise gain, which G1 raises by 8.4 dB
+       at code 32 and 11.1 dB at code 63.
+     - serious
+     - The fix of G1.
+     - Row divider_supply_shift at codes 0, 32 and 63 (``zero`` bench). Status: Taken with G1: supply shift 0.69, 1.00 and 1.30 mV at tt at codes 0, 32 and 63 (zero bench, design run). Row divider_supply_shift in the whole run at code 32.
+   * - G4
+     - divider_balance (±4 mV) at the hot low-supply crossings: +4.23 mV at
+       code 32 and +5.57 mV at code 63 with ss, bcs, 85 °C, 1.08 V (today
+       +1.23 mV), +2.44 and +3.27 mV with ss, wcs (today +0.73 mV). The
+       proposal's statement that mn and mp sit at one voltage at zero input
+       holds only without offset: mn − mp reads 0.13 mV at tt and 0.97 mV at
+       ss, wcs, 85 °C, 1.08 V at code 63, so the zero moves with the code.
+     - moderate
+     - The fix of G1; the crossings' zero bench run at the three codes.
+     - divider_balance at codes 0, 32 and 63 and the zero bench at the seven
+       crossings. Status: Taken with G1; the zero bench at ss, bcs, 85 °C, 1.08 V at codes 0, 32 and 63 is in the design notes. Row divider_balance in the whole run at code 32.
+   * - G5
+     - trim_step (1.5 to 2.5 mV at OUT) fails at both end codes at every
+       corner run: 1.38 and 2.56 mV at tt, 1.27 and 2.36 mV at ss_cold, 1.41
+       and 2.61 mV at ff_hot, 1.48 and 2.73 mV at ss, wcs, 85 °C, 1.08 V
+       (codes 0 and 63). The DAC acts on VS and VR, so its step at OUT follows
+       the gain. Even the least range that the requirement allows (−0.94 dB)
+       takes ss_cold's 1.82 mV to 1.47 mV, so no gain trim after the detector
+       node keeps this row at the end codes.
+     - moderate
+     - A conflict for the lead, not a circuit fix: the requirement asks every
+       row at both end codes, and trim_step is a plan budget (2 mV ± 25 %),
+       not a limit of the specification. Its scope (code 32, or the chosen G
+       code) must be written down; no limit is eased.
+     - trim_step and register_trim_step at code 32; the step at codes 0 and
+       63 reported. Status: The rows trim_step and register_trim_step hold the step at code 32, where the plan's budget is set, as the design notes say; the steps at the end codes are reported there. No limit changed.
+   * - G6
+     - Zero trim reach at the end codes, reasoned only. The reach at OUT
+       scales with the gain (±32 steps: about ±44 mV at code 0, ±82 mV at
+       code 63), but the OTA's offset (about 1.0 mV σ at its input, O6)
+       scales with the noise gain, 1.7, 2.6 and 3.6 times today's at codes 0,
+       32 and 63 by the loop gains of G1. With the pairs' part scaled by the
+       gain, σ at OUT comes to about 12 mV at code 0 and 21 mV at code 63,
+       3.7σ and 3.9σ of reach against the plan's 4σ.
+     - moderate
+     - The fix of G1 brings the OTA's part back near today's.
+     - Rows zero_untrimmed_sigma and zero_trimmed over 20 samples at codes
+       0, 32 and 63, printing the chosen T code; no seed may end at 0 or 63.
+       Not run here. Status: Not run. The reach over 20 samples is held by zero_trimmed after both trims (every sample ends inside 1 to 62), at the gain code each sample chose.
+   * - G7
+     - At code 0 the same OUT at the top needs a 1.44 times larger fall of
+       VS. VS at the headroom bench's top point is 0.472 V at ss_cold and
+       0.480 V at ss, wcs, 85 °C, 1.08 V (today 0.520 and 0.525 V). The
+       DAC's least margin there (headroom bench with the DAC's probes,
+       schematic) is 25.4 mV on xdac.xcm at ss, wcs, 85 °C, 1.08 V, against
+       61.6 mV today. dac_compliance's limit of 0.46 V was set 50 mV under
+       the lowest top VS of 0.521 V, which no longer holds. The bias and OTA
+       margins held (G13).
+     - moderate
+     - A narrower downward range (G1) takes back most of the extra fall. The
+       basis of dac_compliance in ``signoff/scord_dac.toml`` must be
+       recomputed from the lowest top VS over the codes.
+     - dac_compliance and the headroom bench's DAC margins at code 0 at the
+       corners and crossings. Status: The top point lies beyond the range's top at code 0; VS at −10 dBm does not depend on the gain code, so the DAC's compliance over the specified range is that of code 32 (design notes). dac_compliance keeps its limit and its basis at code 32.
+   * - G8
+     - The divider's Thevenin resistance equals Ra, so its current rises.
+       Supply current at the operating point at tt: 1348.6 uA today, 1372.4 uA
+       at codes 0, 32 and 63, over the plan's 1.35 mA (the specification's
+       2.0 mA holds). A shorter Ra for G1 would raise it further.
+     - minor
+     - Unequal arms, Ra above Rb, keep the divider near today's current at the
+       cost of a larger g.
+     - Row supply_current (start-up bench) at tt; the operating-point figure
+       here is not the row's transient. Status: Open against the plan's budget: the divider draws 65 uA with Ra + Rb shorter. Row supply_current (2.0 mA) in the whole run.
+   * - G9
+     - The law is linear in g: 0.060 dB a step at code 0 and 0.032 dB at
+       code 63. The model takes the G code as a gain factor, but the loop's
+       closed-loop bandwidth also moves with the code (G1), so a model with
+       the output pole alone cannot meet the new 15 MHz agreement row at a
+       code other than 32 while G1 stands. gain_step as 64 two-level RF runs
+       costs 64 transients a corner (the 577 ns envelope deck took 68 to
+       77 s here, so the 330 ns two-level deck near 40 s),
+       against the CPU budget that R8 keeps open.
+     - moderate
+     - The fix of G1 leaves the loop far above 15 MHz at every code. Take the
+       code-to-gain curve from DC operating points with a sink on VS, as the
+       headroom bench does (64 points in seconds), tied to the rise by
+       two-level runs at codes 0, 32 and 63.
+     - Rows gain_step and the model's agreement rows. Status: Taken: gain_step reads the gain at DC at every code and the rise with RF at codes 0, 32 and 63 (rows gain_step, gain_monotonic, gain_range_low, gain_range_high).
+   * - G10
+     - Monotonicity under mismatch, reasoned only. The MSB branch is one
+       34.68 um unit of 1 um rppd against 63 units in the others. The kit's
+       rppd mismatch is 1.5 % on the sheet and 0.01 um on the width; if it
+       is not scaled by area, the MSB branch errs by about 0.6 LSB σ and the
+       step from 31 to 32 goes backwards in several percent of samples. Such
+       a step is at most 0.06 dB, so the 0.2 dB limit holds.
+     - minor
+     - None needed for the step size. The binary search ends between
+       adjacent codes on a non-monotonic curve (R9).
+     - gain_step over 20 samples by the DC method of G9. Not run here. Status: gain_monotonic holds the nominal curve at tt; mismatch of the branches over samples is not run.
+   * - G11
+     - Claims against the netlist and the runs. "Gate drive near 0.75 V at
+       1.08 V": at ss_cold Vgs is 0.689 V and Vth 0.558 V with the body
+       effect, 0.13 V of overdrive. The switches still hold (G13). The
+       netlist's "2 um a branch unit" and the notes' "six branches of 2^k
+       units" are wrong: branch k has 2^(5−k) units and a switch of
+       2^k × 2 um. "The shunt carries no current at zero input" (G4).
+       "Current rises from 24 to 48 uA": 23.8 uA more in the operating point.
+     - minor
+     - Comments and notes corrected.
+     - Reading. Status: Comments and notes rewritten with the built design.
+   * - G12
+     - The new nets (ns, nr, mn, mp, sg0 to sg5) have no wire estimates,
+       while scord_amp stays schematic. The gain shunt is about 2185 um² of
+       rppd body plus 126 um of NMOS on mp, and it joins the two halves of
+       the amplifier, so mn, mp and six switch nets cross between them and
+       the G lines run over mp, the + input's divider node. The rppd's own
+       area and edge capacitance is in the kit's model and was simulated.
+     - minor
+     - Wire estimates on every new net, the shunt placed between the halves
+       with its switches beside mp, and the G lines shielded from mp.
+     - ota_phase_margin and envelope_bw with the estimates. Status: 20 fF on mn, mp and each switch net until the amplifier is drawn. The shunt's placement goes to the amplifier's drawing.
+   * - G13
+     - Checks that held: the OUT formula, worked by hand; phase margin 85.8,
+       89.0 and 92.1° at tt at codes 0, 32 and 63 (today 87.5°), and at
+       least 81.2° at codes 0 and 63 at ff_hot, ff, bcs, −40 °C, 1.32 V and
+       ss, bcs, 85 °C, 1.08 V; bias and OTA saturation margin 54.4 to 60.7 mV
+       at the three hot low-supply crossings at codes 0, 32 and 63 (today
+       53.4 to 57.3 mV); switch Ron of bit 0 1.31 kOhm at tt and 3.16 kOhm at
+       ss_cold, about 1 % of its 317 kOhm branch, with mp moving about 12 mV
+       at the top; the OTA's input common mode 0.66973 to 0.66976 V at tt
+       against 0.66967 V today. Not checked: the proposal's responsivity
+       figures at the three codes and at the trim corners (taken as given),
+       sqlaw other than at ff_hot code 32, twotone, start-up, the trim over
+       mismatch samples, the model, and any layout.
+     - none
+     - none
+     - The rows named above.

@@ -125,6 +125,26 @@ class Run:
                 kinds.setdefault(line["row"], set()).add(line["netlist"])
         return values, kinds
 
+    def values_where(self, config, name):
+        """{place: [values]} of one row, where a place is the corner with its 'at' settings."""
+        path = self.folder / config / "spec" / "values.csv"
+        if not path.is_file():
+            raise PublishError(f"{path}: no values")
+        found = {}
+        with open(path, newline="") as handle:
+            for line in csv.DictReader(handle):
+                if line.get("row") != name:
+                    continue
+                try:
+                    value = float(line["value"])
+                except (TypeError, ValueError):
+                    raise PublishError(f"{path}: unreadable value in {line}") from None
+                place = re.sub(r"\s*\bsample\s+\S+", "", line["where"]).strip(" ,")
+                found.setdefault(place, []).append(value)
+        if not found:
+            raise PublishError(f"{path}: no values of {name}")
+        return found
+
     def statuses(self, config):
         """Each row's status; stretch rows are judged in the spec check's notes."""
         spec = self.report(config)["checks"].get("spec", {})
@@ -249,6 +269,45 @@ def crossings(run):
     return markdown(["row", "limit", *names, "netlist", "status"], lines)
 
 
+def trim_corners(run):
+    config = load_config(ROOT / "signoff" / "scord_trim.toml")
+    names = [corner["name"] for corner in config["corner"]]
+    lines = spec_rows(run, "scord_trim", [row["name"] for row in config["spec"]], names)
+    return markdown(["row", "limit", *names, "netlist", "status"], lines)
+
+
+# responsivity after both trims, for firmware: (conditions, configuration, row,
+# place in the run's values, or None for the corner's only place)
+FIRMWARE = (
+    ("tt, 27 °C, 1.2 V, 20 samples", "scord", "responsivity_trimmed", "tt"),
+    ("ss transistors, wcs passives, 27 °C, 1.2 V", "scord_trim", "responsivity_trimmed_process", "ss_wcs_trim"),
+    ("ff transistors, bcs passives, 27 °C, 1.2 V", "scord_trim", "responsivity_trimmed_process", "ff_bcs_trim"),
+    ("ss_cold: ss, wcs, −40 °C, 1.08 V, 20 samples", "scord", "responsivity_trimmed_corners", "ss_cold"),
+    ("ff_hot: ff, bcs, 85 °C, 1.32 V, 20 samples", "scord", "responsivity_trimmed_corners", "ff_hot"),
+    ("tt, 27 °C, 1.08 V", "scord", "responsivity_trimmed_supply", "vdd=1.08"),
+    ("tt, 27 °C, 1.32 V", "scord", "responsivity_trimmed_supply", "vdd=1.32"),
+)
+
+
+def firmware(run):
+    from scord.trim import TARGET_RESPONSIVITY
+
+    lines = []
+    for label, config, name, place in FIRMWARE:
+        found = run.values_where(config, name)
+        values = [value for where, group in found.items() for value in group
+                  if place in re.split(r"[\s,]+", where)]
+        if not values:
+            raise PublishError(f"{config}: no values of {name} at {place}")
+        low, high = min(values), max(values)
+        span = (lambda a, b, digits=None: number(a, digits) if a == b
+                else f"{number(a, digits)} to {number(b, digits)}")
+        lines.append([label, span(low, high),
+                      span(TARGET_RESPONSIVITY * 10 ** (low / 10), TARGET_RESPONSIVITY * 10 ** (high / 10), 3),
+                      len(values)])
+    return markdown(["conditions", "against the target (dB)", "responsivity (V/mW)", "parts"], lines)
+
+
 DRAWN = ("scord_term", "scord_det", "scord_dac")
 
 
@@ -363,6 +422,16 @@ CHARACTERISTICS = {
         ("Code on T0 to T5 after reset, register in d_cosim", "scord", "register_reset_code"),
         ("Code on T0 to T5 after loading 31, register in d_cosim", "scord", "register_load_code"),
     ),
+    "gain_trim": (
+        ("Largest step of the rise for one gain code, −20 dBm", "scord", "gain_step"),
+        ("Smallest step of the rise for one gain code, −20 dBm", "scord", "gain_monotonic"),
+        ("Rise at gain code 0 against code 32", "scord", "gain_range_low"),
+        ("Rise at gain code 63 against code 32", "scord", "gain_range_high"),
+        ("Responsivity after both trims against 2.39 V/mW, 27 °C, 1.2 V, 20 samples", "scord",
+         "responsivity_trimmed"),
+        ("Responsivity before the trim against 2.39 V/mW, 27 °C, 1.2 V", "scord", "trim",
+         "resp_untrimmed_db", "dB"),
+    ),
     "supply": (
         ("Supply current, zero input, IREF excluded", "scord", "supply_current"),
         ("Phase margin of the amplifier loop, 2 pF", "scord", "ota_phase_margin"),
@@ -382,6 +451,7 @@ CHARACTERISTICS = {
 TITLES = {
     "detector": "Detector",
     "zero_trim": "Zero-input output and trim",
+    "gain_trim": "Responsivity trim",
     "supply": "Supply, stability and start-up",
     "model_register": "Model and register",
 }
@@ -558,6 +628,8 @@ BLOCKS = {
     "results": results,
     "project_rows": project_rows,
     "crossings": crossings,
+    "trim_corners": trim_corners,
+    "firmware": firmware,
     "cells": cells,
     "headroom": headroom,
     "sqlaw": sqlaw,

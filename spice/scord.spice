@@ -1,16 +1,16 @@
-.subckt scord VDD VSS RFP RFN IREF T0 T1 T2 T3 T4 T5 OUT
-xloop VDD VSS RFP RFN IREF T0 T1 T2 T3 T4 T5 OUT otaout otaout scord_loop
+.subckt scord VDD VSS RFP RFN IREF T0 T1 T2 T3 T4 T5 G0 G1 G2 G3 G4 G5 OUT
+xloop VDD VSS RFP RFN IREF T0 T1 T2 T3 T4 T5 G0 G1 G2 G3 G4 G5 OUT otaout otaout scord_loop
 .ends
 
 * The whole wiring, with the difference amplifier's loop brought out at the
 * OTA's output: OTAOUT is the OTA's side, OTAFB the side of Ro and R2. scord
 * ties them, and the loop bench opens them through its probe.
-.subckt scord_loop VDD VSS RFP RFN IREF T0 T1 T2 T3 T4 T5 OUT OTAOUT OTAFB
+.subckt scord_loop VDD VSS RFP RFN IREF T0 T1 T2 T3 T4 T5 G0 G1 G2 G3 G4 G5 OUT OTAOUT OTAFB
 xbias VDD VSS IREF vp vbn vbnc scord_bias
 xterm VSS RFP RFN vp tgp tgn tgrp tgrn scord_term
 xdet VDD dvss gp gn grp grn vs vr scord_det
 xdac VDD VSS T0 T1 T2 T3 T4 T5 vbn vbnc vs vr scord_dac
-xamp VDD VSS vs vr inp inn OTAFB OUT scord_amp
+xamp VDD VSS vs vr inp inn OTAFB OUT G0 G1 G2 G3 G4 G5 scord_amp
 xota VDD VSS inp inn OTAOUT vbn vbnc scord_ota
 
 * gate routes from the termination's pins to the detector's, below

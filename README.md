@@ -223,6 +223,23 @@ Written by make tables (scord/publish.py) from the whole run on commit dfa0445.
 
 <!-- end of table -->
 
+### Trim corners
+
+The production trim runs at 27 °C and 1.2 V. `signoff/scord_trim.toml` holds
+both trims at those conditions with ss transistors and wcs passives and with ff
+transistors and bcs passives; CI runs it whole.
+
+<!-- table trim_corners -->
+
+<!-- end of table -->
+
+The responsivity of the trimmed parts, read at other conditions, for the
+firmware that levels the transmitter:
+
+<!-- table firmware -->
+
+<!-- end of table -->
+
 ### Drawn cells
 
 Each drawn cell has a configuration of its own (`signoff/scord_term.toml`,
