@@ -776,9 +776,31 @@ couplers' high-pass below 0.5 GHz, the output noise or the offset.
 Application information
 -----------------------
 
-**Reading the output.** OUT is 0.2·VDD at zero input and the rise is added
-to it, so the ADC should read OUT against the same supply, ratiometrically.
-The supply shift of the untrimmed zero is in the characteristics.
+**Reading the output.** Only the zero follows the supply. OUT is 0.2·VDD at
+zero input, from a divider of matched resistors, and the rise is added to it.
+The rise is the pair's current change across RL times the amplifier's gain,
+set by IREF, the devices and resistor ratios, so it is in volts and does not
+scale with VDD: the responsivity of trimmed parts at 1.08 and 1.32 V is in the
+responsivity table under Electrical characteristics. An ADC whose reference is
+VDD reads the zero as a fixed fraction of full scale but scales the rise by
+1.2 V/VDD, which is −9.1 % at 1.32 V on top of the change in that table.
+Firmware should read OUT against a fixed reference, subtract the zero read
+with the transmitter off, and take the responsivity from the table.
+
+**Coupling from the transmitter.** The law holds within ±1 dB from −30 to
+−10 dBm at the pins, with the top of the range given per corner in the
+characteristics. A tap whose coupling is the transmitter's highest output
+level plus 10 dB puts that level at −10 dBm, and the range then spans the
+20 dB below it: a +10 dBm transmitter wants a 20 dB tap. The tap's own
+coupling error adds to the responsivity's.
+
+**Absolute maximum ratings.** The supply must not exceed 1.32 V, the highest
+supply at which the macro was simulated (ff_hot and the crossings); the
+kit's low-voltage devices are 1.2 V devices, and no higher rating was taken
+from the kit's documents. The input must not exceed 0 dBm at the pins, the
+highest level that the benches run (the sqlaw bench's sweep ends at 0 dBm at
+every corner). At 0 dBm each gate swings 0.22 V peak about Vp (0.29 V at tt in the start-up
+bench).
 
 **Zero subtraction.** The trim leaves the zero within ±2 mV at 27 °C and
 1.2 V, but read at ss_cold or ff_hot the trimmed zero moves by more than the
@@ -806,7 +828,8 @@ V0 divider (a transient with IREF at zero, outside CI).
 **Power-up.** OUT, VR, VS and the four gates settle within the start-up time
 of the characteristics after a 1 µs supply ramp, and the start-up bench also
 checks that VDD − VS and Vp reach their working windows. The register resets
-to code 32, and the trimmed code must be loaded again after every reset.
+both codes to 32, and both trimmed codes must be loaded again after every
+reset.
 
 **Simulating the macro.** The model, compiled from ``model/scord.va``, stands
 for the macro in system simulations. Its parameters must be taken from the

@@ -11,8 +11,10 @@ decoupled bias node Vp, so each gate sees 50 Ω in band. An identical replica
 with the same gate network and no RF sets the reference VR. A difference
 amplifier with a two-stage Miller OTA (an NMOS-input folded cascode, then an
 NMOS output device) gives OUT = 0.2·VDD + G·(VR − VS)
-through an output pole that sets the envelope bandwidth, and a 6-bit current
-DAC trims the zero-input output in production. Firmware reads OUT with an ADC
+through an output pole that sets the envelope bandwidth. Two 6-bit trims are
+set in production: a switched floating shunt between the two halves of the
+amplifier's feedback sets the responsivity (gain code G), and a current DAC
+sets the zero-input output (trim code T). Firmware reads OUT with an ADC
 for transmit-power levelling and built-in test.
 
 ```
@@ -23,8 +25,8 @@ for transmit-power levelling and built-in test.
  VSS ──┤├── grp,grn ─ 50Ω ─ vp         VDD ─ RL ─┴─ vr          R2 = divider to 0.2·VDD
        Cc (replica)                              ▲ code × ILSB  ▲ 32 × ILSB into vs
  IREF ─▶ scord_bias ─▶ vp, vbn, vbnc         T[5:0] ─▶ scord_dac
-                                                ▲
- tester bus ─▶ clk, rst_n, load, code[5:0] ─▶ scord_trim (MCU logic)
+                                             G[5:0] ─▶ shunt between the midpoints of the two R2 (gain)
+ tester bus ─▶ clk, rst_n, load, sel, code[5:0] ─▶ scord_trim (MCU logic) ─▶ T[5:0], G[5:0]
 ```
 
 The termination, the detector core and the DAC are drawn (`layout/scord_core.py`,
@@ -98,52 +100,6 @@ Written by make tables (scord/publish.py) from the whole run on commit dfa0445.
 
 The logic and flow rows are judged once, at tt, since no analog corner bears
 on them. The flow times its own slow and fast Liberty corners.
-
-### Rows that moved
-
-The rows whose figure changed against the whole run of the circuit that the
-last review read (the pair on the RF device, the cascoded OTA and the DAC
-sinks at their old density):
-
-<!-- table moved -->
-
-Written by make tables (scord/publish.py) from the whole runs on commit 5ee616b (before) and dfa0445 (after).
-
-| configuration | row | limit | before → after |
-|---|---|---|---|
-| scord | range_typical | ≥ 20 dB | tt 29.34 → 29.69 |
-| scord | range | ≥ 20 dB | tt 29.34 → 29.69; ss_cold 29.27 → 29.56; ff_hot 29.40 → 29.77 |
-| scord | range_25db | ≥ 25 dB | tt 29.34 → 29.69; ss_cold 29.27 → 29.56; ff_hot 29.40 → 29.77 |
-| scord | sqlaw_error | ≤ 1 dB | tt 0.026 → 0.027 |
-| scord | envelope_bw | ≥ −3 dB | tt −1.30 → −1.67; ss_cold −1.72 → −2.01; ff_hot −0.923 → −1.35 |
-| scord | im4_rejection | ≥ 25 dB | tt 70.04 → 76.06; ss_cold 75.33 → 73.27; ff_hot 77.73 → 73.33 |
-| scord | zero_trimmed | ≤ 2 mV | tt 1.01 → 0.981 |
-| scord | zero_untrimmed_sigma | reported | tt 13.45 → 14.69 |
-| scord | zero_trimmed_corners | reported | ss_cold 0.078 to 4.76 → 0.044 to 6.23; ff_hot 0.104 to 4.07 → 0.031 to 3.76 |
-| scord | ota_phase_margin | ≥ 60 ° | tt 70.24 → 87.47; ss_cold 70.59 → 92.74; ff_hot 68.06 → 82.34 |
-| scord | startup | ≤ 10 µs | tt 0.374 → 1.45; ss_cold 0.387 → 1.41; ff_hot 0.437 → 1.54 |
-| scord | supply_current | ≤ 2 mA | tt 1.31 → 1.35 |
-| scord | model_agreement | ≤ 0.5 dB | tt 0.059 → 0.068; ss_cold 0.048 → 0.054; ff_hot 0.067 → 0.074 |
-| scord | response_10g5 | ≤ 3 dB | tt 2.51 → 2.48; ss_cold 2.66 → 2.54; ff_hot 2.43 → 2.47 |
-| scord | range_bottom | ≤ −30 dBm | tt −32.47 → −32.86; ss_cold −34.78 → −35.12; ff_hot −30.32 → −30.74 |
-| scord | divider_balance | −4 to 4 mV | tt −0.019 → −0.396; ss_cold −0.463 → −0.147; ff_hot 0.831 → −0.940 |
-| scord | divider_supply_shift | ≤ 2 mV | tt 0.314 → 1.10; ss_cold 0.201 → 0.969; ff_hot 0.476 → 1.20 |
-| scord | trim_step | 1.5 to 2.5 mV | tt 2.10 → 1.98; ss_cold 2.40 → 1.82; ff_hot 1.86 → 2.04 |
-| scord | register_trim_step | 1.5 to 2.5 mV | tt 2.10 → 1.98; ss_cold 2.40 → 1.82; ff_hot 1.86 → 2.04 |
-| scord | output_pole | ≥ 15 MHz | tt 20.97 → 17.78; ss_cold 18.83 → 16.67; ff_hot 23.42 → 19.25 |
-| scord | saturation_margin | ≥ 50 mV | tt 65.33 → 98.29; ss_cold 57.62 → 78.57; ff_hot 56.68 → 64.37 |
-| scord_crossings | ota_phase_margin_crossings | ≥ 60 ° | ss_bcs_hot_low 69.42 → 81.12; ff_wcs_cold_high 64.75 → 92.36; ss_hot_low 75.02 → 88.93; ff_cold_high 63.86 → 83.80; ff_hot_low 68.78 → 81.10; tt_wcs 71.88 → 91.61; tt_bcs 67.91 → 83.01 |
-| scord_crossings | startup_crossings | ≤ 10 µs | ss_bcs_hot_low 0.439 → 1.69; ff_wcs_cold_high 0.325 → 1.22; ss_hot_low 0.515 → 1.81; ff_cold_high 0.267 → 1.13; ff_hot_low 0.435 → 1.54; tt_wcs 0.412 → 1.51; tt_bcs 0.344 → 1.40 |
-| scord_crossings | range_bottom_crossings | ≤ −30 dBm | ss_bcs_hot_low −30.07 → −30.52; ff_wcs_cold_high −35.00 → −35.33; ss_hot_low −31.55 → −31.99; ff_cold_high −33.65 → −34.00; ff_hot_low −30.31 → −30.76; tt_wcs −33.14 → −33.51; tt_bcs −31.71 → −32.11 |
-| scord_crossings | dac_compliance | ≤ 0.46 V | ss_bcs_hot_low not run → 0.314; ff_wcs_cold_high not run → 0.224; ss_hot_low not run → 0.314; ff_cold_high not run → 0.224; ff_hot_low not run → 0.311; tt_wcs not run → 0.269; tt_bcs not run → 0.269 |
-| scord_crossings | saturation_margin_crossings | ≥ 50 mV | ss_bcs_hot_low −40.54 → 56.14; ff_wcs_cold_high 52.06 → 99.99; ss_hot_low −2.41 → 57.31; ff_cold_high 47.29 → 100.00; ff_hot_low −20.46 → 53.37; tt_wcs 68.04 → 98.82; tt_bcs 62.47 → 91.83 |
-| scord_det | det_balance | −12.1 to 12.1 mV | tt −5.95 to 6.30 → −6.02 to 6.89; ss_cold −7.09 to 7.42 → −7.18 to 8.10; ff_hot −5.16 to 5.64 → −5.27 to 6.03 |
-| scord_dac | dac_dnl | ≤ 0.5 LSB | tt 0.188 → 0.154; ss_cold 0.220 → 0.203; ff_hot 0.160 → 0.124 |
-| scord_dac | dac_monotonic | ≥ 0 LSB | tt 0.812 → 0.860; ss_cold 0.780 → 0.819; ff_hot 0.840 → 0.885 |
-| scord_dac | lub_distance | ≤ 20 µm | tt 14.36 → 13.50 |
-| scord_dac | dac_compliance | ≤ 0.46 V | tt not run → 0.269; ss_cold not run → 0.216; ff_hot not run → 0.322 |
-
-<!-- end of table -->
 
 ### Detector figures
 
@@ -326,6 +282,7 @@ row that must fail, and the layout tests apply the layout faults themselves.
 | RFP, RFN | input | RF at 1.9 GHz, AC-coupled, no DC path; 100 Ω differential termination behind the couplers (return loss in the cells table) |
 | IREF | input | 10 µA reference current into the pin, from a source of 10 MΩ or more |
 | T0 to T5 | input | trim code from `scord_trim`, T5 the MSB; code 32 is the untrimmed midpoint, a higher code lowers OUT |
+| G0 to G5 | input | responsivity trim code from `scord_trim`, G5 the MSB; code 32 is the untrimmed responsivity, a higher code raises it |
 | OUT | output | 0.2·VDD at zero input, rising with input power; drives 2 pF |
 
 The trim register `scord_trim`, in the MCU's logic:
@@ -381,7 +338,7 @@ a figure or a commit stamp is missing.
 
 A whole `.ci/run` in a clean clone with an empty HOME, on 8 cores, runs the
 short tests, the model's compilation, the layout and its extraction, and the
-five configurations with their planted faults, one configuration after
+six configurations with their planted faults, one configuration after
 another. CI's limit is 30 minutes. The run on commit dfa0445, the run of the
 tables in this file, took 20 min 0 s (1200 s) with a copy of the shared folder
 beside it, while `make records` ran at low priority on the same machine.
@@ -405,7 +362,9 @@ Written by make tables (scord/publish.py) from the whole run on commit dfa0445.
 
 The plan allows 6 minutes for one RF bench run, and a bench over it stays in
 the pending list. The trim bench runs one operating point for each code it
-tries, about eight per sample.
+tries, about eight per sample for the zero and two for each trial gain code,
+and two RF runs of two levels (160 ns each) per sample. The gain_step bench
+runs 128 operating points and three RF runs of 110 ns.
 
 ## Tools
 
