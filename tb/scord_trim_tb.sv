@@ -9,23 +9,32 @@ module scord_trim_tb;
   logic clk = 1'b0;
   logic rst_n;
   logic load;
+  logic sel;
   logic [5:0] code;
   logic [5:0] trim;
+  logic [5:0] gain;
 
-  logic [5:0] expected;
+  logic [5:0] expected_trim;
+  logic [5:0] expected_gain;
   int seed = SEED;
   int checks = 0;
   int failures = 0;
   int load_cycles = 0;
   int reset_cycles = 0;
+  int trim_loads = 0;
+  int gain_loads = 0;
+  int holds = 0;
+  int loaded_resets = 0;
   real delay;
 
   scord_trim dut (
       .clk(clk),
       .rst_n(rst_n),
       .load(load),
+      .sel(sel),
       .code(code),
-      .trim(trim)
+      .trim(trim),
+      .gain(gain)
   );
 
   always #10 clk = ~clk;
@@ -39,10 +48,24 @@ module scord_trim_tb;
 
   task automatic check(input string where);
     checks++;
-    if (trim !== expected) begin
+    if (trim !== expected_trim || gain !== expected_gain) begin
       failures++;
       if (failures <= 10)
-        $display("mismatch at %0.3f ns (%s): trim %b, expected %b", $realtime, where, trim, expected);
+        $display("mismatch at %0.3f ns (%s): trim %b gain %b, expected %b %b", $realtime, where, trim,
+                 gain, expected_trim, expected_gain);
+    end
+  endtask
+
+  task automatic untrimmed();
+    expected_trim = UNTRIMMED;
+    expected_gain = UNTRIMMED;
+  endtask
+
+  task automatic require(input int count, input string what);
+    $display("%s = %0d", what, count);
+    if (count == 0) begin
+      failures++;
+      $display("no cycle with %s", what);
     end
   endtask
 
@@ -56,19 +79,29 @@ module scord_trim_tb;
   initial begin
     rst_n = 1'b0;
     load = 1'b0;
+    sel = 1'b0;
     code = '0;
-    expected = UNTRIMMED;
+    untrimmed();
     #1 check("power-up reset");
     #5.5 rst_n = 1'b1;
 
     repeat (CYCLES) begin
       @(posedge clk);
-      if (rst_n && load) expected = code;
+      if (rst_n && load && sel) begin
+        expected_gain = code;
+        gain_loads++;
+      end else if (rst_n && load) begin
+        expected_trim = code;
+        trim_loads++;
+      end else if (rst_n) begin
+        holds++;
+      end
       #1 check("after rising edge");
 
       // new inputs 3 ns after the edge
       #2;
       code = $random(seed);
+      sel = draw(2);
       if (load_cycles > 0) begin
         load_cycles--;
       end else begin
@@ -87,7 +120,8 @@ module scord_trim_tb;
       end else if (draw(30) == 0) begin
         wait_off_edge();
         rst_n = 1'b0;
-        expected = UNTRIMMED;
+        if (expected_trim != UNTRIMMED || expected_gain != UNTRIMMED) loaded_resets++;
+        untrimmed();
         #0.1 check("reset assertion");
         reset_cycles = draw(4);
         if (reset_cycles == 0) begin
@@ -100,6 +134,10 @@ module scord_trim_tb;
 
     // a bench that checked nothing has failed
     if (checks == 0) failures++;
+    require(trim_loads, "trim_loads");
+    require(gain_loads, "gain_loads");
+    require(holds, "holds");
+    require(loaded_resets, "loaded_resets");
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $finish;
