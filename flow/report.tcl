@@ -14,6 +14,11 @@ set ::clock_tree_built 1
 read_sdc $::env(TRIM_SDC_FILE)
 read_parasitics
 
+# a port that the SDC misses would go untimed and leave the slack figures short
+if {![check_setup -verbose -no_input_delay -no_output_delay -unconstrained_endpoints]} {
+  error "ports or endpoints without constraints"
+}
+
 # slack at each corner
 foreach corner {slow fast} {
   set scene [sta::find_scene $corner]
