@@ -75,7 +75,8 @@ Pins
 Trim register
 -------------
 
-``scord_trim`` (``rtl/scord_trim.sv``) holds the trim code. It is
+``scord_trim`` (``rtl/scord_trim.sv``) holds the two trim codes of the macro,
+the zero trim on T0 to T5 and the responsivity trim on G0 to G5. It is
 synthesisable SystemVerilog for the MCU's peripheral clock of 20 ns.
 
 .. list-table::
@@ -90,27 +91,63 @@ synthesisable SystemVerilog for the MCU's peripheral clock of 20 ns.
      - peripheral clock, 20 ns
    * - rst_n
      - input
-     - asynchronous reset, active low. Sets ``trim`` to 32
+     - asynchronous reset, active low. Sets ``trim`` and ``gain`` to 32
    * - load
      - input
-     - when high at a rising edge of ``clk``, ``code`` is loaded
+     - when high at a rising edge of ``clk``, ``code`` is loaded into the
+       register that ``sel`` selects
+   * - sel
+     - input
+     - selects the register for the load: low for ``trim``, high for ``gain``
    * - code[5:0]
      - input
-     - new trim code from the tester's bus
+     - new code from the tester's bus
    * - trim[5:0]
      - output
-     - drives T0 to T5, ``trim[5]`` to T5
+     - zero trim code, drives T0 to T5, ``trim[5]`` to T5
+   * - gain[5:0]
+     - output
+     - responsivity trim code, drives G0 to G5, ``gain[5]`` to G5
 
-After reset the macro runs untrimmed at code 32. The tester writes the chosen
-code once, and ``trim`` holds it until the next load or reset. The register
-is checked in three ways. A self-checking testbench compares ``trim`` with a
-reference model after random loads and resets over 20,000 cycles. A reset test
-in Icarus starts with every input unknown and counts any output bit that is
-unknown or differs from 32. A mixed-signal bench runs the register in ngspice
-through ``d_cosim`` and drives T0 to T5 of the whole circuit through bridges
-with 1 ns edges. The register is taken through the stock OpenROAD flow on
-ihp-sg13g2 (``flow/``) with the slow and fast Liberty corners and a 5 %
-derate, in a core of 100 µm, the least that the kit's power ring takes.
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 20 14 40
+
+   * - Register
+     - ``sel``
+     - Drives
+     - Reset
+     - Trim
+   * - ``trim``
+     - low
+     - T0 to T5
+     - 32
+     - zero-input output
+   * - ``gain``
+     - high
+     - G0 to G5
+     - 32
+     - responsivity
+
+The tester writes one register at a time. It sets ``code`` and ``sel``, and
+holds ``load`` high over exactly one rising edge of ``clk``. At that edge the
+selected register takes ``code`` and the other keeps its own code. While
+``load`` is low both registers hold. ``load``, ``sel`` and ``code`` are timed
+as inputs on ``clk`` and must not change at a rising edge.
+
+After reset the macro runs untrimmed, at code 32 in both registers. Each code
+is held until the next load into its register or the next reset. The register
+is checked in three ways. A self-checking testbench compares both registers
+with a reference model after random loads into each, holds and resets over
+20,000 cycles, and fails if any of these never occurred. A reset test in
+Icarus starts with every input unknown and counts any output bit that is
+unknown or differs from its expected code, both after power-up and after a
+reset between clock edges over loaded codes with ``load`` held high. A
+mixed-signal bench runs the register in ngspice through ``d_cosim`` and drives
+T0 to T5 and G0 to G5 of the whole circuit through bridges with 1 ns edges.
+The register is taken through the stock OpenROAD flow on ihp-sg13g2
+(``flow/``) with the slow and fast Liberty corners and a 5 % derate, in a core
+of 100 µm, the least that the kit's power ring takes.
 
 Electrical characteristics
 --------------------------
