@@ -831,3 +831,42 @@ finding after the change is given at the end of its last column.
      - none
      - none
      - The rows named above.
+
+Review of the model and the register bench
+------------------------------------------
+
+Findings D9 to D14 concern the Verilog-A model, the register's mixed-signal
+bench and the application information. Each entry names its own runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 32
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - D13
+     - In the ``d_cosim`` bench the load pulse rose at 2.51 µs and fell at
+       2.53 µs, each on a rising edge of the 20 ns clock (rising at
+       10 ns + k·20 ns). Load and clock went through the same bridge with
+       the same 1 ns ramps, so the edge at which the register took the code
+       was set by the order of simultaneous events in the simulator and not
+       by the bus timing. The rows register_load_code and register_trim_step
+       rested on that race.
+     - moderate
+     - Load, sel and code change 5 ns after a rising edge (loads at 2.515,
+       3.515 and 4.515 µs), so each 20 ns load pulse spans exactly one
+       rising edge. The bench now drives G0 to G5 from the register as well,
+       loads 31 and then 40 into ``trim`` and 33 into ``gain``, and prints the
+       gain step as 10·log10 of the ratio of the output's offsets from trim
+       code 32 at gain codes 33 and 32, with the trim code at 40.
+     - ``signoff sim signoff/scord.toml cosim`` at tt, ss_cold and ff_hot on
+       commit ded3646 (extracted core, bias, OTA and amplifier from their
+       schematics): ``trim`` 32 after reset and 31 after its load, ``gain``
+       32 after reset and 33 after its load, at every corner. Trim step 1.98,
+       1.81 and 2.04 mV, gain step 0.0347, 0.0345 and 0.0354 dB. Rows
+       register_reset_code, register_load_code, register_trim_step,
+       register_gain_reset_code, register_gain_load_code and
+       register_gain_step. Fixed.
