@@ -268,7 +268,7 @@ row that must fail, and the layout tests apply the layout faults themselves.
 | the OTA's compensation taken from the wrong node | scord, ota_phase_margin |
 | the Vp generator's source width with a dropped digit | scord, startup |
 | the output pole's capacitor ten times too long (a model figure) | scord, output_pole |
-| the register's reset code written as 6'h32 (code 50) | scord, logic_bench |
+| the registers' reset code written as 6'h32 (code 50) | scord, logic_bench |
 | one DAC unit strapped to the wrong bit line in the layout | scord_dac, LVS |
 | the detector's right column not swapped with the left | layout test, second moments |
 | the pair relabelled onto units A and C | layout tests, centroids from the GDS |
@@ -290,10 +290,12 @@ The trim register `scord_trim`, in the MCU's logic:
 | port | direction | function |
 |---|---|---|
 | clk | input | peripheral clock, 20 ns |
-| rst_n | input | asynchronous reset, active low, to code 32 |
-| load | input | loads `code` at a rising edge of `clk` |
-| code[5:0] | input | new trim code from the tester's bus |
-| trim[5:0] | output | drives T0 to T5 |
+| rst_n | input | asynchronous reset, active low, both codes to 32 |
+| load | input | loads `code` at a rising edge of `clk` into the register that `sel` selects |
+| sel | input | low for `trim`, high for `gain` |
+| code[5:0] | input | new code from the tester's bus |
+| trim[5:0] | output | zero trim code, drives T0 to T5 |
+| gain[5:0] | output | responsivity trim code, drives G0 to G5 |
 
 ## Building and testing
 
