@@ -6,7 +6,7 @@ SQLAW_RUN := build/signoff/scord.sim.sqlaw/spec/sqlaw/tt
 
 .SECONDARY:
 
-.PHONY: all model layout extracted layout-plots plots records sqlaw test unit signoff cputime crossings clean tables
+.PHONY: all model layout extracted layout-plots plots records sqlaw test unit signoff cputime crossings gain-ends clean tables
 
 all: model sqlaw
 
@@ -100,6 +100,18 @@ cputime: extracted
 	  [ -n "$$seconds" ] && [ -n "$$points" ] || { echo "no timing in $$log" >&2; exit 1; }; \
 	  echo "$$bench $$seconds s $$points points"; \
 	done | tee build/cputime.txt
+
+# the benches that the gain code bears on, at gain codes 0 and 63 at the three
+# corners, outside CI; signoff judges each row there as at code 32
+GAIN_END_CORNERS := tt ss_cold ff_hot
+GAIN_END_BENCHES := sqlaw envelope zero stability headroom
+gain-ends: $(GAIN_END_CORNERS:%=build/gain_ends/%.txt)
+	@grep -h -v "^Not a sign-off" $^ | tee build/gain_ends.txt
+	@! grep -q -E "not measured|no value" build/gain_ends.txt
+
+build/gain_ends/%.txt: | extracted
+	@mkdir -p build/gain_ends
+	-$(SIGNOFF) sim signoff/scord.toml $(GAIN_END_BENCHES) --corner $* --at gcode=0,63 --out build/gain_ends/$* > $@ 2>&1
 
 # each block's shortest bench once at the seven crossings, outside CI
 CROSSINGS := $(shell $(PYTHON) -c "import tomllib; print(*(c['name'] for c in tomllib.load(open('signoff/scord_crossings.toml', 'rb'))['corner']))")

@@ -5,7 +5,7 @@ scord saturation margins of the bias, the OTA and the DAC at zero input and at t
 .param dac_probes = 0
 .csparam dac_flag = {dac_probes}
 
-* supply, trim and gain codes 32
+* supply, trim code 32
 vdd VDD 0 {vdd}
 vhi hi 0 {vdd}
 rt0 0 T0 1k
@@ -14,12 +14,27 @@ rt2 0 T2 1k
 rt3 0 T3 1k
 rt4 0 T4 1k
 rt5 hi T5 1k
-rg0 0 G0 1k
-rg1 0 G1 1k
-rg2 0 G2 1k
-rg3 0 G3 1k
-rg4 0 G4 1k
-rg5 hi G5 1k
+
+* gain pins from the gain code, 32 unless a run sets it
+.param gcode = 32
+.param gbit0 = {gcode - 2 * floor(gcode / 2)}
+.param gbit1 = {floor(gcode / 2) - 2 * floor(gcode / 4)}
+.param gbit2 = {floor(gcode / 4) - 2 * floor(gcode / 8)}
+.param gbit3 = {floor(gcode / 8) - 2 * floor(gcode / 16)}
+.param gbit4 = {floor(gcode / 16) - 2 * floor(gcode / 32)}
+.param gbit5 = {floor(gcode / 32)}
+vg0 gdrive0 0 {vdd * gbit0}
+vg1 gdrive1 0 {vdd * gbit1}
+vg2 gdrive2 0 {vdd * gbit2}
+vg3 gdrive3 0 {vdd * gbit3}
+vg4 gdrive4 0 {vdd * gbit4}
+vg5 gdrive5 0 {vdd * gbit5}
+rg0 G0 gdrive0 1k
+rg1 G1 gdrive1 1k
+rg2 G2 gdrive2 1k
+rg3 G3 gdrive3 1k
+rg4 G4 gdrive4 1k
+rg5 G5 gdrive5 1k
 
 * the mcu's reference, a cascoded pmos mirror: 10 Mohm of output impedance,
 * 10 uA into the pin at its level of 0.745 V at tt

@@ -18,7 +18,7 @@ vrfn srcn 0 0
 rrfp RFP srcp 50
 rrfn RFN srcn 50
 
-* trim and gain codes 32
+* trim code 32
 vcodelo codelo 0 0
 vcodehi codehi 0 {vdd}
 rt0 T0 codelo 1k
@@ -27,12 +27,27 @@ rt2 T2 codelo 1k
 rt3 T3 codelo 1k
 rt4 T4 codelo 1k
 rt5 T5 codehi 1k
-rg0 G0 codelo 1k
-rg1 G1 codelo 1k
-rg2 G2 codelo 1k
-rg3 G3 codelo 1k
-rg4 G4 codelo 1k
-rg5 G5 codehi 1k
+
+* gain pins from the gain code, 32 unless a run sets it
+.param gcode = 32
+.param gbit0 = {gcode - 2 * floor(gcode / 2)}
+.param gbit1 = {floor(gcode / 2) - 2 * floor(gcode / 4)}
+.param gbit2 = {floor(gcode / 4) - 2 * floor(gcode / 8)}
+.param gbit3 = {floor(gcode / 8) - 2 * floor(gcode / 16)}
+.param gbit4 = {floor(gcode / 16) - 2 * floor(gcode / 32)}
+.param gbit5 = {floor(gcode / 32)}
+vg0 gdrive0 0 {vdd * gbit0}
+vg1 gdrive1 0 {vdd * gbit1}
+vg2 gdrive2 0 {vdd * gbit2}
+vg3 gdrive3 0 {vdd * gbit3}
+vg4 gdrive4 0 {vdd * gbit4}
+vg5 gdrive5 0 {vdd * gbit5}
+rg0 G0 gdrive0 1k
+rg1 G1 gdrive1 1k
+rg2 G2 gdrive2 1k
+rg3 G3 gdrive3 1k
+rg4 G4 gdrive4 1k
+rg5 G5 gdrive5 1k
 
 * loop probe: a series voltage run, then a shunt current run into the amp side
 vprobe otafb otaout dc 0 ac 1

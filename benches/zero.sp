@@ -28,14 +28,26 @@ vt3 drive3 0 0
 vt4 drive4 0 0
 vt5 drive5 0 {vdd}
 
-* gain pins at code 32
-vghi ghi 0 {vdd}
-rg0 G0 0 1k
-rg1 G1 0 1k
-rg2 G2 0 1k
-rg3 G3 0 1k
-rg4 G4 0 1k
-rg5 G5 ghi 1k
+* gain pins from the gain code, 32 unless a run sets it
+.param gcode = 32
+.param gbit0 = {gcode - 2 * floor(gcode / 2)}
+.param gbit1 = {floor(gcode / 2) - 2 * floor(gcode / 4)}
+.param gbit2 = {floor(gcode / 4) - 2 * floor(gcode / 8)}
+.param gbit3 = {floor(gcode / 8) - 2 * floor(gcode / 16)}
+.param gbit4 = {floor(gcode / 16) - 2 * floor(gcode / 32)}
+.param gbit5 = {floor(gcode / 32)}
+vg0 gdrive0 0 {vdd * gbit0}
+vg1 gdrive1 0 {vdd * gbit1}
+vg2 gdrive2 0 {vdd * gbit2}
+vg3 gdrive3 0 {vdd * gbit3}
+vg4 gdrive4 0 {vdd * gbit4}
+vg5 gdrive5 0 {vdd * gbit5}
+rg0 G0 gdrive0 1k
+rg1 G1 gdrive1 1k
+rg2 G2 gdrive2 1k
+rg3 G3 gdrive3 1k
+rg4 G4 gdrive4 1k
+rg5 G5 gdrive5 1k
 
 .control
 * no transient fallback, so a failed operating point stops the run
