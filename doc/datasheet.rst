@@ -165,7 +165,7 @@ VDD = 1.08 to 1.32 V, −40 to 85 °C, IREF = 10 µA, 100 Ω differential source
 at 1.9 GHz, 2 pF on OUT. Minimum and maximum are over the three corners tt
 (1.2 V, 27 °C), ss_cold (ss, wcs resistors and capacitors, 1.08 V, −40 °C) and
 ff_hot (ff, bcs, 1.32 V, 85 °C), and typical is tt. Input power is the
-available power of the source.
+available power of the source. Both trim codes are 32 unless stated.
 
 Every figure below is written by ``make tables`` (``scord/publish.py``) from
 the report files of one whole run of every configuration, named above each
