@@ -870,3 +870,20 @@ bench and the application information. Each entry names its own runs.
        register_reset_code, register_load_code, register_trim_step,
        register_gain_reset_code, register_gain_load_code and
        register_gain_step. Fixed.
+   * - D12
+     - The application information told firmware to read OUT
+       ratiometrically, but only the zero follows the supply: the rise is
+       in volts (+1.5 % from 1.2 to 1.32 V at tt in the review's reading),
+       so an ADC referred to VDD reads the rise 7.7 % low at 1.32 V. The
+       datasheet gave no coupling for a transmitter tap and no absolute
+       maximum ratings.
+     - moderate
+     - The application information says what follows the supply and what
+       does not, points firmware to the responsivity table of the trimmed
+       parts at 1.08 and 1.32 V, gives the tap's coupling as the
+       transmitter's highest level plus 10 dB, and gives the supply
+       (1.32 V) and input (0 dBm) limits from the highest levels that the
+       benches run, saying that no higher rating was taken from the kit's
+       documents.
+     - Datasheet, "Application information"; the responsivity at the supply
+       ends is the row responsivity_trimmed_supply in the whole run. Fixed.
