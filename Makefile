@@ -48,12 +48,23 @@ test: unit model layout extracted signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# the run's commit, which make tables stamps on every table it writes
+# the run's commit, which make tables stamps on every table it writes; the
+# configurations run side by side, so the short ones fill the cores that the
+# long RF runs leave idle, and each one's output is printed after all end
 signoff:
 	@echo "open items (signoff/pending):"; cat signoff/pending
 	@mkdir -p build/signoff
+	@rm -f build/signoff/*.log build/signoff/*.rc
 	@echo "$$(git rev-parse --short=7 HEAD)$$(git diff --quiet HEAD || echo -dirty)" > build/signoff/commit.txt
-	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  { $(SIGNOFF) run $$config > build/signoff/$$name.log 2>&1; echo $$? > build/signoff/$$name.rc; } & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  cat build/signoff/$$name.log; \
+	  [ "$$(cat build/signoff/$$name.rc 2>/dev/null)" = 0 ] || { echo "signoff run $$config failed" >&2; status=1; }; \
+	done; exit $$status
 
 clean:
 	rm -rf build
