@@ -320,7 +320,10 @@ layout's matching (pytest), the model's compilation, the layout and its extracti
 
 `make crossings` runs the sqlaw, zero, stability and start-up benches once at
 each crossing, outside CI, and gathers their figures in
-`build/crossings.txt`. `make layout-plots` draws the layout pictures.
+`build/crossings.txt`. `make gain-ends` runs the sqlaw, envelope, zero,
+stability and headroom benches at gain codes 0 and 63 at the three corners,
+outside CI, judges every row there as at code 32, and gathers the output in
+`build/gain_ends.txt`. `make layout-plots` draws the layout pictures.
 
 `make plots` draws the datasheet's curves from the last whole run of
 `signoff/scord.toml` in `build/signoff/scord`. `make records` runs the model
@@ -340,10 +343,9 @@ a figure or a commit stamp is missing.
 
 A whole `.ci/run` in a clean clone with an empty HOME, on 8 cores, runs the
 short tests, the model's compilation, the layout and its extraction, and the
-six configurations with their planted faults, one configuration after
-another. CI's limit is 30 minutes. The run on commit dfa0445, the run of the
-tables in this file, took 20 min 0 s (1200 s) with a copy of the shared folder
-beside it, while `make records` ran at low priority on the same machine.
+six configurations with their planted faults, side by side, so that the
+short configurations fill the cores that the long RF runs leave idle. CI's
+limit is 30 minutes. RUN_TIME_PLACEHOLDER
 
 ngspice's analysis time for each RF bench (one thread, its own figure for the
 transient analysis) and its time points, in the whole run of the tables above,
