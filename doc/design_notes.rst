@@ -1051,6 +1051,39 @@ of nanoseconds against the 20 ns that each code had.
 The divider's current rises from 24 to 65 uA, since its Thevenin resistance
 halves and more, over the plan's 60 uA for the DAC and the divider.
 
+Both end codes
+~~~~~~~~~~~~~~
+
+``make gain-ends`` on commit 2985064 ran the sqlaw, envelope, zero, stability
+and headroom benches at gain codes 0 and 63 at tt, ss_cold and ff_hot. Every
+row of the specification held at both codes: range 28.37 dB at the least
+(ss_cold, code 63), law error 0.054 dB at the most, envelope response −2.39 dB
+at the least (ss_cold, code 63), phase margin 71.4° at the least (ff_hot,
+code 0). Of the project's rows, trim_step missed at the end codes, as it must
+(1.34 to 2.54 mV), and saturation_margin read 43.4 mV at ff_hot at code 63,
+and 47.4 mV at code 32 in a side run.
+
+The cause is the OTA's output current. The T network loads OTAOUT with
+Ra + Rb ∥ 1/g, 5.2 kOhm at code 32 against the old 8.05 kOhm, so from zero
+input to the top point the current that the OTA sources swings by about 155
+against 100 uA, xm6's current falls further, o2 falls with it, and xm4 (the
+mirror's output) leaves saturation. The mirror is now twice as wide, xm3 at
+16 um and xm4 at 15.04 um (6 % under xm3, since the wider pair needs a
+larger step against o2's offset from o1), so its vdss is lower. In side runs
+(``signoff sim`` of the headroom, zero and stability benches) the margin at
+ff_hot is 61.0 mV at code 32 and 56.8 mV at code 63, 58.6 mV at ss_cold, and
+53.9, 56.5 and 57.4 mV at ff, bcs and ss, bcs and ss, wcs at 85 °C and 1.08 V;
+the zero reads 0.34 mV from 0.2·VDD at tt and at most 3.03 mV at those
+crossings, and the phase margin at ff_hot is 71.6° at code 0. A first try at
+9 % under xm3 put the zero 1.1 to 2.5 mV low at the crossings and the margin
+at ff, bcs, 85 °C, 1.08 V at 49.6 mV, since xm6's drain is OUT itself.
+
+At the crossing ss, bcs, 85 °C and 1.08 V the bottom of the range at code 0
+read −29.98 dBm, 0.02 dB short of the plan's −30 dBm, since the OTA's and the
+resistors' noise does not fall with the gain (``signoff sim`` of the sqlaw
+bench with the gain code at 0; the crossing's row holds code 32). An ss part
+trims to a code near 17, where the rise is 0.6 dB higher.
+
 Trim order
 ~~~~~~~~~~
 

@@ -27,8 +27,8 @@ xmf1 f1 vbp VDD VDD sg13_lv_pmos w=37u l=2u ng=10 ; strong inversion, low gm for
 xmf2 f2 vbp VDD VDD sg13_lv_pmos w=37u l=2u ng=10 ; strong inversion, low gm for noise, 85 uA, 19 uA on to the cascode
 xmc1 o1 vcp f1 VDD sg13_lv_pmos w=48u l=0.5u ng=4 ; weak inversion, low vdss
 xmc2 o2 vcp f2 VDD sg13_lv_pmos w=48u l=0.5u ng=4 ; weak inversion, low vdss
-xm3 o1 o1 VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2 ; short and narrow, so the mirror pole stays far above the crossing
-xm4 o2 o1 VSS VSS sg13_lv_nmos w=7.76u l=0.5u ng=2 ; 3 % under xm3, offsets o2 sitting above o1
+xm3 o1 o1 VSS VSS sg13_lv_nmos w=16u l=0.5u ng=4 ; short, so the mirror pole stays far above the crossing; wide for a low vdss under o2 at the top
+xm4 o2 o1 VSS VSS sg13_lv_nmos w=15.04u l=0.5u ng=4 ; 6 % under xm3, offsets o2 sitting above o1
 
 * second stage
 * xm6 is drawn at 0.3 um, where the halo gives the highest vth, so o2 keeps
