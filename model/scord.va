@@ -4,14 +4,17 @@
 module scord(RFP, RFN, OUT, VDD, VSS);
     inout RFP, RFN, OUT, VDD, VSS;
     electrical RFP, RFN, OUT, VDD, VSS;
-    electrical gate, det, drive;
+    electrical tap_p, tap_n, gate, det, drive;
 
-    // law at OUT, referred to the amplitude of V(RFP,RFN) at a matched source
+    // law at OUT, referred to EMF/2 of a matched 100 ohm source at fref
     parameter real alpha2 = 11.0;                            // V/V^2
     parameter real alpha4 = 0.0;                             // V/V^4
-    parameter real out_zero = 0.24 from [0:inf);             // V
+    parameter real out_zero = 0.24 from [0:inf);             // V, zero-input output at supply
+    parameter real supply = 1.2 from (0:inf);                // V
+    parameter real zero_ratio = 0.2 from [0:1);              // share of VDD in the zero
 
-    parameter real rterm = 50.0 from (0:inf);                // ohm, each pin to VSS
+    parameter real cc = 14e-12 from (0:inf);                 // F, coupler each side
+    parameter real rterm = 50.0 from (0:inf);                // ohm, each side behind the coupler
     parameter real input_pole = 1e15 from (0:inf);           // Hz
     parameter real fref = 1.9e9 from (0:inf);                // Hz
     parameter real carrier_pole = 150e6 from (0:inf);        // Hz
@@ -20,19 +23,23 @@ module scord(RFP, RFN, OUT, VDD, VSS);
     parameter real headroom = 0.1 from [0:inf);              // V, top of the swing below VDD
     parameter real knee = 0.02 from (0:inf);                 // V, width of the swing limit
 
-    real tau_in, gain_in, tau_det, vd, law, linear, top;
+    real tau_in, gain_in, gain_cc, tau_det, vd, law, linear, top;
 
     analog begin
         tau_in = 1.0 / (2.0 * `M_PI * input_pole);
         gain_in = sqrt(1.0 + pow(2.0 * `M_PI * fref * tau_in, 2));
+        // a matched source and the termination put 2 rterm behind each coupler
+        gain_cc = sqrt(1.0 + pow(1.0 / (2.0 * `M_PI * fref * cc * 2.0 * rterm), 2));
         tau_det = 1.0 / (2.0 * `M_PI * carrier_pole);
 
-        // termination
-        I(RFP, VSS) <+ V(RFP, VSS) / rterm;
-        I(RFN, VSS) <+ V(RFN, VSS) / rterm;
+        // couplers and termination, AC ground at the gate bias
+        I(RFP, tap_p) <+ ddt(cc * V(RFP, tap_p));
+        I(RFN, tap_n) <+ ddt(cc * V(RFN, tap_n));
+        I(tap_p, VSS) <+ V(tap_p, VSS) / rterm;
+        I(tap_n, VSS) <+ V(tap_n, VSS) / rterm;
 
         // gate network roll-off, unity gain at fref
-        I(gate, VSS) <+ V(gate, VSS) - gain_in * V(RFP, RFN);
+        I(gate, VSS) <+ V(gate, VSS) - gain_cc * gain_in * V(tap_p, tap_n);
         I(gate, VSS) <+ ddt(tau_in * V(gate, VSS));
 
         // even-order law: the means of cos^2 and cos^4 are 1/2 and 3/8
@@ -43,8 +50,8 @@ module scord(RFP, RFN, OUT, VDD, VSS);
         I(det, VSS) <+ V(det, VSS) - law;
         I(det, VSS) <+ ddt(tau_det * V(det, VSS));
 
-        // output stage with a smooth swing limit, the load's capacitance outside
-        linear = out_zero + V(det, VSS);
+        // output stage with a ratiometric zero and a smooth swing limit, the load outside
+        linear = out_zero + zero_ratio * (V(VDD, VSS) - supply) + V(det, VSS);
         top = V(VDD, VSS) - headroom;
         V(drive, VSS) <+ linear - knee * ln(1.0 + exp((linear - top) / knee));
         I(drive, OUT) <+ V(drive, OUT) / ro;

@@ -11,12 +11,14 @@ ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "model" / "scord.va"
 OSDI = ROOT / "build" / "model" / "scord.osdi"
 
-PARAMETERS = ("alpha2", "alpha4", "out_zero", "input_pole", "carrier_pole", "ro", "co", "headroom")
+PARAMETERS = ("alpha2", "alpha4", "out_zero", "supply", "cc", "input_pole", "carrier_pole", "ro",
+              "co", "headroom")
 MODEL_NAME = "scord_model"
 MODULE_NAME = "scord"
 REFERENCE_HZ = 1.9e9
 HIGH_HZ = 10.5e9
 LOAD_FARADS = 2e-12
+SOURCE_OHMS = 50.0
 
 LINE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*(\S+)$")
 
@@ -89,6 +91,26 @@ def corner_frequency(frequency, magnitude):
     x0, x1 = math.log(frequency[low]), math.log(frequency[high])
     y0, y1 = math.log(magnitude[low]), math.log(magnitude[high])
     return math.exp(x0 + (math.log(level) - y0) * (x1 - x0) / (y1 - y0))
+
+
+def coupler_capacitance(impedance, frequency, source=SOURCE_OHMS):
+    """The coupler from a pin's impedance with the source's half (source) in parallel."""
+    if impedance == 0 or not math.isfinite(abs(impedance)):
+        raise MeasurementError(f"pin impedance {impedance:.4g} ohm is not usable")
+    admittance = 1 / impedance - 1 / source
+    if admittance == 0:
+        raise MeasurementError("the pin draws nothing beside the source resistor")
+    reactance = (1 / admittance).imag
+    if not reactance < 0:
+        raise MeasurementError(f"the pin's reactance at {frequency:.4g} Hz is {reactance:.4g} ohm, "
+                               f"not a coupler")
+    return -1 / (2 * math.pi * frequency * reactance)
+
+
+def coupler_loss(frequency, cc, rterm=SOURCE_OHMS):
+    """Power ratio through a coupler with a matched source and the termination behind it."""
+    x = 1 / (2 * math.pi * frequency * cc * 2 * rterm)
+    return 1 / (1 + x * x)
 
 
 def input_pole(ratio, high=HIGH_HZ, reference=REFERENCE_HZ):

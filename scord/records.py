@@ -40,7 +40,7 @@ def deck(values, osdi, instances, stop, step, stem):
         f"scord model record {stem}",
         model_card(values),
         ".option method=trap reltol=1e-6",
-        "vdd VDD 0 1.2",
+        f"vdd VDD 0 {values['supply']:.6g}",
     ]
     outputs = []
     for index, tones in enumerate(instances):

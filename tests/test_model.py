@@ -6,7 +6,8 @@ import pytest
 
 from scord.errors import MeasurementError
 from scord.fit import fit_law
-from scord.model import (PARAMETERS, compiled_model, corner_frequency, input_pole,
+from scord.model import (PARAMETERS, compiled_model, corner_frequency, coupler_capacitance,
+                         coupler_loss, input_pole,
                          instantaneous_law, mean_rise, model_card, model_coefficients,
                          output_capacitance, read_parameters, response_error_db, settle_time,
                          write_parameters)
@@ -18,6 +19,8 @@ VALUES = {
     "alpha2": 11.4,
     "alpha4": -2.56,
     "out_zero": 0.2405,
+    "supply": 1.2,
+    "cc": 1.38e-11,
     "input_pole": 2.25e10,
     "carrier_pole": 3.21e8,
     "ro": 2167.6,
@@ -191,3 +194,21 @@ def test_settle_time_floor_and_rounding():
     assert settle_time(1e-9) == pytest.approx(60e-9)
     assert settle_time(7.77e-9) == pytest.approx(63e-9)
     assert settle_time(10e-9) == pytest.approx(80e-9)
+
+
+def test_coupler_from_the_pin_beside_the_source():
+    # 50 ohm termination behind 14 pF, in parallel with the source's 50 ohm
+    frequency = 100e6
+    termination = 50 + 1 / (2j * math.pi * frequency * 14e-12)
+    pin = 1 / (1 / termination + 1 / 50)
+    assert coupler_capacitance(pin, frequency) == pytest.approx(14e-12, rel=1e-9)
+    with pytest.raises(MeasurementError, match="not a coupler"):
+        coupler_capacitance(1 / (1 / (50 + 30j) + 1 / 50), frequency)
+    with pytest.raises(MeasurementError):
+        coupler_capacitance(50.0, frequency)
+
+
+def test_coupler_loss():
+    # 1/(2 pi 1.9 GHz 10 pF 100 ohm) = 0.083766, so the power ratio is 1/1.0070167
+    assert coupler_loss(1.9e9, 10e-12) == pytest.approx(1 / 1.0070167, rel=1e-6)
+    assert coupler_loss(10.5e9, 10e-12) > coupler_loss(1.9e9, 10e-12)
