@@ -9,18 +9,32 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from scord.errors import ScordError  # noqa: E402
-from scord.fit import fit_law  # noqa: E402
-from scord.model import (compiled_model, corner_frequency, input_pole, mean_rise,  # noqa: E402
-                         model_card, model_coefficients, output_capacitance, read_columns,
-                         read_parameters, response_error_db, settle_time, write_parameters)
+from scord.fit import fit_law, tone_ratio, v1db  # noqa: E402
+from scord.model import (HIGH_HZ, REFERENCE_HZ, compiled_model, corner_frequency,  # noqa: E402
+                         coupler_capacitance, coupler_loss, input_pole, mean_rise, model_card,
+                         model_coefficients, output_capacitance, read_columns, read_parameters,
+                         response_error_db, settle_time, write_parameters)
 from scord.source import emf_half_volts  # noqa: E402
+from scord.spectrum import amplitudes  # noqa: E402
 from scord.spice import SINGULAR, TROUBLE, run_deck, setting  # noqa: E402
 
 TOP = ROOT / "spice" / "scord.spice"
 
-LEVELS_DBM = (-30.0, -25.0, -20.0, -15.0, -10.0)
+# the pair's law holds to -10 dBm: above it the rise falls faster than a fourth-order term gives
+LEVELS_DBM = (-30.0, -25.0, -20.0, -15.0, -12.0, -10.0)
 COMPARE_DBM = -20.0
+HIGH_DBM = -10.0
 LOW_HZ = 1e3
+PIN_HZ = 100e6
+
+TONE_DBM = -20.0
+TONE_OFFSET_HZ = 1e6
+TONE_WINDOW = (150e-9, 650e-9)
+
+BEAT_DBM = -23.0
+BEAT_HZ = 15e6
+BEAT_SETTLE = 150e-9
+BEAT_PERIODS = 2
 
 # the model's own rise must follow its law within this, or the Verilog-A is wrong; gear
 # at 25 ps steps already reads the model about 0.7 % low at 1.9 GHz
@@ -76,21 +90,35 @@ def detector(runner):
     fit = fit_law(LEVELS_DBM, emf_half_volts(LEVELS_DBM), rise)
 
     node = read_columns(folder / "model_det_node.txt", 2)
+    pin = read_columns(folder / "model_det_pin.txt", 4)
+    if len(pin) != 1 or abs(pin[0, 0] - PIN_HZ) > 1e-6 * PIN_HZ:
+        raise BenchError(f"model_det_pin.txt holds no single point at {PIN_HZ:g} Hz")
+    cc = coupler_capacitance(complex(pin[0, 1], pin[0, 3]), PIN_HZ)
 
     # the roll-off from the detector's own rise, so the device's gate
     # resistance and channel charge count, not only the network to its pins
     log = runner.run("model_high", "scord model bench, detector rise at 10.5 GHz", body("high"),
                      [f".include {TOP}"])
     rise_low, rise_high = reading(log, "rise_low"), reading(log, "rise_high")
+    couplers = coupler_loss(HIGH_HZ, cc) / coupler_loss(REFERENCE_HZ, cc)
     return {
         "fit": fit,
+        "cc": cc,
         "vs_zero": vs[0],
         "vr_zero": vr[0],
-        "input_pole": input_pole(rise_high / rise_low),
+        "input_pole": input_pole(rise_high / rise_low / couplers),
         "high_drop_db": -10 * math.log10(rise_high / rise_low),
         "carrier_pole": corner_frequency(node[:, 0], node[:, 1]),
         "node_ohm": node[0, 1],
     }
+
+
+def tones(runner):
+    runner.run("model_tones", "scord model bench, two tones at the detector node", body("tones"),
+               [f".include {TOP}"])
+    out = read_columns(runner.folder / "model_tones_out.txt", 2)
+    return tone_ratio(out[:, 0], out[:, 1], *TONE_WINDOW, TONE_OFFSET_HZ,
+                      float(emf_half_volts(TONE_DBM)))
 
 
 def amplifier(runner, vs_zero, vr_zero, vdd):
@@ -130,25 +158,39 @@ def compare(runner, values, settle, osdi):
     text = body("compare")
     if text.count("{osdi}") != 1:
         raise BenchError("model_compare.sp must name the compiled model once as {osdi}")
-    runner.run("model_compare", "scord model bench, model against transistors",
-               text.replace("{osdi}", str(osdi)),
-               [f".include {TOP}", model_card(values), f".param settle = {settle:.4g}"])
+    start = 3 * (settle + 50e-9) + BEAT_SETTLE
+    stop = start + BEAT_PERIODS / BEAT_HZ
 
-    levels = read_columns(runner.folder / "model_compare_levels.txt", 4)
-    if len(levels) != 2:
-        raise BenchError(f"model_compare_levels.txt holds {len(levels)} levels, expected 2")
-    rise_transistors = levels[1, 1] - levels[0, 1]
-    rise_model = levels[1, 3] - levels[0, 3]
-    return rise_model, rise_transistors
+    found = {}
+    for name, transistors in (("transistors", 1), ("model", 0)):
+        runner.run(f"model_compare_{name}", f"scord model bench, {name} against the other",
+                   text.replace("{osdi}", str(osdi)),
+                   [f".include {TOP}", model_card(values), f".param settle = {settle:.4g}",
+                    f".param transistors = {transistors}"])
+        levels = read_columns(runner.folder / "model_compare_levels.txt", 2)[:, 1]
+        if len(levels) != 3:
+            raise BenchError(f"model_compare_levels.txt holds {len(levels)} levels, expected 3")
+        out = read_columns(runner.folder / "model_compare_out.txt", 2)
+        mean, beat = amplitudes(out[:, 0], out[:, 1], [0.0, BEAT_HZ], start, stop)
+        if not mean > levels[0] or not beat > 0:
+            raise BenchError(f"{name}: no rise or no {BEAT_HZ / 1e6:g} MHz line under the tones")
+        # two equal tones square to a^2 (1 + cos(2 pi fb t)), so a flat response reads 0 dB
+        found[name] = (levels[1] - levels[0], levels[2] - levels[0],
+                       20 * math.log10(beat / (mean - levels[0])))
+
+    return {key: (found["model"][index], found["transistors"][index])
+            for index, key in enumerate(("rise_m20", "rise_m10", "envelope_db"))}
 
 
 def run():
     folder = Path(setting("SIGNOFF_DIR"))
     runner = Runner(folder, Path(setting("SIGNOFF_HEADER")), Path(setting("SIGNOFF_NETLIST")))
     osdi = compiled_model()
+    vdd = float(setting("SIGNOFF_VDD"))
 
     det = detector(runner)
-    amp = amplifier(runner, det["vs_zero"], det["vr_zero"], float(setting("SIGNOFF_VDD")))
+    ratio_tones = tones(runner)
+    amp = amplifier(runner, det["vs_zero"], det["vr_zero"], vdd)
     coefficients = model_coefficients(det["fit"], amp["gain"])
 
     parameters = folder / "model_params.txt"
@@ -156,6 +198,8 @@ def run():
         "alpha2": coefficients.alpha2,
         "alpha4": coefficients.alpha4,
         "out_zero": amp["out_zero"],
+        "supply": vdd,
+        "cc": det["cc"],
         "input_pole": det["input_pole"],
         "carrier_pole": det["carrier_pole"],
         "ro": amp["ro"],
@@ -165,7 +209,10 @@ def run():
     values = read_parameters(parameters)
 
     settle = settle_time(1 / (2 * math.pi * amp["pole"]))
-    rise_model, rise_transistors = compare(runner, values, settle, osdi)
+    compared = compare(runner, values, settle, osdi)
+    rise_model, rise_transistors = compared["rise_m20"]
+    high_model, high_transistors = compared["rise_m10"]
+    envelope_model, envelope_transistors = compared["envelope_db"]
 
     amplitude = float(emf_half_volts(COMPARE_DBM))
     expected = float(mean_rise(values["alpha2"], values["alpha4"], amplitude))
@@ -173,15 +220,28 @@ def run():
         raise BenchError(f"the model rises {1e3 * rise_model:.4f} mV at {COMPARE_DBM:g} dBm, "
                          f"its law gives {1e3 * expected:.4f} mV")
 
+    fit = det["fit"]
+    v1db_fit = v1db(1.0, fit.ratio)
+    v1db_tones = v1db(1.0, ratio_tones)
+    if not (math.isfinite(v1db_fit) and math.isfinite(v1db_tones)):
+        raise BenchError("a zero alpha4 gives no V1dB to compare")
+
     print(f"alpha2_v = {abs(coefficients.alpha2):.6g}")
     print(f"alpha4_v = {abs(coefficients.alpha4):.6g}")
     print(f"alpha_ratio_per_v2 = {abs(coefficients.ratio):.6g}")
+    print(f"alpha4_sigma_pct = {100 * fit.alpha4_sigma / abs(fit.alpha4):.4g}")
+    print(f"alpha_ratio_tones_per_v2 = {abs(ratio_tones):.6g}")
+    print(f"alpha_ratio_signs_agree = {int(fit.ratio * ratio_tones > 0)}")
+    print(f"v1db_fit_mv = {1e3 * v1db_fit:.6g}")
+    print(f"v1db_tones_mv = {1e3 * v1db_tones:.6g}")
+    print(f"v1db_agreement_db = {abs(20 * math.log10(v1db_fit / v1db_tones)):.4f}")
     print(f"gain = {amp['gain']:.6g}")
     print(f"out_zero_v = {amp['out_zero']:.6g}")
     print(f"out_top_v = {amp['out_top']:.6g}")
     print(f"headroom_v = {amp['headroom']:.6g}")
     print(f"out_resistance_ohm = {amp['ro']:.6g}")
     print(f"pole_mhz = {amp['pole'] / 1e6:.6g}")
+    print(f"coupler_pf = {det['cc'] * 1e12:.6g}")
     print(f"carrier_pole_mhz = {det['carrier_pole'] / 1e6:.6g}")
     print(f"input_pole_ghz = {det['input_pole'] / 1e9:.6g}")
     print(f"detector_drop_10g5_db = {det['high_drop_db']:.4f}")
@@ -192,6 +252,12 @@ def run():
     print(f"rise_model_mv = {1e3 * rise_model:.6g}")
     print(f"rise_transistors_mv = {1e3 * rise_transistors:.6g}")
     print(f"response_error_db = {response_error_db(rise_model, rise_transistors):.4f}")
+    print(f"rise_m10_model_mv = {1e3 * high_model:.6g}")
+    print(f"rise_m10_transistors_mv = {1e3 * high_transistors:.6g}")
+    print(f"rise_m10_error_db = {response_error_db(high_model, high_transistors):.4f}")
+    print(f"envelope_drop_model_db = {abs(envelope_model):.4f}")
+    print(f"envelope_drop_transistors_db = {abs(envelope_transistors):.4f}")
+    print(f"envelope_error_db = {abs(envelope_model - envelope_transistors):.4f}")
 
 
 def main():

@@ -14,11 +14,11 @@ rt3 0 T3 1k
 rt4 0 T4 1k
 rt5 hi T5 1k
 
-* 100 ohm differential source, zero then five levels of 110 ns
+* 100 ohm differential source, zero then six levels of 110 ns
 vamp amp 0 pwl(0 0 110n 0
 + 111n {half_emf(-30)} 220n {half_emf(-30)} 221n {half_emf(-25)} 330n {half_emf(-25)}
 + 331n {half_emf(-20)} 440n {half_emf(-20)} 441n {half_emf(-15)} 550n {half_emf(-15)}
-+ 551n {half_emf(-10)} 660n {half_emf(-10)})
++ 551n {half_emf(-12)} 660n {half_emf(-12)} 661n {half_emf(-10)} 770n {half_emf(-10)})
 bsp spx 0 v = v(amp)*sin(2*pi*1.9e9*time)
 bsn snx 0 v = -v(amp)*sin(2*pi*1.9e9*time)
 rsp spx RFP 50
@@ -40,13 +40,14 @@ eota otaout 0 inp inn 1e5
 * matrix in the output resistor, which the model bench refuses
 .nodeset v(otaout)={0.2*vdd} v(out)={0.2*vdd}
 
-* current probe for the detector node's impedance
+* current probes for the detector node's impedance and the coupler
 iprobe 0 vs dc 0 ac 0
+iprf 0 RFP dc 0 ac 0
 
 .control
 * no transient fallback, so a failed operating point stops the run
 optran 0 1 1 0 10u 0
-save v(vs) v(vr) v(gp) v(gn) v(grp) v(grn) v(inn) v(inp) v(vp) v(vbn) v(vbnc) v(vdd)
+save v(vs) v(vr) v(gp) v(gn) v(grp) v(grn) v(inn) v(inp) v(vp) v(vbn) v(vbnc) v(vdd) v(rfp)
 op
 let outside = 0
 foreach node vs vr gp gn grp grn inn inp vp vbn vbnc
@@ -63,12 +64,20 @@ ac dec 20 1meg 20g
 let node_ohm = mag(v(vs))
 wrdata model_det_node.txt node_ohm
 
+* coupler, from the pin's impedance at 100 MHz
+alter @iprobe[acmag] = 0
+alter @iprf[acmag] = 1
+ac lin 1 100meg 100meg
+let pin_re = real(v(rfp))
+let pin_im = imag(v(rfp))
+wrdata model_det_pin.txt pin_re pin_im
+
 * each level settles 60 ns, then averages 95 carrier periods
-tran 25p 660n 0 25p
+tran 25p 770n 0 25p
 set sweep = $curplot
-let levels = 6
-let vs_v = vector(6)
-let vr_v = vector(6)
+let levels = 7
+let vs_v = vector(7)
+let vr_v = vector(7)
 let k = 0
 while k < levels
   let t1 = k*110n + 60n
@@ -81,9 +90,11 @@ while k < levels
   let k = k + 1
 end
 setplot new
-let level = vector(6)
+let level = vector(7)
 let vs_v = {$sweep}.vs_v
 let vr_v = {$sweep}.vr_v
 wrdata model_det_levels.txt vs_v vr_v
+setplot {$sweep}
+rusage trantime tranpoints
 .endc
 .end

@@ -932,3 +932,43 @@ cleared that deck, but the 10.5 GHz deck met the same warning at the operating
 point after its ``reset``. Both decks now also start the amplifier's network
 at 0.2·VDD with ``.nodeset``, and the model bench ran clean at the three
 corners in the .ci/run on commit dfa0445.
+
+Fourth-order term of the model
+------------------------------
+
+The model bench fitted α2 and α4 over five levels from −30 to −10 dBm, and the
+fit did not resolve α4: at tt it gave α4/α2 = −0.112 V⁻² (``signoff sim``
+of the model bench on commit 1c3423f), the sqlaw bench's own fit −0.22 V⁻², and
+the 4fm line of the whole circuit implies about 0.055 V⁻². Three attempts are
+recorded here.
+
+1. The landed fit, five levels from −30 to −10 dBm against EMF/2 at the
+   detector node. The fit's residual is about 2 uV a level, while α4 adds
+   only about 50 uV to the 35 mV rise at −10 dBm, so α4 rests almost wholly on
+   the top level. Adding −12 dBm to the same data moves α4/α2 from −0.112 to
+   −0.150 V⁻².
+2. Levels above −10 dBm, where α4 would stand out more (a plain ngspice run of
+   the detector deck at tt with nine levels up to −5 dBm). The rise over A²
+   stays within 0.05 % from −30 to −12 dBm, then falls by 0.15, 0.75, 2.0 and
+   2.9 % at −10, −8, −6 and −5 dBm. That fall grows faster than A², so a fit
+   of α2 and α4 gives −0.15, −0.40, −0.58 and −0.63 V⁻² as its top level goes
+   from −10 to −5 dBm. The two-term law holds only up to −10 dBm, and levels
+   above it cannot be used to resolve α4.
+3. The bench now fits six levels from −30 to −10 dBm (−12 dBm added), and
+   prints α4's standard error from the fit's residual. A two-tone run of the
+   same detector block (−20 dBm a tone, fm = 1 MHz, 500 ns window after
+   150 ns) gives α4/α2 from the 2fm and 4fm lines of VR − VS. The 4fm line is
+   2.2 uV on a 2fm line of 7.0 mV at tt, and moving the window by 100 ns moves
+   the ratio by 0.7 %. At tt the fit gives −0.150 V⁻² with a standard error
+   of 19 % and the tones −0.156 V⁻², so V1dB (EMF/2) is 1.350 against
+   1.327 V, 0.15 dB apart. At ss_cold the fit gives −0.726 V⁻² (13 %) and
+   the tones −0.089 V⁻², 9.14 dB apart. There the rise over A² stays within
+   0.05 % only up to −15 dBm and falls by 0.16 and 0.85 % at −12 and
+   −10 dBm, so the two-term law ends below −10 dBm. A fit up to −15 dBm
+   gives −0.106 V⁻², but with a standard error of 39 %. These figures are
+   from ``signoff sim signoff/scord.toml model`` at each corner on the
+   branch that brought the two-tone run.
+
+Note that the node's two-tone ratio is about three times what the whole
+circuit's 4fm line implies. The twotone bench reads OUT, after the amplifier,
+and the two were not compared further.

@@ -630,3 +630,82 @@ the changed tree with the extracted core.
      - none
      - The rows named. Not checked by the review: sqlaw, twotone, the model,
        the trim over 20 samples and the OTA after drawing.
+
+Review of the model
+-------------------
+
+The Verilog-A model, its fit and its records were read again against the
+transistors when the responsivity trim was planned. Runs are ``signoff sim
+signoff/scord.toml model`` at the corner named, on the extracted core, unless
+stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 32
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - D9
+     - model_agreement could not fail for a broken model. Three slips in the
+       Verilog-A (the α4 term's 8/3 written 3/8, the swing limit at VDD plus
+       the headroom, the output capacitor's ``ddt`` deleted) each still gave
+       0.0779 dB at tt, because the row reads α2·G at −20 dBm after full
+       settling, and the one unit test of the law checked a Python copy of it.
+     - serious
+     - A short test compiles ``model/scord.va`` with OpenVAF and simulates it
+       in ngspice with synthetic parameters (α4 a tenth of the mean at 0.1 V,
+       50 mV of headroom, Ro·(Co + 2 pF) = 5 ns) and checks the mean, the
+       clip level and the step's 50 to 80 % time against values worked by
+       hand. Each slip is a patch under ``tests/faults`` that the test applies
+       to a copy. Two rows against the transistors at every corner:
+       model_rise_m10 (rise at −10 dBm) and model_envelope (response at
+       15 MHz), each within 0.5 dB.
+     - ``tests/test_model_compiled.py``: the model passes, and all three
+       slips are caught (mean 8.6 % low, clip at 1.25 V for 1.15 V, step
+       4.54 ns falling to 1.82 ns). Row model_rise_m10: 0.027 and 0.020 dB
+       at tt and ss_cold, met. Row model_envelope: 0.68 and 0.58 dB at tt and
+       ss_cold, not met. The model's output pole is read from the amplifier
+       driven at VS by an ideal source, which gives 2.34 and 2.59 dB of drop at
+       15 MHz against 1.66 and 2.01 dB on the transistors. A scratch AC run of
+       the amplifier at tt with 520 Ohm (the detector node) in series with VS
+       gives 1.86 dB, so the pole must be read with the detector's own source
+       impedance. The rows run at gain code 32, because the trim circuit had
+       not landed on this branch, and must move to another code with it.
+       Open.
+   * - D10
+     - α4 was not resolved and the two-tone test did not confirm V1dB.
+       Dropping one level of the fit moved α4/α2 from −0.10 to −0.92 V⁻², and
+       the 4fm line of the whole circuit (79 dB below 2fm at tt) implies
+       |α4/α2| near 0.055 V⁻² against 0.22 from the sqlaw fit.
+     - serious
+     - The fit stays at the detector node, over six levels from −30 to
+       −10 dBm, where the two-term law holds (design notes, "Fourth-order
+       term of the model"), and prints α4's standard error from its residual.
+       A two-tone run of the same detector block (−20 dBm a tone,
+       fm = 1 MHz) gives α4/α2 from its 2fm and 4fm lines. V1dB from both is
+       printed and held by the row model_v1db.
+     - Row model_v1db, at most 1.6 dB (argument beside the row): 0.15 dB at
+       tt (fit −0.150 V⁻² with a standard error of 19 %, two tones
+       −0.156 V⁻²), met. 9.14 dB at ss_cold (fit −0.726 V⁻², 13 %, two tones
+       −0.089 V⁻²), not met, because the two-term law ends below −10 dBm
+       there. Open after three recorded attempts.
+   * - D11
+     - The model records ran every corner at 1.2 V while the model's swing
+       limit follows VDD, so the top of the law at ss_cold was published from
+       the wrong supply.
+     - moderate
+     - The model bench writes the corner's supply into the model's parameters,
+       and the records run the model from it.
+     - ``make records``, not yet rerun on this branch. Open.
+   * - D14
+     - The model had a 50 Ω DC path from each RF pin and squared any DC on
+       them, and its zero was a fixed voltage, not 0.2·V(VDD).
+     - minor
+     - Couplers in series with the 50 Ω halves, their capacitance read from
+       the pin's impedance at 100 MHz in the model bench's detector run, and
+       the zero taken as out_zero + 0.2·(V(VDD) − supply).
+     - ``tests/test_model_compiled.py``: ±0.1 V of DC across the pins leaves
+       the output at its zero, and the zero follows a 1.32 V supply. Fixed.

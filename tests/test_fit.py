@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from scord.errors import MeasurementError
-from scord.fit import fit_law, v1db
+from scord.fit import fit_law, tone_ratio, v1db
 from scord.source import emf_half_volts
 
 P_DBM = np.arange(-40.0, 1.0, 2.0)
@@ -51,3 +51,42 @@ def test_v1db():
 def test_v1db_needs_a_rise():
     with pytest.raises(MeasurementError, match="does not rise"):
         v1db(-4.0, -24.0)
+
+
+def test_fit_uncertainty_from_the_residual():
+    amplitude = emf_half_volts(P_DBM)
+    clean = 4.0 * amplitude ** 2 - 24.0 * amplitude ** 4
+    assert fit_law(P_DBM, amplitude, clean).alpha4_sigma == pytest.approx(0, abs=1e-6)
+
+    # alternating 1 uV errors on the eleven points from -30 to -10 dBm
+    wobble = 1e-6 * (-1.0) ** np.arange(len(P_DBM))
+    fit = fit_law(P_DBM, amplitude, clean + wobble)
+    assert 0.001 < fit.alpha4_sigma < 1.0
+    assert fit_law(P_DBM, amplitude, clean + 10 * wobble).alpha4_sigma == pytest.approx(
+        10 * fit.alpha4_sigma, rel=1e-6)
+    # two points leave nothing to judge the residual by
+    assert math.isnan(fit_law([-30, -10], amplitude[[5, 15]], clean[[5, 15]]).alpha4_sigma)
+
+
+def envelope_rise(alpha2, alpha4, amplitude, offset, time):
+    envelope = 2 * amplitude * np.abs(np.cos(2 * np.pi * offset * time))
+    return 0.7 + alpha2 * envelope ** 2 + alpha4 * envelope ** 4
+
+
+@pytest.mark.parametrize("alpha4", [-0.3, 0.2])
+def test_tone_ratio_recovers_the_law(alpha4):
+    time = np.linspace(0, 700e-9, 70001)
+    rise = envelope_rise(1.7, alpha4, 0.0447, 1e6, time)
+    ratio = tone_ratio(time, rise, 150e-9, 650e-9, 1e6, 0.0447)
+    assert ratio == pytest.approx(alpha4 / 1.7, rel=1e-4)
+
+
+def test_tone_ratio_needs_whole_periods_and_a_rise():
+    time = np.linspace(0, 700e-9, 70001)
+    rise = envelope_rise(1.7, -0.3, 0.0447, 1e6, time)
+    with pytest.raises(MeasurementError, match="whole"):
+        tone_ratio(time, rise, 150e-9, 600e-9, 1e6, 0.0447)
+    with pytest.raises(MeasurementError, match="past"):
+        tone_ratio(time, rise, 250e-9, 750e-9, 1e6, 0.0447)
+    with pytest.raises(MeasurementError, match="not a rise"):
+        tone_ratio(time, -rise, 150e-9, 650e-9, 1e6, 0.0447)
