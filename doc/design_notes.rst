@@ -965,7 +965,9 @@ recorded here.
    the tones −0.089 V⁻², 9.14 dB apart. There the rise over A² stays within
    0.05 % only up to −15 dBm and falls by 0.16 and 0.85 % at −12 and
    −10 dBm, so the two-term law ends below −10 dBm. A fit up to −15 dBm
-   gives −0.106 V⁻², but with a standard error of 39 %. These figures are
+   gives −0.106 V⁻², but with a standard error of 39 %. At ff_hot the fit
+   does not resolve α4 at all (0.0044 V⁻² against the tones' 0.035 V⁻², with
+   a standard error of 364 %), 9.08 dB apart. These figures are
    from ``signoff sim signoff/scord.toml model`` at each corner on the
    branch that brought the two-tone run.
 

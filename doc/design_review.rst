@@ -665,9 +665,9 @@ stated.
        15 MHz), each within 0.5 dB.
      - ``tests/test_model_compiled.py``: the model passes, and all three
        slips are caught (mean 8.6 % low, clip at 1.25 V for 1.15 V, step
-       4.54 ns falling to 1.82 ns). Row model_rise_m10: 0.027 and 0.020 dB
-       at tt and ss_cold, met. Row model_envelope: 0.68 and 0.58 dB at tt and
-       ss_cold, not met. The model's output pole is read from the amplifier
+       4.54 ns falling to 1.82 ns). Row model_rise_m10: 0.027, 0.020 and
+       0.033 dB at tt, ss_cold and ff_hot, met. Row model_envelope: 0.68,
+       0.58 and 0.76 dB, not met. The model's output pole is read from the amplifier
        driven at VS by an ideal source, which gives 2.34 and 2.59 dB of drop at
        15 MHz against 1.66 and 2.01 dB on the transistors. A scratch AC run of
        the amplifier at tt with 520 Ohm (the detector node) in series with VS
@@ -691,7 +691,9 @@ stated.
        tt (fit −0.150 V⁻² with a standard error of 19 %, two tones
        −0.156 V⁻²), met. 9.14 dB at ss_cold (fit −0.726 V⁻², 13 %, two tones
        −0.089 V⁻²), not met, because the two-term law ends below −10 dBm
-       there. Open after three recorded attempts.
+       there. 9.08 dB at ff_hot, not met: the fit's α4 is not resolved there
+       (standard error 364 %, and of the other sign from the tones'
+       −0.035 V⁻²). Open after three recorded attempts.
    * - D11
      - The model records ran every corner at 1.2 V while the model's swing
        limit follows VDD, so the top of the law at ss_cold was published from
