@@ -31,7 +31,7 @@ xdac VDD 0 T0 T1 T2 T3 T4 T5 vbn vbnc vs vr scord_dac
 
 * vs and vr load into the virtual ground through r1 as in the circuit: the
 * amplifier's own resistors around an ideal amplifier in place of the ota
-xamp VDD 0 vs vr inp inn otaout out scord_amp
+xamp VDD 0 vs vr inp inn otaout out G0 G1 G2 G3 G4 G5 scord_amp
 eota otaout 0 inp inn 1e5
 
 * a start near the working point, since gmin stepping from zero met a singular
