@@ -9,10 +9,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from scord.errors import ScordError  # noqa: E402
-from scord.fit import fit_law, tone_ratio, v1db  # noqa: E402
-from scord.model import (HIGH_HZ, REFERENCE_HZ, compiled_model, corner_frequency,  # noqa: E402
-                         coupler_capacitance, coupler_loss, input_pole, mean_rise, model_card,
-                         model_coefficients, output_capacitance, read_columns, read_parameters,
+from scord.fit import fit_law, fit_line, tone_ratio, v1db  # noqa: E402
+from scord.model import (HIGH_HZ, LOAD_FARADS, REFERENCE_CODE, REFERENCE_HZ,  # noqa: E402
+                         compiled_model, corner_frequency, coupler_capacitance, coupler_loss,
+                         gain_at, input_pole, mean_rise, model_card, model_coefficients,
+                         output_capacitance, output_time_constant, read_columns, read_parameters,
                          response_error_db, settle_time, write_parameters)
 from scord.source import emf_half_volts  # noqa: E402
 from scord.spectrum import amplitudes  # noqa: E402
@@ -26,6 +27,10 @@ COMPARE_DBM = -20.0
 HIGH_DBM = -10.0
 LOW_HZ = 1e3
 PIN_HZ = 100e6
+
+# the gain law is fitted at these codes, and the model meets the transistors at another
+FIT_CODES = (0, 32, 63)
+COMPARE_CODE = 48
 
 TONE_DBM = -20.0
 TONE_OFFSET_HZ = 1e6
@@ -121,14 +126,18 @@ def tones(runner):
                       float(emf_half_volts(TONE_DBM)))
 
 
-def amplifier(runner, vs_zero, vr_zero, vdd):
-    log = runner.run("model_amp", "scord model bench, difference amplifier", body("amp"),
-                     [f".param vs_zero = {vs_zero:.10g}", f".param vr_zero = {vr_zero:.10g}"])
+def amplifier_at(runner, code, vs_zero, vr_zero, vdd, carrier_pole):
+    stem = f"model_amp_{code}"
+    log = runner.run(stem, f"scord model bench, difference amplifier at gain code {code}",
+                     body("amp").replace("model_amp_", f"{stem}_"),
+                     [f".include {TOP}", f".param vs_zero = {vs_zero:.10g}",
+                      f".param vr_zero = {vr_zero:.10g}", f".param gain_code = {code}"])
     folder = runner.folder
 
-    response = read_columns(folder / "model_amp_gain.txt", 4)
+    response = read_columns(folder / f"{stem}_gain.txt", 8)
     frequency = response[:, 0]
     transfer = response[:, 1] + 1j * response[:, 3]
+    behind = response[:, 5] + 1j * response[:, 7]
     if abs(frequency[0] - LOW_HZ) > 1e-6 * LOW_HZ:
         raise BenchError(f"amplifier response starts at {frequency[0]:.4g} Hz, not {LOW_HZ:g} Hz")
     # OUT falls as VS rises, so the low-frequency transfer from VS is close to -G
@@ -137,9 +146,9 @@ def amplifier(runner, vs_zero, vr_zero, vdd):
         raise BenchError(f"amplifier transfer at {LOW_HZ:g} Hz is {transfer[0]:.4g}, "
                          f"not a negative gain")
 
-    out = read_columns(folder / "model_amp_out.txt", 2)
-    ro = out[0, 1]
-    pole = corner_frequency(frequency, np.abs(transfer))
+    # the model puts the detector node's own carrier pole ahead of the output pole
+    carrier = np.sqrt(1 + (frequency / carrier_pole) ** 2)
+    out = read_columns(folder / f"{stem}_out.txt", 2)
     out_top = reading(log, "out_top")
     if not 0 < out_top < vdd:
         raise BenchError(f"top of the output swing {out_top:.4g} V is outside the supply")
@@ -147,10 +156,52 @@ def amplifier(runner, vs_zero, vr_zero, vdd):
         "gain": gain,
         "out_zero": reading(log, "v(out)"),
         "out_top": out_top,
-        "headroom": vdd - out_top,
+        "ro": out[0, 1],
+        "pole_source": corner_frequency(frequency, np.abs(transfer)),
+        "pole": corner_frequency(frequency, np.abs(behind) * carrier),
+    }
+
+
+def amplifier(runner, vs_zero, vr_zero, vdd, carrier_pole):
+    runs = {code: amplifier_at(runner, code, vs_zero, vr_zero, vdd, carrier_pole)
+            for code in FIT_CODES}
+    codes = np.array(FIT_CODES, dtype=float)
+
+    def column(name):
+        return np.array([runs[code][name] for code in FIT_CODES])
+
+    gain = fit_line(codes, column("gain"))
+    if not (gain.intercept > 0 and gain.slope > 0):
+        raise BenchError(f"gain law {gain.intercept:.4g} + {gain.slope:.4g}·code does not rise "
+                         f"from a positive gain")
+    gain_residual = np.max(np.abs(column("gain") / gain.at(codes) - 1))
+
+    # Ro barely moves with the code, so the pole's time constant carries the code
+    ro = float(np.mean(column("ro")))
+    tau = fit_line(codes, 1 / (2 * np.pi * column("pole")))
+    co = output_capacitance(ro, 1 / (2 * np.pi * tau.intercept))
+    co_slope = tau.slope / ro
+    if co + co_slope * codes[-1] <= 0:
+        raise BenchError("the output capacitance falls below zero inside the code range")
+    headroom = fit_line(codes, vdd - column("out_top"))
+
+    reference = runs[REFERENCE_CODE]
+    return {
+        "runs": runs,
+        "gain": gain.intercept,
+        "gain_slope": gain.slope / gain.intercept,
+        "gain_residual": gain_residual,
+        "out_zero": float(np.mean(column("out_zero"))),
+        "out_zero_spread": float(np.ptp(column("out_zero"))),
         "ro": ro,
-        "pole": pole,
-        "co": output_capacitance(ro, pole),
+        "ro_spread": float(np.ptp(column("ro")) / ro),
+        "co": co,
+        "co_slope": co_slope,
+        "tau_residual": tau.residual / np.min(tau.at(codes)),
+        "headroom": headroom.intercept,
+        "headroom_slope": headroom.slope,
+        "headroom_residual": headroom.residual,
+        "pole_source": reference["pole_source"],
     }
 
 
@@ -165,8 +216,9 @@ def compare(runner, values, settle, osdi):
     for name, transistors in (("transistors", 1), ("model", 0)):
         runner.run(f"model_compare_{name}", f"scord model bench, {name} against the other",
                    text.replace("{osdi}", str(osdi)),
-                   [f".include {TOP}", model_card(values), f".param settle = {settle:.4g}",
-                    f".param transistors = {transistors}"])
+                   [f".include {TOP}", model_card(values, COMPARE_CODE),
+                    f".param settle = {settle:.4g}", f".param transistors = {transistors}",
+                    f".param gain_code = {COMPARE_CODE}"])
         levels = read_columns(runner.folder / "model_compare_levels.txt", 2)[:, 1]
         if len(levels) != 3:
             raise BenchError(f"model_compare_levels.txt holds {len(levels)} levels, expected 3")
@@ -190,32 +242,32 @@ def run():
 
     det = detector(runner)
     ratio_tones = tones(runner)
-    amp = amplifier(runner, det["vs_zero"], det["vr_zero"], vdd)
-    coefficients = model_coefficients(det["fit"], amp["gain"])
+    amp = amplifier(runner, det["vs_zero"], det["vr_zero"], vdd, det["carrier_pole"])
+    # the law of the detector node itself, which the model's gain law scales
+    coefficients = model_coefficients(det["fit"], 1.0)
 
     parameters = folder / "model_params.txt"
     write_parameters(parameters, {
         "alpha2": coefficients.alpha2,
         "alpha4": coefficients.alpha4,
-        "out_zero": amp["out_zero"],
         "supply": vdd,
         "cc": det["cc"],
         "input_pole": det["input_pole"],
         "carrier_pole": det["carrier_pole"],
-        "ro": amp["ro"],
-        "co": amp["co"],
-        "headroom": amp["headroom"],
+        **{name: amp[name] for name in ("gain", "gain_slope", "out_zero", "ro", "co", "co_slope",
+                                        "headroom", "headroom_slope")},
     })
     values = read_parameters(parameters)
 
-    settle = settle_time(1 / (2 * math.pi * amp["pole"]))
+    compare_gain = gain_at(values, COMPARE_CODE)
+    settle = settle_time(output_time_constant(values, COMPARE_CODE))
     compared = compare(runner, values, settle, osdi)
     rise_model, rise_transistors = compared["rise_m20"]
     high_model, high_transistors = compared["rise_m10"]
     envelope_model, envelope_transistors = compared["envelope_db"]
 
     amplitude = float(emf_half_volts(COMPARE_DBM))
-    expected = float(mean_rise(values["alpha2"], values["alpha4"], amplitude))
+    expected = compare_gain * float(mean_rise(values["alpha2"], values["alpha4"], amplitude))
     if abs(rise_model / expected - 1) > LAW_TOLERANCE:
         raise BenchError(f"the model rises {1e3 * rise_model:.4f} mV at {COMPARE_DBM:g} dBm, "
                          f"its law gives {1e3 * expected:.4f} mV")
@@ -235,12 +287,28 @@ def run():
     print(f"v1db_fit_mv = {1e3 * v1db_fit:.6g}")
     print(f"v1db_tones_mv = {1e3 * v1db_tones:.6g}")
     print(f"v1db_agreement_db = {abs(20 * math.log10(v1db_fit / v1db_tones)):.4f}")
+    for code, run in amp["runs"].items():
+        print(f"gain_at_code_{code} = {run['gain']:.6g}")
+        print(f"pole_code_{code}_mhz = {run['pole'] / 1e6:.6g}")
+        print(f"pole_source_code_{code}_mhz = {run['pole_source'] / 1e6:.6g}")
+        print(f"out_top_code_{code}_v = {run['out_top']:.6g}")
     print(f"gain = {amp['gain']:.6g}")
+    print(f"gain_slope = {amp['gain_slope']:.6g}")
+    print(f"gain_residual_pct = {100 * amp['gain_residual']:.4f}")
     print(f"out_zero_v = {amp['out_zero']:.6g}")
-    print(f"out_top_v = {amp['out_top']:.6g}")
+    print(f"out_zero_spread_mv = {1e3 * amp['out_zero_spread']:.4f}")
     print(f"headroom_v = {amp['headroom']:.6g}")
+    print(f"headroom_slope_mv = {1e3 * amp['headroom_slope']:.6g}")
+    print(f"headroom_residual_mv = {1e3 * amp['headroom_residual']:.4f}")
     print(f"out_resistance_ohm = {amp['ro']:.6g}")
-    print(f"pole_mhz = {amp['pole'] / 1e6:.6g}")
+    print(f"out_resistance_spread_pct = {100 * amp['ro_spread']:.4f}")
+    print(f"out_capacitance_pf = {amp['co'] * 1e12:.6g}")
+    print(f"out_capacitance_slope_ff = {amp['co_slope'] * 1e15:.6g}")
+    print(f"time_constant_residual_pct = {100 * amp['tau_residual']:.4f}")
+    # the amplifier alone from an ideal source at VS, gain code 32
+    print(f"pole_mhz = {amp['pole_source'] / 1e6:.6g}")
+    print(f"compare_gain_code = {COMPARE_CODE}")
+    print(f"compare_gain = {compare_gain:.6g}")
     print(f"coupler_pf = {det['cc'] * 1e12:.6g}")
     print(f"carrier_pole_mhz = {det['carrier_pole'] / 1e6:.6g}")
     print(f"input_pole_ghz = {det['input_pole'] / 1e9:.6g}")

@@ -1,6 +1,6 @@
 .func half_emf(p) = {sqrt(0.8*pow(10, p/10))/2}
 
-* supply, reference, trim and gain codes 32
+* supply, reference, trim code 32, gain pins from the code
 vdd VDD 0 {vdd}
 * the mcu's reference, a cascoded pmos mirror: 10 Mohm of output impedance,
 * 10 uA into the pin at its level of 0.745 V at tt
@@ -13,12 +13,13 @@ rt2 0 T2 1k
 rt3 0 T3 1k
 rt4 0 T4 1k
 rt5 hi T5 1k
-rg0 0 G0 1k
-rg1 0 G1 1k
-rg2 0 G2 1k
-rg3 0 G3 1k
-rg4 0 G4 1k
-rg5 hi G5 1k
+.csparam gain_code = {gain_code}
+vg0 G0 0 {vdd*(floor(gain_code) - 2*floor(gain_code/2))}
+vg1 G1 0 {vdd*(floor(gain_code/2) - 2*floor(gain_code/4))}
+vg2 G2 0 {vdd*(floor(gain_code/4) - 2*floor(gain_code/8))}
+vg3 G3 0 {vdd*(floor(gain_code/8) - 2*floor(gain_code/16))}
+vg4 G4 0 {vdd*(floor(gain_code/16) - 2*floor(gain_code/32))}
+vg5 G5 0 {vdd*(floor(gain_code/32) - 2*floor(gain_code/64))}
 
 * 100 ohm differential source, one for each circuit: zero, -20 and -10 dBm, each
 * level settling for settle and then averaging 95 carrier periods; then two

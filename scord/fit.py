@@ -21,6 +21,28 @@ class LawFit:
         return v1db(self.alpha2, self.alpha4)
 
 
+@dataclass(frozen=True)
+class LineFit:
+    intercept: float
+    slope: float
+    residual: float
+
+    def at(self, x):
+        return self.intercept + self.slope * x
+
+
+def fit_line(x, y):
+    """Least-squares line through the points, with the largest residual."""
+    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+    if len(x) < 2 or len(np.unique(x)) < 2 or len(x) != len(y):
+        raise MeasurementError("a line needs two or more points at different abscissae")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasurementError("a point of the line is not finite")
+    slope, intercept = np.polyfit(x, y, 1)
+    residual = np.max(np.abs(y - (intercept + slope * x)))
+    return LineFit(float(intercept), float(slope), float(residual))
+
+
 def fit_law(p_dbm, amplitude, rise, p_min=-30.0, p_max=-10.0):
     p_dbm, amplitude, rise = (np.asarray(values, dtype=float)
                               for values in (p_dbm, amplitude, rise))

@@ -11,8 +11,10 @@ ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "model" / "scord.va"
 OSDI = ROOT / "build" / "model" / "scord.osdi"
 
-PARAMETERS = ("alpha2", "alpha4", "out_zero", "supply", "cc", "input_pole", "carrier_pole", "ro",
-              "co", "headroom")
+PARAMETERS = ("alpha2", "alpha4", "gain", "gain_slope", "out_zero", "supply", "cc", "input_pole",
+              "carrier_pole", "ro", "co", "co_slope", "headroom", "headroom_slope")
+GAIN_CODES = range(64)
+REFERENCE_CODE = 32
 MODEL_NAME = "scord_model"
 MODULE_NAME = "scord"
 REFERENCE_HZ = 1.9e9
@@ -54,6 +56,14 @@ def model_coefficients(detector_fit, gain):
         raise MeasurementError(f"OUT-referred alpha2 = {coefficients.alpha2:.4g} V/V^2, "
                                f"the output does not rise")
     return coefficients
+
+
+def gain_at(values, code):
+    return values["gain"] * (1 + values["gain_slope"] * code)
+
+
+def output_time_constant(values, code, load=LOAD_FARADS):
+    return values["ro"] * (max(values["co"] + values["co_slope"] * code, 0.0) + load)
 
 
 def settle_time(time_constant):
@@ -190,9 +200,11 @@ def read_parameters(path):
     return values
 
 
-def model_card(values):
+def model_card(values, gain_code=REFERENCE_CODE):
+    if gain_code not in GAIN_CODES:
+        raise MeasurementError(f"gain code {gain_code!r} is not an integer from 0 to 63")
     settings = " ".join(f"{name}={float(values[name]):.10g}" for name in PARAMETERS)
-    return f".model {MODEL_NAME} {MODULE_NAME} {settings}"
+    return f".model {MODEL_NAME} {MODULE_NAME} {settings} gain_code={gain_code}"
 
 
 def read_columns(path, columns):

@@ -506,14 +506,20 @@ def characteristics_table(group):
 
 
 MODEL = (
-    ("alpha2", "rise over A², V/V²"),
-    ("alpha4", "rise over A⁴, V/V⁴"),
+    ("alpha2", "fall of VS − VR over A², V/V²"),
+    ("alpha4", "fall of VS − VR over A⁴, V/V⁴"),
+    ("gain", "amplifier gain at gain code 0, V/V"),
+    ("gain_slope", "share of that gain added per code"),
     ("out_zero", "zero-input output, V"),
+    ("supply", "supply of the fit, V"),
+    ("cc", "coupler each side, F"),
     ("input_pole", "gate network roll-off, Hz"),
     ("carrier_pole", "detector node, Hz"),
     ("ro", "output resistance, Ω"),
-    ("co", "on-chip output capacitance, F"),
-    ("headroom", "top of the swing below VDD, V"),
+    ("co", "on-chip output capacitance at gain code 0, F"),
+    ("co_slope", "output capacitance added per code, F"),
+    ("headroom", "top of the swing below VDD at gain code 0, V"),
+    ("headroom_slope", "headroom added per code, V"),
 )
 
 

@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from scord.errors import MeasurementError, ScordError
-from scord.model import LOAD_FARADS, compiled_model, model_card, read_parameters, settle_time
+from scord.model import (LOAD_FARADS, REFERENCE_CODE, compiled_model, model_card,
+                         output_time_constant, read_parameters, settle_time)
 from scord.source import emf_half_volts
 from scord.spectrum import amplitudes
 from scord.spice import SINGULAR, TROUBLE, run_deck
@@ -30,7 +31,7 @@ SWEEP_HZ = np.unique(np.concatenate([np.arange(0.5e9, 12e9 + 1, 0.5e9), [CARRIER
 
 
 def settling(values):
-    pole_tau = values["ro"] * (values["co"] + LOAD_FARADS)
+    pole_tau = output_time_constant(values, REFERENCE_CODE)
     carrier_tau = 1 / (2 * math.pi * values["carrier_pole"])
     return settle_time(pole_tau + carrier_tau)
 
@@ -38,7 +39,7 @@ def settling(values):
 def deck(values, osdi, instances, stop, step, stem):
     lines = [
         f"scord model record {stem}",
-        model_card(values),
+        model_card(values, REFERENCE_CODE),
         ".option method=trap reltol=1e-6",
         f"vdd VDD 0 {values['supply']:.6g}",
     ]

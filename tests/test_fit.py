@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from scord.errors import MeasurementError
-from scord.fit import fit_law, tone_ratio, v1db
+from scord.fit import fit_law, fit_line, tone_ratio, v1db
 from scord.source import emf_half_volts
 
 P_DBM = np.arange(-40.0, 1.0, 2.0)
@@ -90,3 +90,18 @@ def test_tone_ratio_needs_whole_periods_and_a_rise():
         tone_ratio(time, rise, 250e-9, 750e-9, 1e6, 0.0447)
     with pytest.raises(MeasurementError, match="not a rise"):
         tone_ratio(time, -rise, 150e-9, 650e-9, 1e6, 0.0447)
+
+
+def test_line_through_three_codes():
+    line = fit_line([0, 32, 63], [5.03, 6.77, 8.44])
+    assert line.slope == pytest.approx((8.44 - 5.03) / 63, rel=0.01)
+    assert line.at(32) == pytest.approx(6.77, abs=line.residual + 1e-12)
+    assert fit_line([0, 32, 63], [1.0, 2.0, 3.0 - 1 / 32]).residual == pytest.approx(0, abs=1e-12)
+    assert fit_line([0, 32, 63], [5.0, 6.0, 8.0]).residual > 0.1
+
+
+def test_line_needs_two_abscissae():
+    with pytest.raises(MeasurementError):
+        fit_line([32, 32], [6.77, 6.78])
+    with pytest.raises(MeasurementError):
+        fit_line([0, 32], [5.03, math.nan])

@@ -8,7 +8,8 @@ from scord.errors import MeasurementError
 from scord.fit import fit_law
 from scord.model import (PARAMETERS, compiled_model, corner_frequency, coupler_capacitance,
                          coupler_loss, input_pole,
-                         instantaneous_law, mean_rise, model_card, model_coefficients,
+                         gain_at, instantaneous_law, mean_rise, model_card, model_coefficients,
+                         output_time_constant,
                          output_capacitance, read_parameters, response_error_db, settle_time,
                          write_parameters)
 from scord.source import emf_half_volts
@@ -16,8 +17,10 @@ from scord.source import emf_half_volts
 LEVELS_DBM = np.array([-30.0, -25.0, -20.0, -15.0, -10.0])
 
 VALUES = {
-    "alpha2": 11.4,
-    "alpha4": -2.56,
+    "alpha2": 1.68,
+    "alpha4": -0.377,
+    "gain": 5.03,
+    "gain_slope": 0.0107,
     "out_zero": 0.2405,
     "supply": 1.2,
     "cc": 1.38e-11,
@@ -25,7 +28,9 @@ VALUES = {
     "carrier_pole": 3.21e8,
     "ro": 2167.6,
     "co": 1.58e-12,
-    "headroom": 0.12,
+    "co_slope": 2.1e-14,
+    "headroom": 0.08,
+    "headroom_slope": 1.4e-3,
 }
 
 
@@ -47,6 +52,20 @@ def test_model_card_names_every_parameter():
     assert card.startswith(".model scord_model scord ")
     for name in PARAMETERS:
         assert f" {name}=" in card
+    assert card.endswith(" gain_code=32")
+    assert model_card(VALUES, 48).endswith(" gain_code=48")
+
+
+@pytest.mark.parametrize("code", [-1, 64, 32.5, "32"])
+def test_model_card_refuses_a_code_outside_the_range(code):
+    with pytest.raises(MeasurementError, match="gain code"):
+        model_card(VALUES, code)
+
+
+def test_gain_and_time_constant_follow_the_code():
+    assert gain_at(VALUES, 0) == pytest.approx(5.03)
+    assert gain_at(VALUES, 63) == pytest.approx(5.03 * (1 + 63 * 0.0107))
+    assert output_time_constant(VALUES, 48) == pytest.approx(2167.6 * (1.58e-12 + 48 * 2.1e-14 + 2e-12))
 
 
 def test_missing_file(tmp_path):

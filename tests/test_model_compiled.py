@@ -20,9 +20,16 @@ ALPHA2 = 10.0
 MEAN_AMPLITUDE = 0.1
 ALPHA4 = ALPHA2 / (9 * MEAN_AMPLITUDE ** 2)
 
+# the law above holds at OUT at GAIN_CODE, where the gain is 4 (1 + 0.0125 * 20) = 5
+GAIN_CODE = 20
+GAIN_RATIO = 1.25
+
 CARD = {
-    "alpha2": ALPHA2,
-    "alpha4": ALPHA4,
+    "alpha2": ALPHA2 / 5,
+    "alpha4": ALPHA4 / 5,
+    "gain": 4.0,
+    "gain_slope": 0.0125,
+    "gain_code": GAIN_CODE,
     "out_zero": 0.25,
     "supply": VDD,
     "zero_ratio": 0.2,
@@ -31,8 +38,10 @@ CARD = {
     "fref": CARRIER,
     "carrier_pole": 1e9,
     "ro": 1000.0,
-    "co": 3e-12,
-    "headroom": 0.05,
+    "co": 2e-12,
+    "co_slope": 0.05e-12,
+    "headroom": 0.03,
+    "headroom_slope": 0.001,
     "knee": 0.01,
 }
 
@@ -52,13 +61,13 @@ def zero(vdd):
     return CARD["out_zero"] + CARD["zero_ratio"] * (vdd - CARD["supply"])
 
 
-def source(index, positive, negative, supply):
+def source(index, positive, negative, supply, model="synthetic"):
     return [
         f"bp{index} sp{index} 0 v = {positive}",
         f"bn{index} sn{index} 0 v = {negative}",
         f"rp{index} sp{index} p{index} 50",
         f"rn{index} sn{index} n{index} 50",
-        f"n{index} p{index} n{index} out{index} {supply} 0 synthetic",
+        f"n{index} p{index} n{index} out{index} {supply} 0 {model}",
         f"cl{index} out{index} 0 {LOAD:g}",
     ]
 
@@ -70,6 +79,7 @@ def deck(osdi):
     lines = [
         "synthetic model checks",
         f".model synthetic scord {card}",
+        f".model synthetic0 scord {card.replace(f'gain_code={GAIN_CODE}', 'gain_code=0')}",
         ".option method=trap reltol=1e-6",
         f"vdd vdd 0 {VDD:g}",
         f"vddh vddh 0 {VDD_HIGH:g}",
@@ -77,21 +87,23 @@ def deck(osdi):
         *source(2, f"{CLIP_AMPLITUDE:g}*{tone}", f"-{CLIP_AMPLITUDE:g}*{tone}", "vdd"),
         *source(3, f"{step}*{tone}", f"-{step}*{tone}", "vdd"),
         *source(4, f"{DC_VOLTS:g}", f"-{DC_VOLTS:g}", "vddh"),
+        *source(5, f"{MEAN_AMPLITUDE:g}*{tone}", f"-{MEAN_AMPLITUDE:g}*{tone}", "vdd", "synthetic0"),
         ".control",
         f"pre_osdi {osdi}",
         "set num_threads=1",
-        "save v(out1) v(out2) v(out3) v(out4)",
+        "save v(out1) v(out2) v(out3) v(out4) v(out5)",
         f"tran {1 / (40 * CARRIER):.4g} {WINDOW[1]:.6g} 0 {1 / (40 * CARRIER):.4g}",
         f"meas tran mean_out avg v(out1) from={WINDOW[0]:.6g} to={WINDOW[1]:.6g}",
         f"meas tran clip_out avg v(out2) from={WINDOW[0]:.6g} to={WINDOW[1]:.6g}",
         f"meas tran blocked_out avg v(out4) from={WINDOW[0]:.6g} to={WINDOW[1]:.6g}",
+        f"meas tran code0_out avg v(out5) from={WINDOW[0]:.6g} to={WINDOW[1]:.6g}",
         f"meas tran step_zero avg v(out3) from={STEP_AT / 2:.6g} to={STEP_AT:.6g}",
         f"let half = step_zero + {0.5 * law(STEP_AMPLITUDE):.10g}",
         f"let most = step_zero + {0.8 * law(STEP_AMPLITUDE):.10g}",
         "meas tran step_half when v(out3)=half rise=1",
         "meas tran step_most when v(out3)=most rise=1",
         "set numdgt=10",
-        "print mean_out clip_out blocked_out step_zero step_half step_most",
+        "print mean_out clip_out blocked_out code0_out step_zero step_half step_most",
         ".endc",
         ".end",
     ]
@@ -100,7 +112,8 @@ def deck(osdi):
 
 def figures(log):
     values = {}
-    for name in ("mean_out", "clip_out", "blocked_out", "step_zero", "step_half", "step_most"):
+    for name in ("mean_out", "clip_out", "blocked_out", "code0_out", "step_zero", "step_half",
+                 "step_most"):
         found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", log, re.MULTILINE)
         assert len(found) >= 1, f"no {name} in the ngspice log:\n{log[-2000:]}"
         value = float(found[-1])
@@ -127,11 +140,16 @@ def check(values):
     # mean of the law at MEAN_AMPLITUDE, the a4 term a tenth of it
     assert values["mean_out"] - zero(VDD) == pytest.approx(law(MEAN_AMPLITUDE), rel=0.01)
 
-    # far past full scale the output sits at VDD less the headroom
-    assert values["clip_out"] == pytest.approx(VDD - CARD["headroom"], abs=2e-3)
+    # the gain law: code 0 gives the mean over GAIN_RATIO
+    assert values["code0_out"] - zero(VDD) == pytest.approx(law(MEAN_AMPLITUDE) / GAIN_RATIO,
+                                                            rel=0.01)
 
-    # one pole of ro (co + load): 50 % to 80 % of the step takes tau ln 2.5
-    tau = CARD["ro"] * (CARD["co"] + LOAD)
+    # far past full scale the output sits at VDD less the headroom at the code
+    headroom = CARD["headroom"] + CARD["headroom_slope"] * GAIN_CODE
+    assert values["clip_out"] == pytest.approx(VDD - headroom, abs=2e-3)
+
+    # one pole of ro (co + load) at the code: 50 % to 80 % of the step takes tau ln 2.5
+    tau = CARD["ro"] * (CARD["co"] + CARD["co_slope"] * GAIN_CODE + LOAD)
     assert values["step_zero"] == pytest.approx(zero(VDD), abs=1e-4)
     assert values["step_most"] - values["step_half"] == pytest.approx(tau * math.log(2.5),
                                                                       rel=0.03)
