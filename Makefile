@@ -6,7 +6,7 @@ SQLAW_RUN := build/signoff/scord.sim.sqlaw/spec/sqlaw/tt
 
 .SECONDARY:
 
-.PHONY: all model layout extracted layout-plots plots records sqlaw test unit signoff cputime crossings clean tables
+.PHONY: all model layout extracted layout-plots plots records sqlaw test unit signoff cputime crossings clean tables FORCE
 
 all: model sqlaw
 
@@ -74,19 +74,24 @@ plots:
 	@test -f build/signoff/scord/report.json || { echo "no run of signoff/scord.toml in build/signoff/scord" >&2; exit 1; }
 	$(PYTHON) -m scord.plots datasheet $(SCORD_RUN) doc/img
 
-# long records with the model, fitted by the model bench at each corner
+# long records with the model, fitted by the model bench at each corner; each
+# corner is a target of its own, so make -j2 runs two corners at once
 CORNERS := tt ss_cold ff_hot
-records: model extracted
-	@mkdir -p build/records
+records: $(CORNERS:%=build/records/%.txt)
 	@echo "$$(git rev-parse --short=7 HEAD)$$(git diff --quiet HEAD || echo -dirty)" > build/records/commit.txt
-	@for corner in $(CORNERS); do \
-	  $(SIGNOFF) sim signoff/scord.toml model --corner $$corner --out build/records/bench_$$corner \
-	    > build/records/bench_$$corner.txt 2>&1 || { cat build/records/bench_$$corner.txt; exit 1; }; \
-	  $(PYTHON) -m scord.records build/records/bench_$$corner/spec/model/$$corner/model_params.txt \
-	    build/records/$$corner > build/records/$$corner.txt || exit 1; \
-	  sed "s/^/$$corner /" build/records/$$corner.txt; \
-	done | tee build/records/summary.txt
+	@for corner in $(CORNERS); do sed "s/^/$$corner /" build/records/$$corner.txt; done \
+	  | tee build/records/summary.txt
 	$(PYTHON) -m scord.plots records build/records doc/img
+
+build/records/%.txt: FORCE | model extracted
+	@mkdir -p build/records
+	@$(SIGNOFF) sim signoff/scord.toml model --corner $* --out build/records/bench_$* \
+	  > build/records/bench_$*.txt 2>&1 || { cat build/records/bench_$*.txt; exit 1; }
+	$(PYTHON) -m scord.records build/records/bench_$*/spec/model/$*/model_params.txt \
+	  build/records/$* > $@.part
+	@mv $@.part $@
+
+FORCE:
 
 # ngspice analysis time and time points of each RF bench at tt, from its log
 RF_BENCHES := sqlaw envelope twotone

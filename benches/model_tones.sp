@@ -32,12 +32,13 @@ xdac VDD 0 T0 T1 T2 T3 T4 T5 vbn vbnc vs vr scord_dac
 * vs and vr load into the virtual ground through r1 as in the circuit: the
 * amplifier's own resistors around an ideal amplifier in place of the ota
 xamp VDD 0 vs vr inp inn otaout out G0 G1 G2 G3 G4 G5 scord_amp
-* The amplifier gets one pole at 1 MHz (100 GHz of gain-bandwidth), because
-* without a pole it forms a loop with the gain shunt's node capacitance that
-* held the transient at sub-picosecond steps.
-eota oraw 0 inp inn 1e5
+* The amplifier gets a pole at 100 kHz (1 GHz of gain-bandwidth). Without one
+* it forms a loop with the gain shunt's node capacitance that held the 770 ns
+* transient for over ten minutes, and at 100 GHz the run still took 3.4 times
+* as long. The rise moves by under 0.1 uV of 350 uV at -30 dBm.
+eota oraw 0 inp inn 1e4
 rpole oraw opole 1
-cpole opole 0 0.159u
+cpole opole 0 1.59u
 ebuf otaout 0 opole 0 1
 
 * a start near the working point, since gmin stepping from zero met a singular
