@@ -48,10 +48,14 @@ eota oraw 0 inp inn 1e4
 rpole oraw opole 1
 cpole opole 0 1.59u
 ebuf otaout 0 opole 0 1
+* 1 Gohm from each input to ground, since the operating point after a reset met
+* a singular matrix at inp
+rleakp inp 0 1g
+rleakn inn 0 1g
 
 * a start near the working point, since gmin stepping from zero met a singular
 * matrix in the output resistor, which the model bench refuses
-.nodeset v(otaout)={0.2*vdd} v(out)={0.2*vdd}
+.nodeset v(oraw)={0.2*vdd} v(opole)={0.2*vdd} v(otaout)={0.2*vdd} v(out)={0.2*vdd}
 
 * current probes for the detector node's impedance and the coupler
 iprobe 0 vs dc 0 ac 0
