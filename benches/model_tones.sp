@@ -1,6 +1,6 @@
 .func half_emf(p) = {sqrt(0.8*pow(10, p/10))/2}
 
-* supply, reference, trim code 32
+* supply, reference, trim and gain codes 32
 vdd VDD 0 {vdd}
 * the mcu's reference, a cascoded pmos mirror: 10 Mohm of output impedance,
 * 10 uA into the pin at its level of 0.745 V at tt
@@ -13,6 +13,12 @@ rt2 0 T2 1k
 rt3 0 T3 1k
 rt4 0 T4 1k
 rt5 hi T5 1k
+rg0 0 G0 1k
+rg1 0 G1 1k
+rg2 0 G2 1k
+rg3 0 G3 1k
+rg4 0 G4 1k
+rg5 hi G5 1k
 
 * two tones of -20 dBm at 1.9 GHz -+ 1 MHz from 10 ns, 1 ns edge, so the
 * envelope peaks at every multiple of 500 ns
