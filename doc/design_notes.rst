@@ -975,6 +975,145 @@ Note that the node's two-tone ratio is about three times what the whole
 circuit's 4fm line implies. The twotone bench reads OUT, after the amplifier,
 and the two were not compared further.
 
+Gain code in the model
+----------------------
+
+The model takes the responsivity trim's gain code as its parameter
+``gain_code`` (0 to 63, 32 by default). α2 and α4 are now the law of the
+detector node, the fall of VS − VR against EMF/2, and the model scales it by
+gain·(1 + gain_slope·code). The amplifier deck runs at codes 0, 32 and 63,
+and the bench fits the gain law to the three gains by least squares and
+prints its largest residual. Ro moves by about 1 % over the codes and is taken
+as their mean. The output time constant and the headroom follow the code and
+are fitted as lines, so Co and the headroom each have a value at code 0 and a
+slope. The rows model_agreement, model_rise_m10 and model_envelope run the
+transistors and the model at gain code 48, which none of the fitted runs
+uses, and the bench prints that code as ``compare_gain_code``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - gain at code 0 (V/V)
+     - 5.033
+     - 5.055
+     - 5.009
+   * - gain_slope (per code)
+     - 0.01073
+     - 0.01077
+     - 0.01066
+   * - largest residual of the gain law (%)
+     - 0.050
+     - 0.023
+     - 0.078
+   * - Ro (Ω), spread over the codes (%)
+     - 2173, 1.2
+     - 2349, 0.9
+     - 1995, 1.6
+   * - Co at code 0 (pF), slope (fF a code)
+     - 1.153, 22.5
+     - 1.227, 18.3
+     - 1.293, 30.4
+   * - largest residual of the time constant (%)
+     - 1.78
+     - 1.79
+     - 1.77
+   * - headroom at code 0 (mV), slope (mV a code), residual (mV)
+     - 85.1, 1.46, 5.3
+     - 52.5, 0.80, 0.5
+     - 144.2, 1.89, 11.5
+   * - output pole behind the detector at codes 0, 32, 63 (MHz)
+     - 23.03, 19.19, 15.93
+     - 20.81, 18.04, 15.36
+     - 24.02, 18.96, 15.23
+   * - output pole from an ideal source at code 32 (MHz)
+     - 14.33
+     - 13.92
+     - 15.05
+   * - model_agreement at code 48 (dB)
+     - 0.056
+     - 0.025
+     - 0.075
+   * - model_rise_m10 at code 48 (dB)
+     - 0.062
+     - 0.037
+     - 0.078
+   * - model_envelope at code 48 (dB)
+     - 0.676 (2.44 against 1.76)
+     - 0.540 (2.62 against 2.08)
+     - 1.118 (2.55 against 1.43)
+   * - model_v1db (dB)
+     - 0.22
+     - 12.72
+     - 9.17
+
+The figures are from ``make -j2 records`` on commit 7e0407d, which runs the
+model bench at each corner. Each amplifier run takes 5 to 7 s at tt, so the
+three add about 20 s a corner, and the detector deck about 10 s more than
+before the trim circuit.
+
+The output pole read from an ideal source at VS at code 32 is the figure of
+the row output_pole (at least 15 MHz). It is 14.33, 13.92 and 15.05 MHz at
+tt, ss_cold and ff_hot after the trim circuit, against 17.8 MHz at tt before
+it, so that row misses at tt and ss_cold. The bench's reading of it has not changed.
+
+Top of the swing
+~~~~~~~~~~~~~~~~
+
+The amplifier deck read the top of the swing at one point, with VS held
+0.3 V below its zero. With the gain shunt that point lies past a fold-back:
+at tt and code 32, OUT read 0.915, 1.030 and 0.966 V with VS 0.1, 0.2 and
+0.3 V below its zero (scratch runs of the deck). The deck now takes the
+highest OUT over VS stepped down by 20 mV to 0.3 V and then by 2 mV around
+the best point.
+
+Output pole behind the detector node
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+model_envelope (within 0.5 dB) missed when the model's output pole was read
+from the amplifier driven at VS by an ideal source. The attempts are
+recorded here.
+
+1. Ideal source at VS, gain code 32, before the trim circuit: 0.68, 0.58 and
+   0.76 dB at tt, ss_cold and ff_hot (design review, "Review of the model",
+   D9).
+2. The amplifier deck also holds the termination, routes, detector and DAC
+   ahead of a second copy of the amplifier and OTA, and drives an AC current
+   into the detector node, so the node's own impedance (about 500 Ω) and the
+   amplifier's input act as in the circuit. The model's carrier pole is
+   divided out of that response, and the output pole is its −3 dB point. At
+   code 48 the row reads 0.68, 0.54 and 1.12 dB at tt, ss_cold and ff_hot
+   (drop at 15 MHz in the table). The pole behind the detector node is 4 to
+   5 MHz above the one from an ideal source, yet the model's drop stays 0.5
+   to 1.1 dB over the transistors'. The small-signal response from the node to
+   OUT therefore does not account for the whole circuit's two-tone
+   response. Where the rest arises was not traced.
+
+Ideal amplifier with the gain shunt
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The detector decks of the model bench load VS and VR through the amplifier's
+own resistors into an ideal amplifier. After the trim circuit landed, the
+770 ns detector transient did not finish in ten minutes, because the ideal
+amplifier, with no pole, closes a loop with the gain shunt's node
+capacitance. One pole at 1 MHz (100 GHz of gain-bandwidth) ran it in 235 s
+against 69 s before, and a gain of 10⁴ with a pole at 100 kHz (1 GHz) in
+80 s, with the rise at −30 dBm within 0.1 uV of 350 uV. The finite
+gain-bandwidth raises the carrier pole read from the node's impedance from
+290 to 436 MHz at tt, which moves the model's drop at 15 MHz by under
+0.01 dB. The operating point after the 10.5 GHz deck's ``reset`` then met a
+singular matrix at inp, which 1 GΩ from each input to ground removes without
+moving the rise (3.4814 against 3.4813 mV). The two-tone deck had left the G
+pins open since the trim circuit was merged and now ties them to code 32.
+
+With the gain shunt, VR no longer stays put under RF: in a scratch run of the
+detector deck at tt it rose by 3.7 mV at −10 dBm while VS fell by 31 mV,
+since the shunt moves the amplifier's inputs with the signal. The fit takes
+VS − VR, as before, and the amplifier's gain is read from VS alone.
+
 Responsivity trim
 -----------------
 

@@ -674,7 +674,11 @@ stated.
        gives 1.86 dB, so the pole must be read with the detector's own source
        impedance. The rows run at gain code 32, because the trim circuit had
        not landed on this branch, and must move to another code with it.
-       Open.
+       After the trim circuit, with both circuits at gain code 48 and the
+       pole read behind the detector node (design notes, "Gain code in the
+       model", ``make -j2 records`` on commit 7e0407d): model_rise_m10
+       0.062, 0.037 and 0.078 dB, met. model_envelope 0.68, 0.54 and
+       1.12 dB, not met. Open after two recorded attempts.
    * - D10
      - α4 was not resolved and the two-tone test did not confirm V1dB.
        Dropping one level of the fit moved α4/α2 from −0.10 to −0.92 V⁻², and
@@ -693,7 +697,9 @@ stated.
        −0.089 V⁻²), not met, because the two-term law ends below −10 dBm
        there. 9.08 dB at ff_hot, not met: the fit's α4 is not resolved there
        (standard error 364 %, and of the other sign from the tones'
-       −0.035 V⁻²). Open after three recorded attempts.
+       −0.035 V⁻²). Open after three recorded attempts. After the trim
+       circuit (``make -j2 records`` on commit 7e0407d): 0.22 dB at tt, met,
+       12.72 dB at ss_cold and 9.17 dB at ff_hot, not met.
    * - D11
      - The model records ran every corner at 1.2 V while the model's swing
        limit follows VDD, so the top of the law at ss_cold was published from
@@ -701,7 +707,8 @@ stated.
      - moderate
      - The model bench writes the corner's supply into the model's parameters,
        and the records run the model from it.
-     - ``make records``, not yet rerun on this branch. Open.
+     - ``make -j2 records`` on commit 7e0407d, at each corner's supply from
+       the model bench. Fixed.
    * - D14
      - The model had a 50 Ω DC path from each RF pin and squared any DC on
        them, and its zero was a fixed voltage, not 0.2·V(VDD).
