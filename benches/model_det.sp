@@ -20,11 +20,11 @@ rg3 0 G3 1k
 rg4 0 G4 1k
 rg5 hi G5 1k
 
-* 100 ohm differential source, zero then five levels of 110 ns
+* 100 ohm differential source, zero then six levels of 110 ns
 vamp amp 0 pwl(0 0 110n 0
 + 111n {half_emf(-30)} 220n {half_emf(-30)} 221n {half_emf(-25)} 330n {half_emf(-25)}
 + 331n {half_emf(-20)} 440n {half_emf(-20)} 441n {half_emf(-15)} 550n {half_emf(-15)}
-+ 551n {half_emf(-10)} 660n {half_emf(-10)})
++ 551n {half_emf(-12)} 660n {half_emf(-12)} 661n {half_emf(-10)} 770n {half_emf(-10)})
 bsp spx 0 v = v(amp)*sin(2*pi*1.9e9*time)
 bsn snx 0 v = -v(amp)*sin(2*pi*1.9e9*time)
 rsp spx RFP 50
@@ -40,19 +40,31 @@ xdac VDD 0 T0 T1 T2 T3 T4 T5 vbn vbnc vs vr scord_dac
 * vs and vr load into the virtual ground through r1 as in the circuit: the
 * amplifier's own resistors around an ideal amplifier in place of the ota
 xamp VDD 0 vs vr inp inn otaout out G0 G1 G2 G3 G4 G5 scord_amp
-eota otaout 0 inp inn 1e5
+* The amplifier gets a pole at 100 kHz (1 GHz of gain-bandwidth). Without one
+* it forms a loop with the gain shunt's node capacitance that held the 770 ns
+* transient for over ten minutes, and at 100 GHz the run still took 3.4 times
+* as long. The rise moves by under 0.1 uV of 350 uV at -30 dBm.
+eota oraw 0 inp inn 1e4
+rpole oraw opole 1
+cpole opole 0 1.59u
+ebuf otaout 0 opole 0 1
+* 1 Gohm from each input to ground, since the operating point after a reset met
+* a singular matrix at inp
+rleakp inp 0 1g
+rleakn inn 0 1g
 
 * a start near the working point, since gmin stepping from zero met a singular
 * matrix in the output resistor, which the model bench refuses
-.nodeset v(otaout)={0.2*vdd} v(out)={0.2*vdd}
+.nodeset v(oraw)={0.2*vdd} v(opole)={0.2*vdd} v(otaout)={0.2*vdd} v(out)={0.2*vdd}
 
-* current probe for the detector node's impedance
+* current probes for the detector node's impedance and the coupler
 iprobe 0 vs dc 0 ac 0
+iprf 0 RFP dc 0 ac 0
 
 .control
 * no transient fallback, so a failed operating point stops the run
 optran 0 1 1 0 10u 0
-save v(vs) v(vr) v(gp) v(gn) v(grp) v(grn) v(inn) v(inp) v(vp) v(vbn) v(vbnc) v(vdd)
+save v(vs) v(vr) v(gp) v(gn) v(grp) v(grn) v(inn) v(inp) v(vp) v(vbn) v(vbnc) v(vdd) v(rfp)
 op
 let outside = 0
 foreach node vs vr gp gn grp grn inn inp vp vbn vbnc
@@ -69,12 +81,20 @@ ac dec 20 1meg 20g
 let node_ohm = mag(v(vs))
 wrdata model_det_node.txt node_ohm
 
+* coupler, from the pin's impedance at 100 MHz
+alter @iprobe[acmag] = 0
+alter @iprf[acmag] = 1
+ac lin 1 100meg 100meg
+let pin_re = real(v(rfp))
+let pin_im = imag(v(rfp))
+wrdata model_det_pin.txt pin_re pin_im
+
 * each level settles 60 ns, then averages 95 carrier periods
-tran 25p 660n 0 25p
+tran 25p 770n 0 25p
 set sweep = $curplot
-let levels = 6
-let vs_v = vector(6)
-let vr_v = vector(6)
+let levels = 7
+let vs_v = vector(7)
+let vr_v = vector(7)
 let k = 0
 while k < levels
   let t1 = k*110n + 60n
@@ -87,9 +107,11 @@ while k < levels
   let k = k + 1
 end
 setplot new
-let level = vector(6)
+let level = vector(7)
 let vs_v = {$sweep}.vs_v
 let vr_v = {$sweep}.vr_v
 wrdata model_det_levels.txt vs_v vr_v
+setplot {$sweep}
+rusage trantime tranpoints
 .endc
 .end

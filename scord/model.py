@@ -11,12 +11,16 @@ ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "model" / "scord.va"
 OSDI = ROOT / "build" / "model" / "scord.osdi"
 
-PARAMETERS = ("alpha2", "alpha4", "out_zero", "input_pole", "carrier_pole", "ro", "co", "headroom")
+PARAMETERS = ("alpha2", "alpha4", "gain", "gain_slope", "out_zero", "supply", "cc", "input_pole",
+              "carrier_pole", "ro", "co", "co_slope", "headroom", "headroom_slope")
+GAIN_CODES = range(64)
+REFERENCE_CODE = 32
 MODEL_NAME = "scord_model"
 MODULE_NAME = "scord"
 REFERENCE_HZ = 1.9e9
 HIGH_HZ = 10.5e9
 LOAD_FARADS = 2e-12
+SOURCE_OHMS = 50.0
 
 LINE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*(\S+)$")
 
@@ -54,6 +58,14 @@ def model_coefficients(detector_fit, gain):
     return coefficients
 
 
+def gain_at(values, code):
+    return values["gain"] * (1 + values["gain_slope"] * code)
+
+
+def output_time_constant(values, code, load=LOAD_FARADS):
+    return values["ro"] * (max(values["co"] + values["co_slope"] * code, 0.0) + load)
+
+
 def settle_time(time_constant):
     time = max(SETTLE_MIN, SETTLE_TIME_CONSTANTS * time_constant)
     return math.ceil(time * 1e9 - 1e-6) * 1e-9
@@ -89,6 +101,26 @@ def corner_frequency(frequency, magnitude):
     x0, x1 = math.log(frequency[low]), math.log(frequency[high])
     y0, y1 = math.log(magnitude[low]), math.log(magnitude[high])
     return math.exp(x0 + (math.log(level) - y0) * (x1 - x0) / (y1 - y0))
+
+
+def coupler_capacitance(impedance, frequency, source=SOURCE_OHMS):
+    """The coupler from a pin's impedance with the source's half (source) in parallel."""
+    if impedance == 0 or not math.isfinite(abs(impedance)):
+        raise MeasurementError(f"pin impedance {impedance:.4g} ohm is not usable")
+    admittance = 1 / impedance - 1 / source
+    if admittance == 0:
+        raise MeasurementError("the pin draws nothing beside the source resistor")
+    reactance = (1 / admittance).imag
+    if not reactance < 0:
+        raise MeasurementError(f"the pin's reactance at {frequency:.4g} Hz is {reactance:.4g} ohm, "
+                               f"not a coupler")
+    return -1 / (2 * math.pi * frequency * reactance)
+
+
+def coupler_loss(frequency, cc, rterm=SOURCE_OHMS):
+    """Power ratio through a coupler with a matched source and the termination behind it."""
+    x = 1 / (2 * math.pi * frequency * cc * 2 * rterm)
+    return 1 / (1 + x * x)
 
 
 def input_pole(ratio, high=HIGH_HZ, reference=REFERENCE_HZ):
@@ -168,9 +200,11 @@ def read_parameters(path):
     return values
 
 
-def model_card(values):
+def model_card(values, gain_code=REFERENCE_CODE):
+    if gain_code not in GAIN_CODES:
+        raise MeasurementError(f"gain code {gain_code!r} is not an integer from 0 to 63")
     settings = " ".join(f"{name}={float(values[name]):.10g}" for name in PARAMETERS)
-    return f".model {MODEL_NAME} {MODULE_NAME} {settings}"
+    return f".model {MODEL_NAME} {MODULE_NAME} {settings} gain_code={gain_code}"
 
 
 def read_columns(path, columns):
