@@ -631,11 +631,12 @@ the changed tree with the extracted core.
      - The rows named. Not checked by the review: sqlaw, twotone, the model,
        the trim over 20 samples and the OTA after drawing.
 
-Review of the model
--------------------
+Review of the model and the register bench
+------------------------------------------
 
-The Verilog-A model, its fit and its records were read again against the
-transistors when the responsivity trim was planned. Runs are ``signoff sim
+The Verilog-A model, its fit and its records, the register's mixed-signal
+bench and the application information were read again when the responsivity
+trim was planned. Findings D9 to D14 follow; D12 and D13 name their own runs. Runs are ``signoff sim
 signoff/scord.toml model`` at the corner named, on the extracted core, unless
 stated.
 
@@ -718,6 +719,46 @@ stated.
        the zero taken as out_zero + 0.2·(V(VDD) − supply).
      - ``tests/test_model_compiled.py``: ±0.1 V of DC across the pins leaves
        the output at its zero, and the zero follows a 1.32 V supply. Fixed.
+   * - D13
+     - In the ``d_cosim`` bench the load pulse rose at 2.51 µs and fell at
+       2.53 µs, each on a rising edge of the 20 ns clock (rising at
+       10 ns + k·20 ns). Load and clock went through the same bridge with
+       the same 1 ns ramps, so the edge at which the register took the code
+       was set by the order of simultaneous events in the simulator and not
+       by the bus timing. The rows register_load_code and register_trim_step
+       rested on that race.
+     - moderate
+     - Load, sel and code change 5 ns after a rising edge (loads at 2.515,
+       3.515 and 4.515 µs), so each 20 ns load pulse spans exactly one
+       rising edge. The bench now drives G0 to G5 from the register as well,
+       loads 31 and then 40 into ``trim`` and 33 into ``gain``, and prints the
+       gain step as 10·log10 of the ratio of the output's offsets from trim
+       code 32 at gain codes 33 and 32, with the trim code at 40.
+     - ``signoff sim signoff/scord.toml cosim`` at tt, ss_cold and ff_hot on
+       commit ded3646 (extracted core, bias, OTA and amplifier from their
+       schematics): ``trim`` 32 after reset and 31 after its load, ``gain``
+       32 after reset and 33 after its load, at every corner. Trim step 1.98,
+       1.81 and 2.04 mV, gain step 0.0347, 0.0345 and 0.0354 dB. Rows
+       register_reset_code, register_load_code, register_trim_step,
+       register_gain_reset_code, register_gain_load_code and
+       register_gain_step. Fixed.
+   * - D12
+     - The application information told firmware to read OUT
+       ratiometrically, but only the zero follows the supply: the rise is
+       in volts (+1.5 % from 1.2 to 1.32 V at tt in the review's reading),
+       so an ADC referred to VDD reads the rise 7.7 % low at 1.32 V. The
+       datasheet gave no coupling for a transmitter tap and no absolute
+       maximum ratings.
+     - moderate
+     - The application information says what follows the supply and what
+       does not, points firmware to the responsivity table of the trimmed
+       parts at 1.08 and 1.32 V, gives the tap's coupling as the
+       transmitter's highest level plus 10 dB, and gives the supply
+       (1.32 V) and input (0 dBm) limits from the highest levels that the
+       benches run, saying that no higher rating was taken from the kit's
+       documents.
+     - Datasheet, "Application information"; the responsivity at the supply
+       ends is the row responsivity_trimmed_supply in the whole run. Fixed.
 
 Review of the responsivity trim
 -------------------------------
@@ -919,59 +960,3 @@ finding after the change is given at the end of its last column.
      - none
      - none
      - The rows named above.
-
-Review of the model and the register bench
-------------------------------------------
-
-Findings D9 to D14 concern the Verilog-A model, the register's mixed-signal
-bench and the application information. Each entry names its own runs.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 5 30 8 25 32
-
-   * - ID
-     - Failing case
-     - Severity
-     - Fix
-     - Covered by, status
-   * - D13
-     - In the ``d_cosim`` bench the load pulse rose at 2.51 µs and fell at
-       2.53 µs, each on a rising edge of the 20 ns clock (rising at
-       10 ns + k·20 ns). Load and clock went through the same bridge with
-       the same 1 ns ramps, so the edge at which the register took the code
-       was set by the order of simultaneous events in the simulator and not
-       by the bus timing. The rows register_load_code and register_trim_step
-       rested on that race.
-     - moderate
-     - Load, sel and code change 5 ns after a rising edge (loads at 2.515,
-       3.515 and 4.515 µs), so each 20 ns load pulse spans exactly one
-       rising edge. The bench now drives G0 to G5 from the register as well,
-       loads 31 and then 40 into ``trim`` and 33 into ``gain``, and prints the
-       gain step as 10·log10 of the ratio of the output's offsets from trim
-       code 32 at gain codes 33 and 32, with the trim code at 40.
-     - ``signoff sim signoff/scord.toml cosim`` at tt, ss_cold and ff_hot on
-       commit ded3646 (extracted core, bias, OTA and amplifier from their
-       schematics): ``trim`` 32 after reset and 31 after its load, ``gain``
-       32 after reset and 33 after its load, at every corner. Trim step 1.98,
-       1.81 and 2.04 mV, gain step 0.0347, 0.0345 and 0.0354 dB. Rows
-       register_reset_code, register_load_code, register_trim_step,
-       register_gain_reset_code, register_gain_load_code and
-       register_gain_step. Fixed.
-   * - D12
-     - The application information told firmware to read OUT
-       ratiometrically, but only the zero follows the supply: the rise is
-       in volts (+1.5 % from 1.2 to 1.32 V at tt in the review's reading),
-       so an ADC referred to VDD reads the rise 7.7 % low at 1.32 V. The
-       datasheet gave no coupling for a transmitter tap and no absolute
-       maximum ratings.
-     - moderate
-     - The application information says what follows the supply and what
-       does not, points firmware to the responsivity table of the trimmed
-       parts at 1.08 and 1.32 V, gives the tap's coupling as the
-       transmitter's highest level plus 10 dB, and gives the supply
-       (1.32 V) and input (0 dBm) limits from the highest levels that the
-       benches run, saying that no higher rating was taken from the kit's
-       documents.
-     - Datasheet, "Application information"; the responsivity at the supply
-       ends is the row responsivity_trimmed_supply in the whole run. Fixed.
