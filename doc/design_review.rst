@@ -636,9 +636,9 @@ Review of the model and the register bench
 
 The Verilog-A model, its fit and its records, the register's mixed-signal
 bench and the application information were read again when the responsivity
-trim was planned. Findings D9 to D14 follow; D12 and D13 name their own runs. Runs are ``signoff sim
+trim was planned. Runs of D9 to D11 and D14 are ``signoff sim
 signoff/scord.toml model`` at the corner named, on the extracted core, unless
-stated.
+stated. D12 and D13 name their own runs.
 
 .. list-table::
    :header-rows: 1
