@@ -684,25 +684,32 @@ Verilog-A model
 ---------------
 
 ``model/scord.va`` is compiled by OpenVAF (``make model``) and loads into
-ngspice through ``pre_osdi``. It has the pins RFP, RFN, OUT, VDD and VSS and a
-50 Ω resistor from each RF pin to VSS. A sine of amplitude A at a matched
-source, which is A on V(RFP, RFN), raises OUT by α2·A² + α4·A⁴ in the mean, so
-the instantaneous law is 2·α2·v² + (8/3)·α4·v⁴. The input's roll-off is
-a first-order pole with unit gain at 1.9 GHz, the detector node is a
-first-order carrier filter, and OUT is driven through Ro with Co at the pin,
-so the 2 pF load sets the output pole as in the circuit. The output saturates
-smoothly at VDD less the headroom.
+ngspice through ``pre_osdi``. It has the pins RFP, RFN, OUT, VDD and VSS. Each
+RF pin reaches a 50 Ω resistor through a coupler of capacitance cc, so DC on
+the pins is blocked as in the circuit. A sine of amplitude A at a matched
+source, which is A on V(RFP, RFN), lowers the detector node by α2·A² + α4·A⁴
+in the mean, so the instantaneous law is 2·α2·v² + (8/3)·α4·v⁴. The input's
+roll-off is a first-order pole with unit gain at 1.9 GHz, and the detector
+node is a first-order carrier filter. The amplifier multiplies that fall by
+gain·(1 + gain_slope·gain_code), where gain_code is the responsivity trim's
+code, and adds it to a zero of out_zero + 0.2·(V(VDD) − supply), so the zero
+follows the supply as in the circuit. OUT is driven through Ro with Co (a
+value at code 0 plus a slope per code) at the pin, so the 2 pF load sets the
+output pole, and the output saturates smoothly at VDD less the headroom.
 
 The model bench (``benches/model.py``) fits the parameters from block runs at
 each corner. The termination and detector run with the real source, the bias
 and the DAC at code 32, and with VS and VR loaded by the amplifier's resistors
-into a virtual ground. Five levels from −30 to −10 dBm give α2 and α4 of VS
-against EMF/2. The detector block's rise at −20 dBm at 10.5 GHz against
-1.9 GHz gives the input pole, and an AC run the carrier pole. The
-difference amplifier runs with VS and VR at their zero-input levels and gives
-its gain, zero-input output, output resistance, output pole and top of swing.
-The bench then runs the model and the whole transistor circuit at −20 dBm and
-prints the difference of their rises.
+into a virtual ground; their levels give α2 and α4 of VS − VR against EMF/2,
+and a two-tone run at the detector node gives α4/α2 from the 2fm and 4fm
+products. The detector block's rise at −20 dBm at 10.5 GHz against 1.9 GHz
+gives the input pole, and an AC run the carrier pole. The difference amplifier
+runs with VS and VR at their zero-input levels at gain codes 0, 32 and 63,
+which give the gain law, the zero-input output, the output resistance, the top
+of the swing and the output capacitance, the last read behind the detector
+node's own impedance. The bench then runs the model and the whole transistor
+circuit at gain code 48 and prints the difference of their rises at −20 and
+−10 dBm and of their envelope responses at 15 MHz.
 
 Model parameters from the model bench in the whole run of the tables above
 (input_pole and carrier_pole in Hz, co in F, headroom in V):
