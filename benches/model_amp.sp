@@ -39,7 +39,10 @@ iprobe 0 OUT dc 0 ac 0
 * output pole by several MHz against an ideal source.
 rsp RFP 0 50
 rsn RFN 0 50
-xdbias VDD 0 IREF dvp dvbn dvbnc scord_bias
+* its own reference, since two bias blocks on one pin would each take half
+iiref2 0 IREF2 {iref - 45.5n}
+rref2 VDD IREF2 10meg
+xdbias VDD 0 IREF2 dvp dvbn dvbnc scord_bias
 xterm 0 RFP RFN dvp tgp tgn tgrp tgrn scord_term
 xroute tgp tgn tgrp tgrn gp gn grp grn 0 scord_route
 xdet VDD 0 gp gn grp grn dvs dvr scord_det
