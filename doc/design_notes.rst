@@ -1091,6 +1091,12 @@ recorded here.
    to 1.1 dB over the transistors'. The small-signal response from the node to
    OUT therefore does not account for the whole circuit's two-tone
    response. Where the rest arises was not traced.
+3. The cause was the bench. The second copy's bias block shared IREF with
+   the first, so each took half the reference and both OTAs ran at about
+   half their current, with the loop's bandwidth to match. With a reference
+   of its own the row reads 0.196 dB at tt at code 48, and output_pole
+   (read from the ideal source at code 32) 17.83 MHz against 14.28 MHz
+   before (``signoff sim signoff/scord.toml model --corner tt``).
 
 Ideal amplifier with the gain shunt
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
