@@ -743,10 +743,10 @@ detector's pins. The RF device's gate resistance and non-quasi-static charge
 lie inside the device, so the model's 10.5 GHz drop was 1.69 dB against
 2.51 dB on the transistors at tt. The bench now runs the detector block at
 −20 dBm at 1.9 and at 10.5 GHz (``benches/model_high.sp``) and solves the one
-pole that gives the ratio of the two rectified rises. In the .ci/run on commit
-dfa0445 the block's drop reads 2.48, 2.54 and 2.47 dB at tt, ss_cold and
-ff_hot, and the pole 11.6, 11.4 and 11.6 GHz (14.9 GHz at tt from the gate
-pins before).
+pole that gives the ratio of the two rectified rises. In the model bench runs
+of ``make records`` on commit aef629c the block's drop reads 2.48, 2.54 and
+2.47 dB at tt, ss_cold and ff_hot, and the pole 11.5, 11.4 and 11.5 GHz
+(14.9 GHz at tt from the gate pins before).
 
 DC decks and false solutions
 ----------------------------
