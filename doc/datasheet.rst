@@ -180,7 +180,7 @@ or the span of the samples for a row with limits on both sides.
 
 .. table characteristics_detector
 
-Written by make tables (scord/publish.py) from the whole run on commit dfa0445.
+Written by make tables (scord/publish.py) from the whole run on commit 7ae1903.
 
 .. list-table:: Detector
    :header-rows: 1
@@ -193,65 +193,65 @@ Written by make tables (scord/publish.py) from the whole run on commit dfa0445.
      - Limit
      - Source
    * - Square-law input range
-     - 29.56
-     - 29.69
-     - 29.77
+     - 29.35
+     - 29.46
+     - 29.47
      - dB
      - ≥ 20
      - schematic
    * - Bottom of the range, rise 10 dB over the output noise
-     - −35.12
-     - −32.86
-     - −30.74
+     - −34.95
+     - −32.65
+     - −30.51
      - dBm
      - ≤ −30
      - schematic
    * - Top of the range, law error passes 1 dB
-     - −5.56
-     - −3.16
-     - −0.973
+     - −5.60
+     - −3.19
+     - −1.04
      - dBm
      -
      - configured, schematic
    * - Law error, −30 to −10 dBm
-     - 0.027
-     - 0.027
+     - 0.026
+     - 0.026
      - 0.045
      - dB
      - ≤ 1
      - schematic
    * - Output rise at −20 dBm
-     - 15.27
-     - 23.89
-     - 38.28
+     - 15.19
+     - 23.75
+     - 38.04
      - mV
      -
      - configured, schematic
    * - Output rise at −10 dBm
-     - 152.9
-     - 238.7
-     - 379.6
+     - 152.1
+     - 237.4
+     - 377.3
      - mV
      -
      - configured, schematic
    * - Output noise, zero input, 1 kHz to 1 GHz
-     - 374.8
-     - 394.1
-     - 409.8
+     - 387.9
+     - 410.8
+     - 430.0
      - µV rms
      -
      - configured, schematic
    * - Envelope response at 15 MHz, −20 dBm
-     - −2.01
-     - −1.67
-     - −1.35
+     - −1.95
+     - −1.62
+     - −1.29
      - dB
      - ≥ −3
      - schematic
    * - 2fm over 4fm, two tones of −20 dBm, fm = 1 MHz
-     - 73.27
-     - 76.06
-     - 76.06
+     - 70.68
+     - 75.14
+     - 75.14
      - dB
      - ≥ 25
      - schematic
@@ -263,9 +263,9 @@ Written by make tables (scord/publish.py) from the whole run on commit dfa0445.
      - ≤ 3
      - schematic
    * - Output pole with 2 pF, from VS to OUT
-     - 16.67
-     - 17.78
-     - 19.25
+     - 16.78
+     - 17.83
+     - 19.22
      - MHz
      - ≥ 15
      - schematic
@@ -277,9 +277,9 @@ Written by make tables (scord/publish.py) from the whole run on commit dfa0445.
      - ≥ 15
      - extracted
    * - VS − VR at zero input, detector core alone, mean ± 3σ of 20 samples
-     - −7.18
+     - −7.10
      -
-     - 8.10
+     - 7.56
      - mV
      - −12.1 to 12.1
      - extracted
@@ -288,7 +288,7 @@ Written by make tables (scord/publish.py) from the whole run on commit dfa0445.
 
 .. table characteristics_zero_trim
 
-Written by make tables (scord/publish.py) from the whole run on commit dfa0445.
+Written by make tables (scord/publish.py) from the whole run on commit 7ae1903.
 
 .. list-table:: Zero-input output and trim
    :header-rows: 1
@@ -301,44 +301,44 @@ Written by make tables (scord/publish.py) from the whole run on commit dfa0445.
      - Limit
      - Source
    * - Zero-input output less 0.2·VDD, code 32, no mismatch
-     - −0.940
-     - −0.396
-     - −0.147
+     - −0.590
+     - 0.342
+     - 1.03
      - mV
      - −4 to 4
      - schematic
    * - Change of that from 1.08 to 1.32 V
-     - 0.969
-     - 1.10
-     - 1.20
+     - 1.03
+     - 1.11
+     - 1.11
      - mV
      - ≤ 2
      - schematic
    * - Zero-input output before trim, σ of 20 samples
      -
-     - 14.69
+     - 15.80
      -
      - mV
      - reported
      - schematic
    * - Zero-input output after trim, 20 samples, worst
      -
-     - 0.981
+     - 1.03
      -
      - mV
      - ≤ 2
      - schematic
    * - After trim at 27 °C and 1.2 V, read at ss_cold and ff_hot, 20 samples
-     - 0.031
+     - 0.151
      -
-     - 6.23
+     - 7.70
      - mV
      - reported
      - schematic
    * - Trim step at OUT around code 32
-     - 1.82
+     - 1.81
      - 1.98
-     - 2.04
+     - 2.03
      - mV
      - 1.5 to 2.5
      - schematic
@@ -364,9 +364,9 @@ Written by make tables (scord/publish.py) from the whole run on commit dfa0445.
      - ≤ 0.46
      - extracted
    * - Trim step with the register in d_cosim, code 32 to 31
-     - 1.82
+     - 1.81
      - 1.98
-     - 2.04
+     - 2.03
      - mV
      - 1.5 to 2.5
      - schematic
@@ -389,6 +389,82 @@ Written by make tables (scord/publish.py) from the whole run on commit dfa0445.
 
 .. table characteristics_gain_trim
 
+Written by make tables (scord/publish.py) from the whole run on commit 7ae1903.
+
+.. list-table:: Responsivity trim
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Source
+   * - Largest step of the rise for one gain code, −20 dBm
+     -
+     - 0.048
+     -
+     - dB
+     - ≤ 0.2
+     - schematic
+   * - Smallest step of the rise for one gain code, −20 dBm
+     -
+     - 0.028
+     -
+     - dB
+     - ≥ 0
+     - schematic
+   * - Rise at gain code 0 against code 32
+     -
+     - −1.30
+     -
+     - dB
+     - ≤ −0.9
+     - schematic
+   * - Rise at gain code 63 against code 32
+     -
+     - 0.970
+     -
+     - dB
+     - ≥ 0.94
+     - schematic
+   * - Responsivity after both trims against 2.39 V/mW, 27 °C, 1.2 V, 20 samples
+     - −0.015
+     -
+     - 0.022
+     - dB
+     - −0.2 to 0.2
+     - schematic
+   * - Responsivity before the trim against 2.39 V/mW, 27 °C, 1.2 V, 20 samples
+     - −0.061
+     -
+     - 0.079
+     - dB
+     - reported
+     - schematic
+   * - Gain step with the register in d_cosim, code 32 to 33, trim code 40
+     - 0.033
+     - 0.034
+     - 0.037
+     - dB
+     - 0 to 0.2
+     - schematic
+   * - Code on G0 to G5 after reset, register in d_cosim
+     - 32
+     - 32
+     - 32
+     -
+     - 32 to 32
+     - schematic
+   * - Code on G0 to G5 after loading 33, register in d_cosim
+     - 33
+     - 33
+     - 33
+     -
+     - 33 to 33
+     - schematic
+
 .. end of table
 
 The trim's range and steps are ratios of rppd resistors, so they are held at
@@ -398,11 +474,49 @@ made from the trimmed parts of the trim bench read at each condition.
 
 .. table firmware
 
+Written by make tables (scord/publish.py) from the whole run on commit 7ae1903.
+
+.. list-table::
+   :header-rows: 1
+
+   * - conditions
+     - against the target (dB)
+     - responsivity (V/mW)
+     - parts
+   * - tt, 27 °C, 1.2 V, 20 samples
+     - −0.015 to 0.022
+     - 2.382 to 2.402
+     - 20
+   * - ss transistors, wcs passives, 27 °C, 1.2 V
+     - 0.013
+     - 2.397
+     - 1
+   * - ff transistors, bcs passives, 27 °C, 1.2 V
+     - −0.005
+     - 2.387
+     - 1
+   * - ss_cold: ss, wcs, −40 °C, 1.08 V, 20 samples
+     - 1.43 to 1.47
+     - 3.319 to 3.353
+     - 20
+   * - ff_hot: ff, bcs, 85 °C, 1.32 V, 20 samples
+     - −1.32 to −1.29
+     - 1.763 to 1.777
+     - 20
+   * - tt, 27 °C, 1.08 V
+     - −0.066
+     - 2.354
+     - 1
+   * - tt, 27 °C, 1.32 V
+     - 0.084
+     - 2.437
+     - 1
+
 .. end of table
 
 .. table characteristics_supply
 
-Written by make tables (scord/publish.py) from the whole run on commit dfa0445.
+Written by make tables (scord/publish.py) from the whole run on commit 7ae1903.
 
 .. list-table:: Supply, stability and start-up
    :header-rows: 1
@@ -416,29 +530,29 @@ Written by make tables (scord/publish.py) from the whole run on commit dfa0445.
      - Source
    * - Supply current, zero input, IREF excluded
      -
-     - 1.35
+     - 1.41
      -
      - mA
      - ≤ 2
      - schematic
    * - Phase margin of the amplifier loop, 2 pF
-     - 82.34
-     - 87.47
-     - 92.74
+     - 79.75
+     - 83.96
+     - 88.71
      - °
      - ≥ 60
      - schematic
    * - Start-up from a 1 µs supply ramp to a settled output
-     - 1.41
-     - 1.45
-     - 1.54
+     - 1.40
+     - 1.44
+     - 1.52
      - µs
      - ≤ 10
      - schematic
    * - Least Vds − vdss of the bias and the OTA, diodes excluded
-     - 64.37
-     - 98.29
-     - 98.29
+     - 58.58
+     - 97.70
+     - 97.70
      - mV
      - ≥ 50
      - schematic
@@ -447,7 +561,7 @@ Written by make tables (scord/publish.py) from the whole run on commit dfa0445.
 
 .. table characteristics_model_register
 
-Written by make tables (scord/publish.py) from the whole run on commit dfa0445.
+Written by make tables (scord/publish.py) from the whole run on commit 7ae1903.
 
 .. list-table:: Model and register
    :header-rows: 1
@@ -460,9 +574,9 @@ Written by make tables (scord/publish.py) from the whole run on commit dfa0445.
      - Limit
      - Source
    * - Model rise against transistors at −20 dBm
-     - 0.054
-     - 0.068
-     - 0.074
+     - 0.013
+     - 0.037
+     - 0.050
      - dB
      - ≤ 0.5
      - schematic
@@ -482,14 +596,14 @@ Written by make tables (scord/publish.py) from the whole run on commit dfa0445.
      - configured
    * - Setup slack, slow and fast corners, 5 % derate
      -
-     - 11.21
+     - 11.05
      -
      - ns
      - ≥ 0
      - configured
    * - Hold slack, slow and fast corners, 5 % derate
      -
-     - 0.176
+     - 0.166
      -
      - ns
      - ≥ 0
@@ -571,7 +685,7 @@ are from the run of note 1 under Electrical characteristics.
 
 .. table cells
 
-Written by make tables (scord/publish.py) from the whole run on commit dfa0445.
+Written by make tables (scord/publish.py) from the whole run on commit 7ae1903.
 
 .. list-table::
    :header-rows: 1
@@ -592,7 +706,7 @@ Written by make tables (scord/publish.py) from the whole run on commit dfa0445.
      - 6,267
      - no violation
      - 8 devices and 8 ports match
-     - det_balance −7.18 to 8.10 (−12.1 to 12.1 mV); lub_distance 1.49 (≤ 20 µm); wide_space_places 0 (≤ 0)
+     - det_balance −7.10 to 7.56 (−12.1 to 12.1 mV); lub_distance 1.49 (≤ 20 µm); wide_space_places 0 (≤ 0)
      - PASS
    * - scord_dac
      - 17,376
@@ -716,7 +830,7 @@ Model parameters from the model bench in the whole run of the tables above
 
 .. table model_parameters
 
-Written by make tables (scord/publish.py) from the whole run on commit dfa0445.
+Written by make tables (scord/publish.py) from the whole run on commit 7ae1903.
 
 .. list-table::
    :header-rows: 1
@@ -727,45 +841,75 @@ Written by make tables (scord/publish.py) from the whole run on commit dfa0445.
      - ss_cold
      - ff_hot
    * - alpha2
-     - rise over A², V/V²
-     - 11.9
-     - 19.14
-     - 7.601
+     - fall of VS − VR over A², V/V²
+     - 1.744
+     - 2.797
+     - 1.118
    * - alpha4
-     - rise over A⁴, V/V⁴
-     - −1.329
-     - −11.34
-     - −0.1635
+     - fall of VS − VR over A⁴, V/V⁴
+     - −0.2142
+     - −1.873
+     - 0.006796
+   * - gain
+     - amplifier gain at gain code 0, V/V
+     - 5.04
+     - 5.059
+     - 5.017
+   * - gain_slope
+     - share of that gain added per code
+     - 0.01078
+     - 0.0108
+     - 0.01071
    * - out_zero
      - zero-input output, V
-     - 0.2397
-     - 0.216
-     - 0.2629
+     - 0.2406
+     - 0.2152
+     - 0.2656
+   * - supply
+     - supply of the fit, V
+     - 1.2
+     - 1.08
+     - 1.32
+   * - cc
+     - coupler each side, F
+     - 1.059e−11
+     - 1.164e−11
+     - 9.554e−12
    * - input_pole
      - gate network roll-off, Hz
-     - 1.162e+10
-     - 1.142e+10
-     - 1.164e+10
+     - 1.153e+10
+     - 1.135e+10
+     - 1.154e+10
    * - carrier_pole
      - detector node, Hz
-     - 2.897e+08
-     - 2.687e+08
-     - 3.307e+08
+     - 4.364e+08
+     - 4.008e+08
+     - 4.976e+08
    * - ro
      - output resistance, Ω
-     - 2152
-     - 2333
-     - 1972
+     - 2160
+     - 2339
+     - 1981
    * - co
-     - on-chip output capacitance, F
-     - 2.158e−12
-     - 2.091e−12
-     - 2.193e−12
+     - on-chip output capacitance at gain code 0, F
+     - 9.845e−13
+     - 1.12e−12
+     - 8.208e−13
+   * - co_slope
+     - output capacitance added per code, F
+     - 1.475e−14
+     - 1.255e−14
+     - 1.695e−14
    * - headroom
-     - top of the swing below VDD, V
-     - 0.0271
-     - 0.02085
-     - 0.03404
+     - top of the swing below VDD at gain code 0, V
+     - 0.03182
+     - 0.02334
+     - 0.0431
+   * - headroom_slope
+     - headroom added per code, V
+     - 0.000198
+     - 0.0001251
+     - 0.0003086
 
 .. end of table
 
@@ -782,7 +926,7 @@ the tables above.
 
 .. table records
 
-Written by make tables (scord/publish.py) from make records on commit dfa0445 and the whole run on commit dfa0445.
+Written by make tables (scord/publish.py) from make records on commit aef629c and the whole run on commit 7ae1903.
 
 .. list-table::
    :header-rows: 1
@@ -793,15 +937,15 @@ Written by make tables (scord/publish.py) from make records on commit dfa0445 an
      - ff_hot
      - transistors (tt, ss_cold, ff_hot)
    * - Top of the range, −40 to +5 dBm in 0.5 dB steps
-     - −3.06 dBm
-     - −4.99 dBm
-     - −1.26 dBm
-     - −3.16, −5.56, −0.973 dBm
+     - −3.09 dBm
+     - −5.58 dBm
+     - −0.775 dBm
+     - −3.19, −5.60, −1.04 dBm
    * - 2fm over 4fm, spectrum to 10·fm
-     - 73.26 dB
-     - 58.68 dB
-     - 87.51 dB
-     - 76.06, 73.27, 73.33 dB
+     - 72.44 dB
+     - 57.58 dB
+     - 95.67 dB
+     - 75.14, 70.68, 71.06 dB
    * - Response drop at 10.5 GHz, sweep from 0.5 to 12 GHz
      - 2.48 dB
      - 2.54 dB

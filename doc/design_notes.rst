@@ -857,8 +857,8 @@ The row ``dac_compliance`` runs the bias block and the DAC alone at code 63,
 with VS and VR held together and stepped down from VDD − 0.3 V by a bisection
 of 16 steps, and gives the lowest level at which the full-scale current stays
 within 1 %. Its limit, 0.46 V, lies 61 mV under the lowest VS at the top
-point over the corners and crossings (0.521 V at ss_cold in the .ci/run on
-commit dfa0445), and the rows read 0.216 to 0.322 V there.
+point over the corners and crossings (0.520 V at ss_cold in the .ci/run on
+commit 7ae1903), and the rows read 0.216 to 0.322 V there.
 
 Folded-cascode first stage
 --------------------------
@@ -931,7 +931,7 @@ deck holds the drawn cells, not the OTA). Starting with the plain Newton step
 cleared that deck, but the 10.5 GHz deck met the same warning at the operating
 point after its ``reset``. Both decks now also start the amplifier's network
 at 0.2·VDD with ``.nodeset``, and the model bench ran clean at the three
-corners in the .ci/run on commit dfa0445.
+corners in the .ci/run on commit 7ae1903.
 
 Fourth-order term of the model
 ------------------------------
@@ -1270,6 +1270,17 @@ read −29.98 dBm, 0.02 dB short of the plan's −30 dBm, since the OTA's and th
 resistors' noise does not fall with the gain (``signoff sim`` of the sqlaw
 bench with the gain code at 0; the crossing's row holds code 32). An ss part
 trims to a code near 17, where the rise is 0.6 dB higher.
+
+After the trim
+~~~~~~~~~~~~~~
+
+In the whole run on commit 7ae1903 the trimmed parts read within −0.015 to
++0.022 dB of the target at 27 °C and 1.2 V, but read at their own corner they
+move by +1.43 to +1.47 dB at ss_cold and −1.32 to −1.29 dB at ff_hot (row
+responsivity_trimmed_corners, reported), and by −0.07 and +0.08 dB at 1.08
+and 1.32 V at tt. The trim takes out the process spread at one temperature;
+the pair's law changes with temperature in moderate inversion, and that drift
+is left to firmware, which the datasheet's responsivity table serves.
 
 Trim order
 ~~~~~~~~~~

@@ -52,28 +52,28 @@ detector carry the R and C estimates of `scord_route` in `spice/scord.spice`.
 
 <!-- table results -->
 
-Written by make tables (scord/publish.py) from the whole run on commit dfa0445.
+Written by make tables (scord/publish.py) from the whole run on commit 7ae1903.
 
 | row | limit | tt | ss_cold | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|
-| range_typical | ≥ 20 dB | 29.69 |  |  | schematic | met |
-| range | ≥ 20 dB | 29.69 | 29.56 | 29.77 | schematic | met |
-| range_25db | ≥ 25 dB | 29.69 | 29.56 | 29.77 | schematic | met (stretch) |
-| sqlaw_error | ≤ 1 dB | 0.027 | 0.045 | 0.031 | schematic | met |
-| envelope_bw | ≥ −3 dB | −1.67 | −2.01 | −1.35 | schematic | met |
-| im4_rejection | ≥ 25 dB | 76.06 | 73.27 | 73.33 | schematic | met |
-| zero_trimmed | ≤ 2 mV | 0.981 |  |  | schematic | met |
-| zero_untrimmed_sigma | reported | 14.69 |  |  | schematic | reported |
-| zero_trimmed_corners | reported |  | 0.044 to 6.23 | 0.031 to 3.76 | schematic | reported |
-| ota_phase_margin | ≥ 60 ° | 87.47 | 92.74 | 82.34 | schematic | met |
-| startup | ≤ 10 µs | 1.45 | 1.41 | 1.54 | schematic | met |
-| supply_current | ≤ 2 mA | 1.35 |  |  | schematic | met |
-| model_agreement | ≤ 0.5 dB | 0.068 | 0.054 | 0.074 | schematic | met |
+| range_typical | ≥ 20 dB | 29.46 |  |  | schematic | met |
+| range | ≥ 20 dB | 29.46 | 29.35 | 29.47 | schematic | met |
+| range_25db | ≥ 25 dB | 29.46 | 29.35 | 29.47 | schematic | met (stretch) |
+| sqlaw_error | ≤ 1 dB | 0.026 | 0.045 | 0.031 | schematic | met |
+| envelope_bw | ≥ −3 dB | −1.62 | −1.95 | −1.29 | schematic | met |
+| im4_rejection | ≥ 25 dB | 75.14 | 70.68 | 71.06 | schematic | met |
+| zero_trimmed | ≤ 2 mV | 1.03 |  |  | schematic | met |
+| zero_untrimmed_sigma | reported | 15.80 |  |  | schematic | reported |
+| zero_trimmed_corners | reported |  | 0.218 to 7.70 | 0.151 to 5.87 | schematic | reported |
+| ota_phase_margin | ≥ 60 ° | 83.96 | 88.71 | 79.75 | schematic | met |
+| startup | ≤ 10 µs | 1.44 | 1.40 | 1.52 | schematic | met |
+| supply_current | ≤ 2 mA | 1.41 |  |  | schematic | met |
+| model_agreement | ≤ 0.5 dB | 0.037 | 0.013 | 0.050 | schematic | met |
 | response_10g5 | ≤ 3 dB | 2.48 | 2.54 | 2.47 | schematic | met (stretch) |
 | logic_bench | ≤ 0 | 0 |  |  | configured | met |
 | logic_reset | ≤ 0 | 0 |  |  | configured | met |
-| flow_setup_slack | ≥ 0 ns | 11.21 |  |  | configured | met |
-| flow_hold_slack | ≥ 0 ns | 0.176 |  |  | configured | met |
+| flow_setup_slack | ≥ 0 ns | 11.05 |  |  | configured | met |
+| flow_hold_slack | ≥ 0 ns | 0.166 |  |  | configured | met |
 | flow_violations | ≤ 0 | 0 |  |  | configured | met |
 
 <!-- end of table -->
@@ -82,19 +82,33 @@ The project's own rows, from the plan's budgets:
 
 <!-- table project_rows -->
 
-Written by make tables (scord/publish.py) from the whole run on commit dfa0445.
+Written by make tables (scord/publish.py) from the whole run on commit 7ae1903.
 
 | row | limit | tt | ss_cold | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|
-| range_bottom | ≤ −30 dBm | −32.86 | −35.12 | −30.74 | schematic | met |
-| divider_balance | −4 to 4 mV | −0.396 | −0.147 | −0.940 | schematic | met |
-| divider_supply_shift | ≤ 2 mV | 1.10 | 0.969 | 1.20 | schematic | met |
-| trim_step | 1.5 to 2.5 mV | 1.98 | 1.82 | 2.04 | schematic | met |
+| range_bottom | ≤ −30 dBm | −32.65 | −34.95 | −30.51 | schematic | met |
+| divider_balance | −4 to 4 mV | 0.342 | −0.590 | 1.03 | schematic | met |
+| divider_supply_shift | ≤ 2 mV | 1.11 | 1.03 | 1.09 | schematic | met |
+| trim_step | 1.5 to 2.5 mV | 1.98 | 1.81 | 2.03 | schematic | met |
+| gain_step | ≤ 0.2 dB | 0.048 |  |  | schematic | met |
+| gain_monotonic | ≥ 0 dB | 0.028 |  |  | schematic | met |
+| gain_range_low | ≤ −0.9 dB | −1.30 |  |  | schematic | met |
+| gain_range_high | ≥ 0.94 dB | 0.970 |  |  | schematic | met |
+| responsivity_trimmed | −0.2 to 0.2 dB | −0.015 to 0.022 |  |  | schematic | met |
+| responsivity_untrimmed | reported | −0.061 to 0.079 |  |  | schematic | reported |
+| responsivity_trimmed_corners | −0.2 to 0.2 dB |  | 1.43 to 1.47 | −1.32 to −1.29 | schematic | missed (stretch) |
+| responsivity_trimmed_supply | −0.2 to 0.2 dB | −0.066 to 0.084 |  |  | schematic | met (stretch) |
 | register_reset_code | 32 to 32 | 32 | 32 | 32 | schematic | met |
 | register_load_code | 31 to 31 | 31 | 31 | 31 | schematic | met |
-| register_trim_step | 1.5 to 2.5 mV | 1.98 | 1.82 | 2.04 | schematic | met |
-| output_pole | ≥ 15 MHz | 17.78 | 16.67 | 19.25 | schematic | met |
-| saturation_margin | ≥ 50 mV | 98.29 | 78.57 | 64.37 | schematic | met |
+| register_trim_step | 1.5 to 2.5 mV | 1.98 | 1.81 | 2.03 | schematic | met |
+| register_gain_reset_code | 32 to 32 | 32 | 32 | 32 | schematic | met |
+| register_gain_load_code | 33 to 33 | 33 | 33 | 33 | schematic | met |
+| register_gain_step | 0 to 0.2 dB | 0.034 | 0.037 | 0.033 | schematic | met |
+| output_pole | ≥ 15 MHz | 17.83 | 16.78 | 19.22 | schematic | met |
+| model_rise_m10 | ≤ 0.5 dB | 0.043 | 0.025 | 0.052 | schematic | met |
+| model_envelope | ≤ 0.5 dB | 0.196 | 0.147 | 0.226 | schematic | met |
+| model_v1db | ≤ 1.6 dB | 0.220 | 12.72 | 9.17 | schematic | missed, in the pending list |
+| saturation_margin | ≥ 50 mV | 97.70 | 58.58 | 60.98 | schematic | met |
 
 <!-- end of table -->
 
@@ -107,22 +121,22 @@ Other figures that the sqlaw bench prints:
 
 <!-- table sqlaw -->
 
-Written by make tables (scord/publish.py) from the whole run on commit dfa0445.
+Written by make tables (scord/publish.py) from the whole run on commit 7ae1903.
 
 | figure | unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| top of the range P_hi, law error passes 1 dB | dBm | −3.16 | −5.56 | −0.973 |
-| bottom of the range P_lo, rise 10 dB over the output noise | dBm | −32.86 | −35.12 | −30.74 |
-| output rise at −10 dBm | mV | 238.7 | 379.6 | 152.9 |
-| OUT at −10 dBm | V | 0.478 | 0.595 | 0.416 |
-| VS at zero input | V | 0.732 | 0.617 | 0.853 |
-| rms output noise, 1 kHz to 1 GHz | µV | 394.1 | 374.8 | 409.8 |
-| of which the pair's channels | µV | 277.1 | 280.2 | 269.8 |
-| of which the OTA | µV | 171.7 | 140.0 | 201.8 |
-| of which the gate networks and routes | µV | 106.1 | 110.1 | 100.6 |
-| of which R1, R2 and the divider | µV | 152.4 | 137.6 | 163.5 |
-| of which the loads | µV | 101.3 | 88.03 | 112.4 |
-| α4/α2, referred to EMF/2 of the source | V⁻² | −0.108 | −0.640 | 0.027 |
+| top of the range P_hi, law error passes 1 dB | dBm | −3.19 | −5.60 | −1.04 |
+| bottom of the range P_lo, rise 10 dB over the output noise | dBm | −32.65 | −34.95 | −30.51 |
+| output rise at −10 dBm | mV | 237.4 | 377.3 | 152.1 |
+| OUT at −10 dBm | V | 0.478 | 0.593 | 0.417 |
+| VS at zero input | V | 0.719 | 0.607 | 0.837 |
+| rms output noise, 1 kHz to 1 GHz | µV | 410.8 | 387.9 | 430.0 |
+| of which the pair's channels | µV | 275.5 | 279.2 | 267.5 |
+| of which the OTA | µV | 197.4 | 161.2 | 231.5 |
+| of which the gate networks and routes | µV | 105.5 | 109.9 | 99.67 |
+| of which R1, R2 and the divider | µV | 131.2 | 119.6 | 139.6 |
+| of which the loads | µV | 101.1 | 88.15 | 111.7 |
+| α4/α2, referred to EMF/2 of the source | V⁻² | −0.086 | −0.640 | 0.038 |
 
 <!-- end of table -->
 
@@ -142,20 +156,20 @@ holds within 1 %) must lie 50 mV or more below it.
 
 <!-- table headroom -->
 
-Written by make tables (scord/publish.py) from the whole run on commit dfa0445.
+Written by make tables (scord/publish.py) from the whole run on commit 7ae1903.
 
 | corner or crossing | zero input (mV) | top point (mV) | device (zero / top) | OUT at the top (V) | VS at the top (V) | DAC compliance (V) |
 |---|---|---|---|---|---|---|
-| tt | 98.29 | 100.00 | xota.xm6 / xota.xm5 | 0.969 | 0.625 | 0.269 |
-| ss_cold | 78.84 | 78.57 | xota.xmt / xota.xmt | 0.872 | 0.521 | 0.216 |
-| ff_hot | 75.42 | 64.37 | xota.xm1 / xota.xm4 | 1.07 | 0.734 | 0.322 |
-| ss_bcs_hot_low | 56.14 | 69.43 | xota.xm6 / xota.xmbn | 0.828 | 0.584 | 0.314 |
-| ff_wcs_cold_high | 144.2 | 99.99 | xota.xm6 / xota.xm5 | 1.11 | 0.660 | 0.224 |
-| ss_hot_low | 57.31 | 75.80 | xota.xm6 / xota.xmbc | 0.828 | 0.526 | 0.314 |
-| ff_cold_high | 113.7 | 100.00 | xbias.xmn0 / xota.xm5 | 1.11 | 0.725 | 0.224 |
-| ff_hot_low | 53.37 | 75.16 | xota.xm6 / xbias.xmn0 | 0.830 | 0.573 | 0.311 |
-| tt_wcs | 98.82 | 99.99 | xota.xm6 / xota.xm5 | 0.969 | 0.595 | 0.269 |
-| tt_bcs | 91.83 | 91.83 | xbias.xmn0 / xbias.xmn0 | 0.969 | 0.656 | 0.269 |
+| tt | 97.70 | 100.00 | xota.xm6 / xota.xm5 | 0.969 | 0.623 | 0.269 |
+| ss_cold | 58.58 | 76.91 | xota.xmt / xota.xmt | 0.872 | 0.520 | 0.216 |
+| ff_hot | 75.58 | 60.98 | xbias.xmn0 / xota.xm4 | 1.07 | 0.730 | 0.322 |
+| ss_bcs_hot_low | 56.47 | 69.43 | xota.xm6 / xota.xmbn | 0.828 | 0.581 | 0.314 |
+| ff_wcs_cold_high | 142.7 | 99.99 | xota.xm6 / xota.xm5 | 1.11 | 0.658 | 0.224 |
+| ss_hot_low | 57.36 | 75.80 | xota.xm6 / xota.xmbc | 0.828 | 0.524 | 0.314 |
+| ff_cold_high | 113.7 | 100.00 | xbias.xmn0 / xota.xm5 | 1.11 | 0.722 | 0.224 |
+| ff_hot_low | 53.85 | 75.16 | xota.xm6 / xbias.xmn0 | 0.830 | 0.570 | 0.311 |
+| tt_wcs | 98.04 | 99.99 | xota.xm6 / xota.xm5 | 0.969 | 0.593 | 0.269 |
+| tt_bcs | 91.83 | 91.83 | xbias.xmn0 / xbias.xmn0 | 0.969 | 0.653 | 0.269 |
 
 <!-- end of table -->
 
@@ -167,15 +181,15 @@ same extracted core.
 
 <!-- table crossings -->
 
-Written by make tables (scord/publish.py) from the whole run on commit dfa0445.
+Written by make tables (scord/publish.py) from the whole run on commit 7ae1903.
 
 | row | limit | ss_bcs_hot_low | ff_wcs_cold_high | ss_hot_low | ff_cold_high | ff_hot_low | tt_wcs | tt_bcs | netlist | status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ota_phase_margin_crossings | ≥ 60 ° | 81.12 | 92.36 | 88.93 | 83.80 | 81.10 | 91.61 | 83.01 | schematic | met |
-| startup_crossings | ≤ 10 µs | 1.69 | 1.22 | 1.81 | 1.13 | 1.54 | 1.51 | 1.40 | schematic | met |
-| range_bottom_crossings | ≤ −30 dBm | −30.52 | −35.33 | −31.99 | −34.00 | −30.76 | −33.51 | −32.11 | schematic | met |
+| ota_phase_margin_crossings | ≥ 60 ° | 78.73 | 88.82 | 85.53 | 80.68 | 78.73 | 87.63 | 80.06 | schematic | met |
+| startup_crossings | ≤ 10 µs | 1.67 | 1.21 | 1.79 | 1.12 | 1.52 | 1.49 | 1.39 | schematic | met |
+| range_bottom_crossings | ≤ −30 dBm | −30.28 | −35.17 | −31.78 | −33.80 | −30.52 | −33.32 | −31.88 | schematic | met |
 | dac_compliance | ≤ 0.46 V | 0.314 | 0.224 | 0.314 | 0.224 | 0.311 | 0.269 | 0.269 | schematic | met |
-| saturation_margin_crossings | ≥ 50 mV | 56.14 | 99.99 | 57.31 | 100.00 | 53.37 | 98.82 | 91.83 | schematic | met |
+| saturation_margin_crossings | ≥ 50 mV | 56.47 | 99.99 | 57.36 | 100.00 | 53.85 | 98.04 | 91.83 | schematic | met |
 
 <!-- end of table -->
 
@@ -187,12 +201,32 @@ transistors and bcs passives; CI runs it whole.
 
 <!-- table trim_corners -->
 
+Written by make tables (scord/publish.py) from the whole run on commit 7ae1903.
+
+| row | limit | ss_wcs_trim | ff_bcs_trim | netlist | status |
+|---|---|---|---|---|---|
+| responsivity_trimmed_process | −0.2 to 0.2 dB | 0.013 | −0.005 | schematic | met |
+| zero_trimmed_process | ≤ 2 mV | 0.042 | 0.654 | schematic | met |
+| responsivity_untrimmed_process | reported | 0.575 | −0.657 | schematic | reported |
+
 <!-- end of table -->
 
 The responsivity of the trimmed parts, read at other conditions, for the
 firmware that levels the transmitter:
 
 <!-- table firmware -->
+
+Written by make tables (scord/publish.py) from the whole run on commit 7ae1903.
+
+| conditions | against the target (dB) | responsivity (V/mW) | parts |
+|---|---|---|---|
+| tt, 27 °C, 1.2 V, 20 samples | −0.015 to 0.022 | 2.382 to 2.402 | 20 |
+| ss transistors, wcs passives, 27 °C, 1.2 V | 0.013 | 2.397 | 1 |
+| ff transistors, bcs passives, 27 °C, 1.2 V | −0.005 | 2.387 | 1 |
+| ss_cold: ss, wcs, −40 °C, 1.08 V, 20 samples | 1.43 to 1.47 | 3.319 to 3.353 | 20 |
+| ff_hot: ff, bcs, 85 °C, 1.32 V, 20 samples | −1.32 to −1.29 | 1.763 to 1.777 | 20 |
+| tt, 27 °C, 1.08 V | −0.066 | 2.354 | 1 |
+| tt, 27 °C, 1.32 V | 0.084 | 2.437 | 1 |
 
 <!-- end of table -->
 
@@ -206,12 +240,12 @@ the wide-line spacing (`scord/rules.py`).
 
 <!-- table cells -->
 
-Written by make tables (scord/publish.py) from the whole run on commit dfa0445.
+Written by make tables (scord/publish.py) from the whole run on commit 7ae1903.
 
 | cell | area (µm²) | DRC | LVS | rows, all corners and samples | verdict |
 |---|---|---|---|---|---|
 | scord_term | 41,567 | no violation | 12 devices and 8 ports match | term_match 16.31 to 16.85 (≥ 15 dB); wide_space_places 0 (≤ 0) | PASS |
-| scord_det | 6,267 | no violation | 8 devices and 8 ports match | det_balance −7.18 to 8.10 (−12.1 to 12.1 mV); lub_distance 1.49 (≤ 20 µm); wide_space_places 0 (≤ 0) | PASS |
+| scord_det | 6,267 | no violation | 8 devices and 8 ports match | det_balance −7.10 to 7.56 (−12.1 to 12.1 mV); lub_distance 1.49 (≤ 20 µm); wide_space_places 0 (≤ 0) | PASS |
 | scord_dac | 17,376 | no violation | 46 devices and 12 ports match | dac_dnl 0.021 to 0.203 (≤ 0.5 LSB); dac_monotonic 0.819 to 0.994 (≥ 0 LSB); lub_distance 13.50 (≤ 20 µm); wide_space_places 0 (≤ 0); dac_compliance 0.216 to 0.322 (≤ 0.46 V) | PASS |
 
 <!-- end of table -->
@@ -345,22 +379,27 @@ A whole `.ci/run` in a clean clone with an empty HOME, on 8 cores, runs the
 short tests, the model's compilation, the layout and its extraction, and the
 six configurations with their planted faults, side by side, so that the
 short configurations fill the cores that the long RF runs leave idle. CI's
-limit is 30 minutes. RUN_TIME_PLACEHOLDER
+aim is 30 minutes. The run on commit 7ae1903, the run of the tables in this
+file, took 37 min 1 s (2221 s) with a copy of the shared folder beside it,
+over that aim: in `signoff/scord.toml` the spec check took 1432 s and the
+planted faults 774 s after it, most of the latter the model bench rerun at
+the three corners for the output pole's fault. The item is in the pending
+list.
 
 ngspice's analysis time for each RF bench (one thread, its own figure for the
 transient analysis) and its time points, in the whole run of the tables above,
-with the other runs sharing the cores:
+with the other runs and configurations sharing the cores:
 
 <!-- table cputime -->
 
-Written by make tables (scord/publish.py) from the whole run on commit dfa0445.
+Written by make tables (scord/publish.py) from the whole run on commit 7ae1903.
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| sqlaw | 363 s, 273,077 points | 425 s, 329,530 points | 311 s, 234,222 points |
-| twotone | 138 s, 100,890 points | 146 s, 105,599 points | 131 s, 94,789 points |
-| envelope | 49 s, 38,096 points | 55 s, 40,272 points | 47 s, 36,041 points |
-| highband | 77 s, 65,767 points | 77 s, 67,280 points | 67 s, 59,067 points |
+| sqlaw | 831 s, 273,068 points | 934 s, 329,351 points | 745 s, 234,220 points |
+| twotone | 352 s, 100,871 points | 365 s, 105,605 points | 297 s, 94,795 points |
+| envelope | 151 s, 38,143 points | 155 s, 40,278 points | 147 s, 36,090 points |
+| highband | 88 s, 65,495 points | 89 s, 67,298 points | 78 s, 59,306 points |
 
 <!-- end of table -->
 
