@@ -1231,12 +1231,31 @@ code, so the DAC's compliance over the specified range is that of code 32.
 The law of the code is held by the gain_step bench at DC: at each code it
 reads OUT at trim codes 24 and 40, since the DAC's current enters VS and VR as
 the detector's does, and it reads the rise with RF at codes 0, 32 and 63 to
-tie the two. A transient that stepped the code with RF on read steps of −0.49
-to +0.58 dB, because the longest branches (up to 1 mm of rppd) settle in tens
-of nanoseconds against the 20 ns that each code had.
+tie the two. A transient that stepped the code with RF on, 20 ns to settle
+and 10.5 ns averaged at each code, read steps of −0.49 to +0.58 dB, large at
+every carry and small between, while the DC reading gives 0.028 to 0.048 dB.
+The likely cause, not shown by a run, is the longest branches (up to 1 mm of
+rppd, about 270 kOhm with its own capacitance) settling in tens of
+nanoseconds; a longer dwell was not tried, since 64 codes would then take
+several microseconds of RF.
 
-The divider's current rises from 24 to 65 uA, since its Thevenin resistance
-halves and more, over the plan's 60 uA for the DAC and the divider.
+The divider's current rises from 24 to 65 uA (worked from its resistors),
+since its Thevenin resistance falls from 8.05 to 2.98 kOhm, over the plan's
+60 uA for the DAC and the divider. The supply current is 1.41 mA at tt in the
+whole run on commit 7ae1903, over the plan's 1.35 mA and within the
+specification's 2.0 mA. Unequal arms (Ra above Rb) would draw less, at a
+larger g and a lower feedback factor; not tried.
+
+Bench failures on the way
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- The first gain_step deck kept the zero of each code in a vector of another
+  plot and wrote it with ``wrdata``; ngspice stopped with a segmentation fault
+  after printing the figures. The deck now writes no file.
+- At ss with wcs passives, a part without mismatch trims to a residual of
+  24 uV, and the sign-off command refused 0.0239 mV against a 2 mV limit as
+  possibly printed without its prefix. The trim bench declares residual_mv as
+  printed in mV (``as_printed``), which it is.
 
 Both end codes
 ~~~~~~~~~~~~~~
@@ -1250,14 +1269,17 @@ code 0). Of the project's rows, trim_step missed at the end codes, as it must
 (1.34 to 2.54 mV), and saturation_margin read 43.4 mV at ff_hot at code 63,
 and 47.4 mV at code 32 in a side run.
 
-The cause is the OTA's output current. The T network loads OTAOUT with
-Ra + Rb ∥ 1/g, 5.2 kOhm at code 32 against the old 8.05 kOhm, so from zero
-input to the top point the current that the OTA sources swings by about 155
-against 100 uA, xm6's current falls further, o2 falls with it, and xm4 (the
-mirror's output) leaves saturation. The mirror is now twice as wide, xm3 at
+The headroom bench names xota.xm4, the mirror's output, as the device that
+limits at the top point at ff_hot, and prints xm6's current there falling with
+the code: 331, 246 and 197 uA at codes 0, 32 and 63. The T network loads
+OTAOUT with Ra + Rb ∥ 1/g, 5.2 kOhm at code 32 against the old R2 of
+8.05 kOhm (worked from the resistors), so the OTA sources more current at the
+top, xm6 carries less, o2 falls with its Vgs, and xm4 loses its Vds. The mirror is now twice as wide, xm3 at
 16 um and xm4 at 15.04 um (6 % under xm3, since the wider pair needs a
 larger step against o2's offset from o1), so its vdss is lower. In side runs
-(``signoff sim`` of the headroom, zero and stability benches) the margin at
+(``signoff sim`` of the headroom, zero and stability benches on the tree of
+commit c73b30a, extracted core, bias, OTA and amplifier from their schematics)
+the margin at
 ff_hot is 61.0 mV at code 32 and 56.8 mV at code 63, 58.6 mV at ss_cold, and
 53.9, 56.5 and 57.4 mV at ff, bcs and ss, bcs and ss, wcs at 85 °C and 1.08 V;
 the zero reads 0.34 mV from 0.2·VDD at tt and at most 3.03 mV at those
@@ -1266,9 +1288,12 @@ crossings, and the phase margin at ff_hot is 71.6° at code 0. A first try at
 at ff, bcs, 85 °C, 1.08 V at 49.6 mV, since xm6's drain is OUT itself.
 
 At the crossing ss, bcs, 85 °C and 1.08 V the bottom of the range at code 0
-read −29.98 dBm, 0.02 dB short of the plan's −30 dBm, since the OTA's and the
-resistors' noise does not fall with the gain (``signoff sim`` of the sqlaw
-bench with the gain code at 0; the crossing's row holds code 32). An ss part
+read −29.98 dBm, 0.02 dB short of the plan's −30 dBm (``signoff sim`` of the
+sqlaw bench with the gain code at 0 on the tree of commit 119abad; the
+crossing's row holds code 32). The output noise there was 332 uV; that the
+OTA's and the resistors' noise, which do not fall with the gain, set the
+miss is reasoned, not shown by a run of the noise by contributor at code 32
+at that crossing. No fix was tried. An ss part
 trims to a code near 17, where the rise is 0.6 dB higher.
 
 After the trim
