@@ -1,5 +1,4 @@
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -17,7 +16,7 @@ from scord.model import (HIGH_HZ, LOAD_FARADS, REFERENCE_CODE, REFERENCE_HZ,  # 
                          response_error_db, settle_time, write_parameters)
 from scord.source import emf_half_volts  # noqa: E402
 from scord.spectrum import amplitudes  # noqa: E402
-from scord.spice import SINGULAR, TROUBLE, run_deck, setting  # noqa: E402
+from scord.spice import SINGULAR, TROUBLE, figure, run_deck, setting  # noqa: E402
 
 TOP = ROOT / "spice" / "scord.spice"
 
@@ -66,16 +65,6 @@ class Runner:
         ]), refuse=(TROUBLE, SINGULAR))
 
 
-def reading(log, name):
-    values = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", log, re.MULTILINE)
-    if len(values) != 1:
-        raise BenchError(f"expected one {name} reading, found {len(values)}")
-    value = float(values[0])
-    if not math.isfinite(value):
-        raise BenchError(f"{name} is {value}")
-    return value
-
-
 def body(name):
     return (ROOT / "benches" / f"model_{name}.sp").read_text()
 
@@ -104,7 +93,7 @@ def detector(runner):
     # resistance and channel charge count, not only the network to its pins
     log = runner.run("model_high", "scord model bench, detector rise at 10.5 GHz", body("high"),
                      [f".include {TOP}"])
-    rise_low, rise_high = reading(log, "rise_low"), reading(log, "rise_high")
+    rise_low, rise_high = figure(log, "rise_low"), figure(log, "rise_high")
     couplers = coupler_loss(HIGH_HZ, cc) / coupler_loss(REFERENCE_HZ, cc)
     return {
         "fit": fit,
@@ -149,12 +138,12 @@ def amplifier_at(runner, code, vs_zero, vr_zero, vdd, carrier_pole):
     # the model puts the detector node's own carrier pole ahead of the output pole
     carrier = np.sqrt(1 + (frequency / carrier_pole) ** 2)
     out = read_columns(folder / f"{stem}_out.txt", 2)
-    out_top = reading(log, "out_top")
+    out_top = figure(log, "out_top")
     if not 0 < out_top < vdd:
         raise BenchError(f"top of the output swing {out_top:.4g} V is outside the supply")
     return {
         "gain": gain,
-        "out_zero": reading(log, "v(out)"),
+        "out_zero": figure(log, "v(out)"),
         "out_top": out_top,
         "ro": out[0, 1],
         "pole_source": corner_frequency(frequency, np.abs(transfer)),

@@ -1,4 +1,3 @@
-import math
 import os
 import re
 import sys
@@ -10,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 from scord.trim import (LEVELS_DBM, TARGET_FRACTION, TARGET_RESPONSIVITY, TRIM_TEMP,  # noqa: E402
                         TRIM_VDD, UNTRIMMED_CODE, GainResult, TrimError, gain_search, ratio_db,
                         record, responsivity, search)
-from scord.spice import SimulationError, run_deck, setting  # noqa: E402
+from scord.spice import SimulationError, figure, run_deck, setting  # noqa: E402
 
 ZERO_BODY = ROOT / "benches" / "trim_body.sp"
 RF_BODY = ROOT / "benches" / "trim_rf.sp"
@@ -35,16 +34,6 @@ def trim_header(text):
     if temps != 1 or supplies != 1:
         raise BenchError(f"header holds {temps} .temp and {supplies} .param vdd lines, expected one each")
     return text
-
-
-def reading(output, name, log):
-    values = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", output, re.MULTILINE)
-    if len(values) != 1:
-        raise BenchError(f"{log}: expected one {name} reading, found {len(values)}")
-    value = float(values[0])
-    if not math.isfinite(value):
-        raise BenchError(f"{log}: {name} is {value}")
-    return value
 
 
 class Part:
@@ -74,7 +63,7 @@ class Part:
                                         f"scord trim bench, gain code {gain_code}, code {code}",
                                         header, [f".param gcode = {gain_code}", f".param code = {code}"],
                                         self.zero_body)
-            self.zeros[key] = reading(output, "out_v", log)
+            self.zeros[key] = figure(output, "out_v", log)
         return self.zeros[key]
 
     def zero_reader(self, name, header, gain_code):
@@ -87,12 +76,12 @@ class Part:
                                              f".param p_low = {LEVELS_DBM[0]:g}",
                                              f".param p_high = {LEVELS_DBM[1]:g}"],
                                     self.rf_body)
-        zero = reading(output, "zero_v", log)
+        zero = figure(output, "zero_v", log)
         expected = self.zero(name, header, gain_code, code)
         if abs(zero - expected) > SAME_PART_V:
             raise BenchError(f"{log}: zero-input OUT {zero:.7f} V against {expected:.7f} V from the "
                              f"zero deck, so the two decks are not the same part")
-        return responsivity(reading(output, "out_low_v", log), reading(output, "out_high_v", log))
+        return responsivity(figure(output, "out_low_v", log), figure(output, "out_high_v", log))
 
     def gain(self, name, header, gain_code):
         low, high = (self.zero(name, header, gain_code, code) for code in PROXY_CODES)

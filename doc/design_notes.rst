@@ -1249,9 +1249,10 @@ larger g and a lower feedback factor; not tried.
 Bench failures on the way
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-- The first gain_step deck kept the zero of each code in a vector of another
-  plot and wrote it with ``wrdata``; ngspice stopped with a segmentation fault
-  after printing the figures. The deck now writes no file.
+- The first gain_step deck stopped with a segmentation fault after printing
+  its figures, at its last line, a ``wrdata`` of a vector copied from another
+  plot. Which part of that line faulted was not traced; the deck now writes
+  no file.
 - At ss with wcs passives, a part without mismatch trims to a residual of
   24 uV, and the sign-off command refused 0.0239 mV against a 2 mV limit as
   possibly printed without its prefix. The trim bench declares residual_mv as

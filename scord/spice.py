@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -12,6 +13,18 @@ SINGULAR = re.compile(r"singular", re.IGNORECASE)
 
 class SimulationError(ScordError):
     pass
+
+
+def figure(output, name, where=""):
+    """The one value that a run printed as 'name = value'."""
+    prefix = f"{where}: " if where else ""
+    values = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", output, re.MULTILINE)
+    if len(values) != 1:
+        raise SimulationError(f"{prefix}expected one {name} reading, found {len(values)}")
+    value = float(values[0])
+    if not math.isfinite(value):
+        raise SimulationError(f"{prefix}{name} is {value}")
+    return value
 
 
 def setting(name):

@@ -77,9 +77,10 @@ def gain_search(measure, target=TARGET_RESPONSIVITY, tolerance_db=GAIN_TOLERANCE
     # on a monotonic curve the search leaves R(code) <= target < R(code + 1); the
     # neighbours are read too, so a code off by one at a major carry is still
     # found, and a part whose curve misleads the search further fails below
-    candidates = [candidate for candidate in (code - 1, code, code + 1) if 0 <= candidate <= CODE_MAX]
-    chosen = min(candidates, key=lambda candidate: abs(ratio_db(_read(measure, candidate), target)))
-    after = _read(measure, chosen)
+    readings = {candidate: _read(measure, candidate)
+                for candidate in (code - 1, code, code + 1) if 0 <= candidate <= CODE_MAX}
+    chosen = min(readings, key=lambda candidate: abs(ratio_db(readings[candidate], target)))
+    after = readings[chosen]
 
     result = GainResult(chosen, target, before, after)
     if abs(result.shift_db) > tolerance_db:
