@@ -987,8 +987,8 @@ supply at which the macro was simulated (ff_hot and the crossings); the
 kit's low-voltage devices are 1.2 V devices, and no higher rating was taken
 from the kit's documents. The input must not exceed 0 dBm at the pins, the
 highest level that the benches run (the sqlaw bench's sweep ends at 0 dBm at
-every corner). At 0 dBm each gate swings 0.22 V peak about Vp (0.29 V at tt in the start-up
-bench).
+every corner). At 0 dBm each gate swings 0.22 V peak about Vp (0.294 V at tt in the start-up
+bench of the whole run on commit 7ae1903, schematic bias).
 
 **Zero subtraction.** The trim leaves the zero within ±2 mV at 27 °C and
 1.2 V, but read at ss_cold or ff_hot the trimmed zero moves by more than the

@@ -1131,7 +1131,8 @@ the two input powers, was 2.392 V/mW at tt, 2.746 V/mW at ss with wcs passives
 (+0.60 dB) and 2.061 V/mW at ff with bcs passives (−0.65 dB). Twenty tt
 mismatch samples gave 2.371 to 2.443 V/mW. Here and below a ratio of rises is
 given in dB as 10·log10, since the rise follows power. With the trim built,
-the trim bench put the spread at +0.72 dB (ss with wcs passives, +0.62 dB,
+the trim bench (``signoff sim`` at tt over 20 samples and at the two trim
+corners on the tree of commit 119abad, extracted core) put the spread at +0.72 dB (ss with wcs passives, +0.62 dB,
 plus the highest tt sample, +0.10 dB) and −0.75 dB (ff with bcs passives,
 −0.68 dB, plus the lowest, −0.08 dB), so with 25 % to spare the trim must
 reach −0.90 and +0.94 dB around code 32. Rows gain_range_low and
@@ -1205,8 +1206,9 @@ carry about 12 uA more. The least saturation margin at zero input fell from
 1.08 V (headroom bench, code 32).
 
 Figures of the design runs, ``signoff sim`` of scratch copies of the benches
-with the G pins driven from the code, on the extracted core, before the change
-was committed:
+with the G pins driven from the code, on the extracted core with the bias, OTA
+and amplifier from their schematics, on the tree later committed as 119abad
+(before the OTA's mirror was widened):
 
 - Responsivity at tt: 1.766, 2.383 and 2.982 V/mW at codes 0, 32 and 63
   (−1.32, −0.02 and +0.95 dB against 2.392 V/mW before the trim).
