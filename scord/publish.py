@@ -262,22 +262,18 @@ def project_rows(run):
     return markdown(["row", "limit", *CORNERS, "netlist", "status"], spec_rows(run, "scord", names))
 
 
-def crossings(run):
-    config = load_config(ROOT / "signoff" / "scord_crossings.toml")
-    names = [corner["name"] for corner in config["corner"]]
-    lines = spec_rows(run, "scord_crossings", [row["name"] for row in config["spec"]], names)
-    return markdown(["row", "limit", *names, "netlist", "status"], lines)
-
-
-def trim_corners(run):
-    config = load_config(ROOT / "signoff" / "scord_trim.toml")
-    names = [corner["name"] for corner in config["corner"]]
-    lines = spec_rows(run, "scord_trim", [row["name"] for row in config["spec"]], names)
-    return markdown(["row", "limit", *names, "netlist", "status"], lines)
+def corner_table(name):
+    """Every row of a configuration whose corners are its own, a column each."""
+    def table(run):
+        config = load_config(ROOT / "signoff" / f"{name}.toml")
+        corners = [corner["name"] for corner in config["corner"]]
+        lines = spec_rows(run, name, [row["name"] for row in config["spec"]], corners)
+        return markdown(["row", "limit", *corners, "netlist", "status"], lines)
+    return table
 
 
 # responsivity after both trims, for firmware: (conditions, configuration, row,
-# place in the run's values, or None for the corner's only place)
+# the corner or the 'at' setting that picks the row's values)
 FIRMWARE = (
     ("tt, 27 °C, 1.2 V, 20 samples", "scord", "responsivity_trimmed", "tt"),
     ("ss transistors, wcs passives, 27 °C, 1.2 V", "scord_trim", "responsivity_trimmed_process", "ss_wcs_trim"),
@@ -287,6 +283,10 @@ FIRMWARE = (
     ("tt, 27 °C, 1.08 V", "scord", "responsivity_trimmed_supply", "vdd=1.08"),
     ("tt, 27 °C, 1.32 V", "scord", "responsivity_trimmed_supply", "vdd=1.32"),
 )
+
+
+def span(low, high, digits=None):
+    return number(low, digits) if low == high else f"{number(low, digits)} to {number(high, digits)}"
 
 
 def firmware(run):
@@ -300,8 +300,6 @@ def firmware(run):
         if not values:
             raise PublishError(f"{config}: no values of {name} at {place}")
         low, high = min(values), max(values)
-        span = (lambda a, b, digits=None: number(a, digits) if a == b
-                else f"{number(a, digits)} to {number(b, digits)}")
         lines.append([label, span(low, high),
                       span(TARGET_RESPONSIVITY * 10 ** (low / 10), TARGET_RESPONSIVITY * 10 ** (high / 10), 3),
                       len(values)])
@@ -637,8 +635,8 @@ def moved(run, before):
 BLOCKS = {
     "results": results,
     "project_rows": project_rows,
-    "crossings": crossings,
-    "trim_corners": trim_corners,
+    "crossings": corner_table("scord_crossings"),
+    "trim_corners": corner_table("scord_trim"),
     "firmware": firmware,
     "cells": cells,
     "headroom": headroom,
