@@ -76,11 +76,29 @@ def test_envelope(tmp_path):
 
 
 def test_twotone(tmp_path):
-    # 3 mV at 2 MHz over 0.1 mV at 4 MHz, with a 6 MHz product beside them
+    # 3 mV at 2 MHz over 0.1 mV at 4 MHz, with a 6 MHz product beside them, and
+    # 0.125 mV at 4 MHz at half the step
     found = figures(run_post("twotone_post.py", "twotone", tmp_path))
     assert found["im4_rejection_db"] == pytest.approx(29.542, abs=0.01)
     assert found["v2fm_mv"] == pytest.approx(3.0, rel=1e-3)
     assert found["v4fm_mv"] == pytest.approx(0.1, rel=1e-3)
+    assert found["step_ps"] == pytest.approx(25)
+    assert found["im4_rejection_half_step_db"] == pytest.approx(27.604, abs=0.01)
+    assert found["v4fm_half_step_mv"] == pytest.approx(0.125, rel=1e-3)
+    assert found["im4_step_change_db"] == pytest.approx(1.938, abs=0.01)
+
+
+def test_twotone_step_change_is_a_magnitude(tmp_path):
+    run_dir = tmp_path / "twotone"
+    shutil.copytree(CASES / "twotone", run_dir)
+    (run_dir / "twotone_out.txt").rename(run_dir / "swap.txt")
+    (run_dir / "twotone_half_out.txt").rename(run_dir / "twotone_out.txt")
+    (run_dir / "swap.txt").rename(run_dir / "twotone_half_out.txt")
+    environment = dict(os.environ, SIGNOFF_DIR=str(run_dir))
+    found = figures(subprocess.run([sys.executable, "benches/twotone_post.py"], cwd=ROOT,
+                                   env=environment, capture_output=True, text=True, timeout=60))
+    assert found["im4_rejection_db"] == pytest.approx(27.604, abs=0.01)
+    assert found["im4_step_change_db"] == pytest.approx(1.938, abs=0.01)
 
 
 @pytest.mark.parametrize("script, case, remove", [
@@ -92,6 +110,7 @@ def test_twotone(tmp_path):
     ("envelope_post.py", "envelope", "envelope_zero.txt"),
     ("twotone_post.py", "twotone", "twotone_out.txt"),
     ("twotone_post.py", "twotone", "twotone_window.txt"),
+    ("twotone_post.py", "twotone", "twotone_half_out.txt"),
 ])
 def test_missing_file_fails(script, case, remove, tmp_path):
     completed = run_post(script, case, tmp_path, remove)

@@ -57,12 +57,15 @@ def envelope_case(folder):
 
 
 def twotone_case(folder):
-    time = uneven_time(1.5e-6, 2e-9, seed=2)
-    phase = 2 * np.pi * 1e6 * time
-    out = (0.25 + 3e-3 * np.cos(2 * phase + 0.3) + 0.1e-3 * np.cos(4 * phase + 1.1)
-           + 0.05e-3 * np.cos(6 * phase))
-    write_table(folder / "twotone_out.txt", ("time", "v(out)"), zip(time, out))
-    write_table(folder / "twotone_window.txt", ("idx", "t0", "t1"), [(0, 0.5e-6, 1.5e-6)])
+    # the run at half the step reads a 4fm line a quarter larger
+    for stem, fourth, seed in (("twotone_out", 0.1e-3, 2), ("twotone_half_out", 0.125e-3, 3)):
+        time = uneven_time(1.5e-6, 2e-9, seed=seed)
+        phase = 2 * np.pi * 1e6 * time
+        out = (0.25 + 3e-3 * np.cos(2 * phase + 0.3) + fourth * np.cos(4 * phase + 1.1)
+               + 0.05e-3 * np.cos(6 * phase))
+        write_table(folder / f"{stem}.txt", ("time", "v(out)"), zip(time, out))
+    write_table(folder / "twotone_window.txt", ("idx", "t0", "t1", "step", "half_step"),
+                [(0, 0.5e-6, 1.5e-6, 25e-12, 12.5e-12)])
 
 
 def table_cases(folder):
