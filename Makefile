@@ -106,15 +106,16 @@ build/records/%.txt: FORCE | model extracted
 
 FORCE:
 
-# ngspice analysis time and time points of each RF bench at tt, from its log
+# ngspice analysis time and time points of each RF bench at tt, from its log, one
+# figure a transient
 RF_BENCHES := sqlaw envelope twotone
 cputime: extracted
 	@mkdir -p build
 	@for bench in $(RF_BENCHES); do \
 	  $(SIGNOFF) sim signoff/scord.toml $$bench --corner tt > /dev/null || exit 1; \
 	  log=build/signoff/scord.sim.$$bench/spec/$$bench/tt/run.log; \
-	  seconds=$$(sed -n 's/^Transient analysis time = *//p' $$log); \
-	  points=$$(sed -n 's/^Transient timepoints = *//p' $$log); \
+	  seconds=$$(sed -n 's/^Transient analysis time = *//p' $$log | paste -sd+ -); \
+	  points=$$(sed -n 's/^Transient timepoints = *//p' $$log | paste -sd+ -); \
 	  [ -n "$$seconds" ] && [ -n "$$points" ] || { echo "no timing in $$log" >&2; exit 1; }; \
 	  echo "$$bench $$seconds s $$points points"; \
 	done | tee build/cputime.txt

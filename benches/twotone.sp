@@ -49,23 +49,23 @@ xdut VDD 0 RFP RFN IREF T0 T1 T2 T3 T4 T5 G0 G1 G2 G3 G4 G5 OUT scord
 cload OUT 0 2p
 
 .control
-* exactly 1 us of output after 250 ns of settling, at the bench's maximum step
-* and again at half of it: the 4fm line is the first to show the step's error
+* one envelope period after 300 ns of settling, at the bench's maximum step and
+* again at half of it: the 4fm line is the first to show the step's error
 save v(OUT)
 set wr_vecnames
 set wr_singlescale
-tran 25p 1250n 0 25p
+tran 10p 800n 0 10p
 wrdata twotone_out.txt v(OUT)
 rusage trantime tranpoints
-tran 12.5p 1250n 0 12.5p
+tran 5p 800n 0 5p
 wrdata twotone_half_out.txt v(OUT)
 rusage trantime tranpoints
 setplot new
 let idx = vector(1)
-let t0 = 250n
-let t1 = 1250n
-let step = 25p
-let half_step = 12.5p
+let t0 = 300n
+let t1 = 800n
+let step = 10p
+let half_step = 5p
 wrdata twotone_window.txt t0 t1 step half_step
 .endc
 .end

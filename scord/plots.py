@@ -117,7 +117,8 @@ def envelope(spec, image):
 
 
 def twotone(spec, image):
-    offsets = np.arange(1, 11) * 1e6
+    # one envelope period of two equal tones holds only the even multiples of fm
+    offsets = np.arange(2, 11, 2) * 1e6
     spectra = {}
     for corner in CORNERS:
         time, out, start, stop = output_window(Path(spec) / "twotone" / corner, "twotone")

@@ -548,19 +548,22 @@ TIMING = re.compile(r"^Transient (?P<name>analysis time|timepoints) = *(?P<value
 
 
 def cputime(run):
-    """ngspice's own analysis time of each RF bench at each corner of the whole run."""
+    """ngspice's own analysis time of each RF bench at each corner of the whole run, one figure a transient."""
     lines = []
     for bench in RF_BENCHES:
         row = [bench]
         for corner in CORNERS:
-            found = {}
+            found = {"analysis time": [], "timepoints": []}
             for line in run.log("scord", bench, corner):
                 match = TIMING.match(line.strip())
                 if match:
-                    found[match["name"]] = float(match["value"])
-            if set(found) != {"analysis time", "timepoints"}:
-                raise PublishError(f"scord: {bench} at {corner} logged no analysis time or time points")
-            row.append(f"{number(found['analysis time'], 0)} s, {number(found['timepoints'], 0)} points")
+                    found[match["name"]].append(float(match["value"]))
+            seconds, points = found["analysis time"], found["timepoints"]
+            if not seconds or len(seconds) != len(points):
+                raise PublishError(f"scord: {bench} at {corner} logged {len(seconds)} analysis times "
+                                   f"and {len(points)} counts of time points")
+            row.append(f"{' + '.join(number(value, 0) for value in seconds)} s, "
+                       f"{' + '.join(number(value, 0) for value in points)} points")
         lines.append(row)
     return markdown(["bench", *CORNERS], lines)
 

@@ -158,3 +158,21 @@ def test_characteristic_spans_the_corners(tmp_path):
     assert line == ["Square-law input range", "29.10", "29.30", "29.30", "dB", "≥ 20", "extracted"]
     with pytest.raises(PublishError):
         publish.characteristic(run, ("Envelope", "scord", "envelope_bw"))
+
+
+def test_cputime_lists_each_transient(tmp_path, monkeypatch):
+    run = make_run(tmp_path)
+    monkeypatch.setattr(publish, "RF_BENCHES", ("twotone",))
+    for corner in publish.CORNERS:
+        folder = run.folder / "scord" / "spec" / "twotone" / corner
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(
+            "Transient analysis time = 245.2\nTransient timepoints = 161000\n"
+            "Transient analysis time = 490.7\nTransient timepoints = 323000\n")
+    lines = publish.cputime(run)
+    assert lines[2] == ("| twotone | 245 + 491 s, 161,000 + 323,000 points | "
+                        "245 + 491 s, 161,000 + 323,000 points | 245 + 491 s, 161,000 + 323,000 points |")
+    (run.folder / "scord" / "spec" / "twotone" / "ff_hot" / "run.log").write_text(
+        "Transient analysis time = 245.2\nTransient timepoints = 161000\nTransient analysis time = 490.7\n")
+    with pytest.raises(PublishError):
+        publish.cputime(run)
