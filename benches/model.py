@@ -34,6 +34,8 @@ COMPARE_CODE = 48
 TONE_DBM = -20.0
 TONE_OFFSET_HZ = 1e6
 TONE_WINDOW = (150e-9, 650e-9)
+# the 4fm line is a few microvolts, and at 25 ps it read several times too small
+TONE_STEP = 10e-12
 
 BEAT_DBM = -23.0
 BEAT_HZ = 15e6
@@ -108,8 +110,11 @@ def detector(runner):
 
 
 def tones(runner):
-    runner.run("model_tones", "scord model bench, two tones at the detector node", body("tones"),
-               [f".include {TOP}"])
+    text = body("tones")
+    if text.count("{step}") != 2:
+        raise BenchError("model_tones.sp must name its maximum step as {step} in its one tran line")
+    runner.run("model_tones", "scord model bench, two tones at the detector node",
+               text.replace("{step}", f"{TONE_STEP:g}"), [f".include {TOP}"])
     out = read_columns(runner.folder / "model_tones_out.txt", 2)
     return tone_ratio(out[:, 0], out[:, 1], *TONE_WINDOW, TONE_OFFSET_HZ,
                       float(emf_half_volts(TONE_DBM)))

@@ -59,7 +59,7 @@ rleakn inn 0 1g
 * no transient fallback, so a failed operating point stops the run
 optran 0 1 1 0 10u 0
 save v(vs) v(vr) v(vp) v(vdd)
-tran 25p 650n 0 25p
+tran {step} 650n 0 {step}
 let outside = 0
 foreach node vs vr vp
   let outside = outside + (v($node)[0] lt -0.001) + (v($node)[0] gt (v(vdd)[0] + 0.001))
