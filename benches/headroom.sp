@@ -81,17 +81,21 @@ let false_points = 0
 let least = vector(2)
 let dac_least = vector(2)
 
-* zero input
+* zero input, with the reference pin's level and the room it leaves the source
 op
 let outside = 0
 foreach node $rails
   let outside = outside + (v($node) lt -0.001) + (v($node) gt (v(vdd) + 0.001))
 end
 let out_now = v(out)
+let iref_now = v(iref)
+let room_now = v(vdd) - v(iref)
 set point = $curplot
 setplot $bench
 let false_points = false_points + {$point}.outside
 let out_zero = {$point}.out_now
+let iref_zero = {$point}.iref_now
+let room_zero = {$point}.room_now
 destroy $point
 
 * The swing limit is the output at which the OTA's output device xm5 leaves
@@ -240,7 +244,10 @@ else
   let sat_margin_zero_mv = 1e3 * least[0]
   let sat_margin_top_mv = 1e3 * least[1]
   let sat_margin_mv = 1e3 * vecmin(least)
+  let iref_pin_v = iref_zero
+  let iref_room_v = room_zero
   print out_zero_v out_limit_v out_top_v vs_top_v sink_top_ua
+  print iref_pin_v iref_room_v
   print sat_margin_zero_mv sat_margin_top_mv sat_margin_mv
   echo "least margin at zero input: $zero_device"
   echo "least margin at the top: $top_device"

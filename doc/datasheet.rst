@@ -69,6 +69,7 @@ Pins
    * - IREF
      - input
      - reference current of 10 µA into the pin, from a source of 10 MΩ or more
+       that holds it up to the pin's highest level (Reference)
    * - T0 to T5
      - input
      - trim code from ``scord_trim``, T5 the MSB. Code 32 is the untrimmed
@@ -1006,12 +1007,20 @@ parameters. A larger load lowers the output pole and with it the envelope
 response at 15 MHz.
 
 **Reference.** IREF takes 10 µA from a reference current source whose output
-impedance must be 10 MΩ or more (a cascoded PMOS mirror, for example). The
-pin sits near 0.75 V at tt, and every bench drives it through 10 MΩ. With
-IREF at zero the bias, the OTA and the DAC are off, but the macro still draws
-about 0.1 mA at tt: with the replica off VR rises near VDD, and current flows
-from VDD through the replica's load and the amplifier's resistors, besides the
-V0 divider (a transient with IREF at zero, outside CI).
+impedance must be 10 MΩ or more (a cascoded PMOS mirror, for example), and
+every bench drives it through 10 MΩ. The source must hold its current with
+the pin at its highest level and VDD at 1.08 V. The table gives the pin's
+level at zero input, from the headroom bench's operating point, and the room
+that it leaves the source below VDD at each corner and crossing. The pin
+stands highest with ss transistors and wcs passives, and at 1.08 V that leaves
+the least room, in which a cascoded PMOS mirror must fit two saturation
+voltages.
+
+.. table reference
+
+.. end of table
+
+Removing IREF does not power the macro down.
 
 **Power-up.** OUT, VR, VS and the four gates settle within the start-up time
 of the characteristics after a 1 µs supply ramp, and the start-up bench also

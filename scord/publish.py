@@ -335,14 +335,24 @@ def cells(run):
     return markdown(["cell", "area (µm²)", "DRC", "LVS", "rows, all corners and samples", "verdict"], lines)
 
 
+def headroom_places():
+    """(configuration, corner, supply) of every corner and crossing that runs the headroom bench."""
+    places = []
+    for config in ("scord", "scord_crossings"):
+        corners = {corner["name"]: corner for corner in load_config(ROOT / "signoff" / f"{config}.toml")["corner"]}
+        names = CORNERS if config == "scord" else list(corners)
+        for name in names:
+            if name not in corners:
+                raise PublishError(f"{config}: no corner {name}")
+            places.append((config, name, corners[name]["vdd"]))
+    return places
+
+
 def headroom(run):
     lines = []
     dac = run.values("scord_dac")[0].get("dac_compliance", {})
     dac_crossings = run.values("scord_crossings")[0].get("dac_compliance", {})
-    places = [("scord", corner) for corner in CORNERS]
-    places += [("scord_crossings", corner["name"])
-               for corner in load_config(ROOT / "signoff" / "scord_crossings.toml")["corner"]]
-    for config, corner in places:
+    for config, corner, _ in headroom_places():
         figures = run.figures(config, "headroom", corner)
         for name in ("sat_margin_zero_mv", "sat_margin_top_mv", "out_top_v", "vs_top_v"):
             if name not in figures:
@@ -355,6 +365,19 @@ def headroom(run):
                       number(compliance[0]) if compliance else "not run"])
     return markdown(["corner or crossing", "zero input (mV)", "top point (mV)", "device (zero / top)",
                      "OUT at the top (V)", "VS at the top (V)", "DAC compliance (V)"], lines)
+
+
+
+def reference(run):
+    """The IREF pin's level at zero input and the room that it leaves the reference source."""
+    lines = []
+    for config, corner, vdd in headroom_places():
+        figures = run.figures(config, "headroom", corner)
+        for name in ("iref_pin_v", "iref_room_v"):
+            if name not in figures:
+                raise PublishError(f"{config}: headroom at {corner} printed no {name}")
+        lines.append([corner, number(vdd), number(figures["iref_pin_v"]), number(figures["iref_room_v"])])
+    return markdown(["corner or crossing", "VDD (V)", "IREF pin (V)", "room below VDD (V)"], lines)
 
 
 SQLAW = (
@@ -643,6 +666,7 @@ BLOCKS = {
     "firmware": firmware,
     "cells": cells,
     "headroom": headroom,
+    "reference": reference,
     "sqlaw": sqlaw,
     **{f"characteristics_{group}": characteristics_table(group) for group in CHARACTERISTICS},
     "model_parameters": model_parameters,

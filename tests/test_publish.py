@@ -160,6 +160,26 @@ def test_characteristic_spans_the_corners(tmp_path):
         publish.characteristic(run, ("Envelope", "scord", "envelope_bw"))
 
 
+def test_reference_reads_every_corner_and_crossing(tmp_path):
+    run = make_run(tmp_path)
+    places = publish.headroom_places()
+    assert ("scord", "ss_cold", 1.08) in places and len(places) == 10
+    for index, (config, corner, vdd) in enumerate(places):
+        folder = run.folder / config / "spec" / "headroom" / corner
+        folder.mkdir(parents=True, exist_ok=True)
+        level = 0.70 + 0.01 * index
+        (folder / "run.log").write_text(f"iref_pin_v = {level}\niref_room_v = {vdd - level:.4f}\n")
+    lines = publish.reference(run)
+    assert lines[0] == "| corner or crossing | VDD (V) | IREF pin (V) | room below VDD (V) |"
+    assert lines[3] == "| ss_cold | 1.08 | 0.710 | 0.370 |"
+    assert len(lines) == 2 + len(places)
+
+    (run.folder / "scord_crossings" / "spec" / "headroom" / places[-1][1] / "run.log").write_text(
+        "iref_pin_v = 0.75\n")
+    with pytest.raises(PublishError):
+        publish.reference(run)
+
+
 def test_cputime_lists_each_transient(tmp_path, monkeypatch):
     run = make_run(tmp_path)
     monkeypatch.setattr(publish, "RF_BENCHES", ("twotone",))
