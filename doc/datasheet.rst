@@ -648,8 +648,8 @@ table of records below.
 
 .. figure:: img/twotone.png
 
-   Output spectrum for two tones of −20 dBm each at 1.9 GHz ± 1 MHz, over
-   1 µs (extracted core).
+   Output lines at 2, 4, 6, 8 and 10 MHz for two tones of −20 dBm each at
+   1.9 GHz ± 1 MHz, over one envelope period of 500 ns (extracted core).
 
 .. figure:: img/trim_samples.png
 

@@ -971,9 +971,9 @@ recorded here.
    from ``signoff sim signoff/scord.toml model`` at each corner on the
    branch that brought the two-tone run.
 
-Note that the node's two-tone ratio is about three times what the whole
-circuit's 4fm line implies. The twotone bench reads OUT, after the amplifier,
-and the two were not compared further.
+The two-tone figures of these attempts were read at a 25 ps step, which
+under-reads the 4fm line. "Two-tone lines and the time step" gives them at
+10 ps.
 
 Gain code in the model
 ----------------------
@@ -1328,3 +1328,48 @@ trims it reads the responsivity with RF again; over 20 tt samples the scaled
 figure lay within 0.006 dB of that reading. Each level settles 50 ns and is
 averaged over 30 ns (57 carrier periods), which reads the rise 0.005 dB under
 the 60 ns and 50 ns of the first runs and saves a quarter of each RF run.
+
+Two-tone lines and the time step
+--------------------------------
+
+The twotone bench ran its two tones over 1.25 µs at a maximum step of 25 ps,
+and read 2fm over 4fm as 75.14 dB at tt. The same deck at half that step,
+over the same window, read 58.04 dB: the 4fm line grew from 8.3 to 59.8 µV,
+while the 2fm line moved from 47.42 to 47.71 mV (``signoff sim signoff/scord.toml twotone
+--corner tt`` on commit 3a3db7d, the run that brought the row im4_step). The
+4fm line is some 60 dB under the 2fm line, so the integration's error shows
+there long before it shows in the rise. The bench now runs at 10 ps, one
+envelope period (300 to 800 ns) after 300 ns of settling, and again at 5 ps
+over the same window. The row im4_step holds the two within 1 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - twotone bench, 2fm over 4fm (dB)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 10 ps
+     - 60.99
+     - 55.44
+     - 65.97
+   * - 5 ps
+     - 60.99
+     - 55.45
+     - 65.97
+
+These are ``signoff sim signoff/scord.toml twotone`` at each corner on the
+tree of commit 41105a3. The two transients took 148 and 423 s of analysis
+time at tt there, with up to nine runs sharing the eight cores, against
+158 s for the one 25 ps transient with two runs sharing them.
+
+The model bench's two-tone run at the detector node had the same step. At
+10 ps its 4fm line is 7.73 µV at tt against 1.64 µV at 25 ps, and a scratch
+copy of the bench at 5 ps moved 2fm over 4fm by 0.0005, 0.0022 and 0.0005 dB
+at tt, ss_cold and ff_hot (``signoff sim signoff/scord.toml model`` at each
+corner on commit b36434b and on that copy). With the lines resolved, the
+node's 2fm over 4fm (59.15 dB at tt) lies 1.8 dB from OUT's. The tones now
+give α4/α2 of 0.549, 0.961 and 0.320 V⁻², against the fit's 0.123, 0.670
+and 0.006 V⁻², so model_v1db reads 6.50, 1.57 and 17.21 dB, and misses at
+tt as well as at ff_hot. The fit's levels deck, like the sqlaw bench, still
+runs at 25 ps, and neither was run at half its step.

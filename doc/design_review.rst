@@ -960,3 +960,31 @@ finding after the change is given at the end of its last column.
      - none
      - none
      - The rows named above.
+
+Findings on the landed design
+-----------------------------
+
+D15 quotes ``signoff sim signoff/scord.toml twotone --corner tt`` on commit
+3a3db7d. D16 was found by reading the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 32
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - D15
+     - The twotone bench's 25 ps step under-read the 4fm line: 2fm over 4fm
+       75.14 dB, against 58.04 dB at 12.5 ps (tt).
+     - moderate
+     - A 10 ps step in both two-tone decks.
+     - Row im4_step, halving within 1 dB. Fixed.
+   * - D16
+     - The datasheet gave the IREF pin's level at tt only, and 0.1 mA with
+       IREF at zero from no named run.
+     - minor
+     - Level and room at every corner and crossing, current withdrawn.
+     - Datasheet, "Reference". Fixed.
