@@ -314,7 +314,7 @@ row that must fail, and the layout tests apply the layout faults themselves.
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | RFP, RFN | input | RF at 1.9 GHz, AC-coupled, no DC path; 100 Ω differential termination behind the couplers (return loss in the cells table) |
-| IREF | input | 10 µA reference current into the pin, from a source of 10 MΩ or more |
+| IREF | input | 10 µA reference current into the pin, from a source of 10 MΩ or more that holds it up to the pin's highest level (datasheet, Reference) |
 | T0 to T5 | input | trim code from `scord_trim`, T5 the MSB; code 32 is the untrimmed midpoint, a higher code lowers OUT |
 | G0 to G5 | input | responsivity trim code from `scord_trim`, G5 the MSB; code 32 is the untrimmed responsivity, a higher code raises it |
 | OUT | output | 0.2·VDD at zero input, rising with input power; drives 2 pF |
