@@ -181,7 +181,7 @@ or the span of the samples for a row with limits on both sides.
 
 .. table characteristics_detector
 
-Written by make tables (scord/publish.py) from the whole run on commit 7ae1903.
+Written by make tables (scord/publish.py) from the whole run on commit a65ef6e.
 
 .. list-table:: Detector
    :header-rows: 1
@@ -250,9 +250,9 @@ Written by make tables (scord/publish.py) from the whole run on commit 7ae1903.
      - ≥ −3
      - schematic
    * - 2fm over 4fm, two tones of −20 dBm, fm = 1 MHz
-     - 70.68
-     - 75.14
-     - 75.14
+     - 55.44
+     - 60.99
+     - 65.97
      - dB
      - ≥ 25
      - schematic
@@ -289,7 +289,7 @@ Written by make tables (scord/publish.py) from the whole run on commit 7ae1903.
 
 .. table characteristics_zero_trim
 
-Written by make tables (scord/publish.py) from the whole run on commit 7ae1903.
+Written by make tables (scord/publish.py) from the whole run on commit a65ef6e.
 
 .. list-table:: Zero-input output and trim
    :header-rows: 1
@@ -390,7 +390,7 @@ Written by make tables (scord/publish.py) from the whole run on commit 7ae1903.
 
 .. table characteristics_gain_trim
 
-Written by make tables (scord/publish.py) from the whole run on commit 7ae1903.
+Written by make tables (scord/publish.py) from the whole run on commit a65ef6e.
 
 .. list-table:: Responsivity trim
    :header-rows: 1
@@ -475,7 +475,7 @@ made from the trimmed parts of the trim bench read at each condition.
 
 .. table firmware
 
-Written by make tables (scord/publish.py) from the whole run on commit 7ae1903.
+Written by make tables (scord/publish.py) from the whole run on commit a65ef6e.
 
 .. list-table::
    :header-rows: 1
@@ -517,7 +517,7 @@ Written by make tables (scord/publish.py) from the whole run on commit 7ae1903.
 
 .. table characteristics_supply
 
-Written by make tables (scord/publish.py) from the whole run on commit 7ae1903.
+Written by make tables (scord/publish.py) from the whole run on commit a65ef6e.
 
 .. list-table:: Supply, stability and start-up
    :header-rows: 1
@@ -562,7 +562,7 @@ Written by make tables (scord/publish.py) from the whole run on commit 7ae1903.
 
 .. table characteristics_model_register
 
-Written by make tables (scord/publish.py) from the whole run on commit 7ae1903.
+Written by make tables (scord/publish.py) from the whole run on commit a65ef6e.
 
 .. list-table:: Model and register
    :header-rows: 1
@@ -686,7 +686,7 @@ are from the run of note 1 under Electrical characteristics.
 
 .. table cells
 
-Written by make tables (scord/publish.py) from the whole run on commit 7ae1903.
+Written by make tables (scord/publish.py) from the whole run on commit a65ef6e.
 
 .. list-table::
    :header-rows: 1
@@ -831,7 +831,7 @@ Model parameters from the model bench in the whole run of the tables above
 
 .. table model_parameters
 
-Written by make tables (scord/publish.py) from the whole run on commit 7ae1903.
+Written by make tables (scord/publish.py) from the whole run on commit a65ef6e.
 
 .. list-table::
    :header-rows: 1
@@ -927,7 +927,7 @@ the tables above.
 
 .. table records
 
-Written by make tables (scord/publish.py) from make records on commit aef629c and the whole run on commit 7ae1903.
+Written by make tables (scord/publish.py) from make records on commit 89aae68 and the whole run on commit a65ef6e.
 
 .. list-table::
    :header-rows: 1
@@ -946,7 +946,7 @@ Written by make tables (scord/publish.py) from make records on commit aef629c an
      - 72.44 dB
      - 57.58 dB
      - 95.67 dB
-     - 75.14, 70.68, 71.06 dB
+     - 60.99, 55.44, 65.97 dB
    * - Response drop at 10.5 GHz, sweep from 0.5 to 12 GHz
      - 2.48 dB
      - 2.54 dB
@@ -1017,6 +1017,56 @@ the least room, in which a cascoded PMOS mirror must fit two saturation
 voltages.
 
 .. table reference
+
+Written by make tables (scord/publish.py) from the whole run on commit a65ef6e.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner or crossing
+     - VDD (V)
+     - IREF pin (V)
+     - room below VDD (V)
+   * - tt
+     - 1.20
+     - 0.745
+     - 0.455
+   * - ss_cold
+     - 1.08
+     - 0.814
+     - 0.266
+   * - ff_hot
+     - 1.32
+     - 0.677
+     - 0.643
+   * - ss_bcs_hot_low
+     - 1.08
+     - 0.771
+     - 0.309
+   * - ff_wcs_cold_high
+     - 1.32
+     - 0.725
+     - 0.595
+   * - ss_hot_low
+     - 1.08
+     - 0.821
+     - 0.259
+   * - ff_cold_high
+     - 1.32
+     - 0.675
+     - 0.645
+   * - ff_hot_low
+     - 1.08
+     - 0.676
+     - 0.404
+   * - tt_wcs
+     - 1.20
+     - 0.770
+     - 0.430
+   * - tt_bcs
+     - 1.20
+     - 0.720
+     - 0.480
 
 .. end of table
 

@@ -1372,4 +1372,5 @@ node's 2fm over 4fm (59.15 dB at tt) lies 1.8 dB from OUT's. The tones now
 give α4/α2 of 0.549, 0.961 and 0.320 V⁻², against the fit's 0.123, 0.670
 and 0.006 V⁻², so model_v1db reads 6.50, 1.57 and 17.21 dB, and misses at
 tt as well as at ff_hot. The fit's levels deck, like the sqlaw bench, still
-runs at 25 ps, and neither was run at half its step.
+runs at 25 ps, and the model's records run their two tones at 40 points a
+carrier period (13.2 ps). None of the three was run at half its step.

@@ -52,7 +52,7 @@ detector carry the R and C estimates of `scord_route` in `spice/scord.spice`.
 
 <!-- table results -->
 
-Written by make tables (scord/publish.py) from the whole run on commit 7ae1903.
+Written by make tables (scord/publish.py) from the whole run on commit a65ef6e.
 
 | row | limit | tt | ss_cold | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|
@@ -61,7 +61,7 @@ Written by make tables (scord/publish.py) from the whole run on commit 7ae1903.
 | range_25db | ≥ 25 dB | 29.46 | 29.35 | 29.47 | schematic | met (stretch) |
 | sqlaw_error | ≤ 1 dB | 0.026 | 0.045 | 0.031 | schematic | met |
 | envelope_bw | ≥ −3 dB | −1.62 | −1.95 | −1.29 | schematic | met |
-| im4_rejection | ≥ 25 dB | 75.14 | 70.68 | 71.06 | schematic | met |
+| im4_rejection | ≥ 25 dB | 60.99 | 55.44 | 65.97 | schematic | met |
 | zero_trimmed | ≤ 2 mV | 1.03 |  |  | schematic | met |
 | zero_untrimmed_sigma | reported | 15.80 |  |  | schematic | reported |
 | zero_trimmed_corners | reported |  | 0.218 to 7.70 | 0.151 to 5.87 | schematic | reported |
@@ -82,11 +82,12 @@ The project's own rows, from the plan's budgets:
 
 <!-- table project_rows -->
 
-Written by make tables (scord/publish.py) from the whole run on commit 7ae1903.
+Written by make tables (scord/publish.py) from the whole run on commit a65ef6e.
 
 | row | limit | tt | ss_cold | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|
 | range_bottom | ≤ −30 dBm | −32.65 | −34.95 | −30.51 | schematic | met |
+| im4_step | ≤ 1 dB | 0.002 | 0.012 | 0.002 | schematic | met |
 | divider_balance | −4 to 4 mV | 0.342 | −0.590 | 1.03 | schematic | met |
 | divider_supply_shift | ≤ 2 mV | 1.11 | 1.03 | 1.09 | schematic | met |
 | trim_step | 1.5 to 2.5 mV | 1.98 | 1.81 | 2.03 | schematic | met |
@@ -107,7 +108,7 @@ Written by make tables (scord/publish.py) from the whole run on commit 7ae1903.
 | output_pole | ≥ 15 MHz | 17.83 | 16.78 | 19.22 | schematic | met |
 | model_rise_m10 | ≤ 0.5 dB | 0.043 | 0.025 | 0.052 | schematic | met |
 | model_envelope | ≤ 0.5 dB | 0.196 | 0.147 | 0.226 | schematic | met |
-| model_v1db | ≤ 1.6 dB | 0.220 | 12.72 | 9.17 | schematic | missed, in the pending list |
+| model_v1db | ≤ 1.6 dB | 6.50 | 1.57 | 17.21 | schematic | missed, in the pending list |
 | saturation_margin | ≥ 50 mV | 97.70 | 58.58 | 60.98 | schematic | met |
 
 <!-- end of table -->
@@ -121,7 +122,7 @@ Other figures that the sqlaw bench prints:
 
 <!-- table sqlaw -->
 
-Written by make tables (scord/publish.py) from the whole run on commit 7ae1903.
+Written by make tables (scord/publish.py) from the whole run on commit a65ef6e.
 
 | figure | unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -156,7 +157,7 @@ holds within 1 %) must lie 50 mV or more below it.
 
 <!-- table headroom -->
 
-Written by make tables (scord/publish.py) from the whole run on commit 7ae1903.
+Written by make tables (scord/publish.py) from the whole run on commit a65ef6e.
 
 | corner or crossing | zero input (mV) | top point (mV) | device (zero / top) | OUT at the top (V) | VS at the top (V) | DAC compliance (V) |
 |---|---|---|---|---|---|---|
@@ -181,7 +182,7 @@ same extracted core.
 
 <!-- table crossings -->
 
-Written by make tables (scord/publish.py) from the whole run on commit 7ae1903.
+Written by make tables (scord/publish.py) from the whole run on commit a65ef6e.
 
 | row | limit | ss_bcs_hot_low | ff_wcs_cold_high | ss_hot_low | ff_cold_high | ff_hot_low | tt_wcs | tt_bcs | netlist | status |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -201,7 +202,7 @@ transistors and bcs passives; CI runs it whole.
 
 <!-- table trim_corners -->
 
-Written by make tables (scord/publish.py) from the whole run on commit 7ae1903.
+Written by make tables (scord/publish.py) from the whole run on commit a65ef6e.
 
 | row | limit | ss_wcs_trim | ff_bcs_trim | netlist | status |
 |---|---|---|---|---|---|
@@ -216,7 +217,7 @@ firmware that levels the transmitter:
 
 <!-- table firmware -->
 
-Written by make tables (scord/publish.py) from the whole run on commit 7ae1903.
+Written by make tables (scord/publish.py) from the whole run on commit a65ef6e.
 
 | conditions | against the target (dB) | responsivity (V/mW) | parts |
 |---|---|---|---|
@@ -240,7 +241,7 @@ the wide-line spacing (`scord/rules.py`).
 
 <!-- table cells -->
 
-Written by make tables (scord/publish.py) from the whole run on commit 7ae1903.
+Written by make tables (scord/publish.py) from the whole run on commit a65ef6e.
 
 | cell | area (µm²) | DRC | LVS | rows, all corners and samples | verdict |
 |---|---|---|---|---|---|
@@ -364,7 +365,8 @@ outside CI, judges every row there as at code 32, and gathers the output in
 bench at the three corners and then the long records with the model (the law
 from −40 to +5 dBm in 0.5 dB steps, the two-tone spectrum to 10·fm and the
 response from 0.5 to 12 GHz), writes them under `build/records` with a summary
-of their figures, and draws their curves. It takes about 5 minutes.
+of their figures, and draws their curves. With `make -j2` it took 14 min
+27 s on commit 89aae68.
 
 `make tables` rewrites the generated tables of this file and the datasheet
 from the report files of a whole run (`RUN`, by default `build/signoff` of the
@@ -379,12 +381,15 @@ A whole `.ci/run` in a clean clone with an empty HOME, on 8 cores, runs the
 short tests, the model's compilation, the layout and its extraction, and the
 six configurations with their planted faults, side by side, so that the
 short configurations fill the cores that the long RF runs leave idle. CI's
-aim is 30 minutes. The run on commit 7ae1903, the run of the tables in this
-file, took 37 min 1 s (2221 s) with a copy of the shared folder beside it,
-over that aim: in `signoff/scord.toml` the spec check took 1432 s and the
-planted faults 774 s after it, most of the latter the model bench rerun at
-the three corners for the output pole's fault. The item is in the pending
-list.
+aim is 30 minutes. The run on commit a65ef6e, the run of the tables in this
+file, took 43 min 33 s (2613 s) with a copy of the shared folder beside it and
+an empty HOME, over that aim: in `signoff/scord.toml` the spec check took
+1802 s and the planted faults 795 s after it, most of the latter the model
+bench rerun at the three corners for the output pole's fault. The twotone
+bench runs two transients at each corner, at its 10 ps step and at half of
+it, which took 1,179 s of analysis time at tt in that run against 352 s for
+its one 25 ps transient in the run on commit 7ae1903. The item is in the
+pending list.
 
 ngspice's analysis time for each RF bench (one thread, its own figure for the
 transient analysis) and its time points, in the whole run of the tables above,
@@ -392,14 +397,14 @@ with the other runs and configurations sharing the cores:
 
 <!-- table cputime -->
 
-Written by make tables (scord/publish.py) from the whole run on commit 7ae1903.
+Written by make tables (scord/publish.py) from the whole run on commit a65ef6e.
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| sqlaw | 831 s, 273,068 points | 934 s, 329,351 points | 745 s, 234,220 points |
-| twotone | 352 s, 100,871 points | 365 s, 105,605 points | 297 s, 94,795 points |
-| envelope | 151 s, 38,143 points | 155 s, 40,278 points | 147 s, 36,090 points |
-| highband | 88 s, 65,495 points | 89 s, 67,298 points | 78 s, 59,306 points |
+| sqlaw | 1,031 s, 273,068 points | 1,140 s, 329,351 points | 886 s, 234,220 points |
+| twotone | 303 + 876 s, 80,164 + 240,317 points | 294 + 872 s, 80,151 + 240,291 points | 282 + 854 s, 80,161 + 240,322 points |
+| envelope | 165 s, 38,143 points | 169 s, 40,278 points | 157 s, 36,090 points |
+| highband | 128 s, 65,495 points | 126 s, 67,298 points | 105 s, 59,306 points |
 
 <!-- end of table -->
 
