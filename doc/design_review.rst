@@ -965,7 +965,7 @@ Findings on the landed design
 -----------------------------
 
 D15 quotes ``signoff sim signoff/scord.toml twotone --corner tt`` on commit
-3a3db7d. D16 was found by reading the datasheet.
+3a3db7d. D16 names no run.
 
 .. list-table::
    :header-rows: 1
