@@ -54,18 +54,20 @@ cload OUT 0 2p
 save v(OUT)
 set wr_vecnames
 set wr_singlescale
-tran 10p 800n 0 10p
+let step = 10p
+let half_step = step / 2
+tran $&step 800n 0 $&step
 wrdata twotone_out.txt v(OUT)
 rusage trantime tranpoints
-tran 5p 800n 0 5p
+tran $&half_step 800n 0 $&half_step
 wrdata twotone_half_out.txt v(OUT)
 rusage trantime tranpoints
 setplot new
 let idx = vector(1)
 let t0 = 300n
 let t1 = 800n
-let step = 10p
-let half_step = 5p
+let step = const.step
+let half_step = const.half_step
 wrdata twotone_window.txt t0 t1 step half_step
 .endc
 .end

@@ -367,7 +367,6 @@ def headroom(run):
                      "OUT at the top (V)", "VS at the top (V)", "DAC compliance (V)"], lines)
 
 
-
 def reference(run):
     """The IREF pin's level at zero input and the room that it leaves the reference source."""
     lines = []

@@ -13,11 +13,16 @@ CASES = ROOT / "tests" / "cases"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
-def run_post(script, case, tmp_path, remove=None):
+def run_post(script, case, tmp_path, remove=None, swap=None):
     run_dir = tmp_path / case
     shutil.copytree(CASES / case, run_dir)
     if remove:
         (run_dir / remove).unlink()
+    if swap:
+        first, second = (run_dir / name for name in swap)
+        first.rename(run_dir / "swap")
+        second.rename(first)
+        (run_dir / "swap").rename(second)
     environment = dict(os.environ, SIGNOFF_DIR=str(run_dir))
     return subprocess.run([sys.executable, f"benches/{script}"], cwd=ROOT, env=environment,
                           capture_output=True, text=True, timeout=60)
@@ -89,14 +94,8 @@ def test_twotone(tmp_path):
 
 
 def test_twotone_step_change_is_a_magnitude(tmp_path):
-    run_dir = tmp_path / "twotone"
-    shutil.copytree(CASES / "twotone", run_dir)
-    (run_dir / "twotone_out.txt").rename(run_dir / "swap.txt")
-    (run_dir / "twotone_half_out.txt").rename(run_dir / "twotone_out.txt")
-    (run_dir / "swap.txt").rename(run_dir / "twotone_half_out.txt")
-    environment = dict(os.environ, SIGNOFF_DIR=str(run_dir))
-    found = figures(subprocess.run([sys.executable, "benches/twotone_post.py"], cwd=ROOT,
-                                   env=environment, capture_output=True, text=True, timeout=60))
+    found = figures(run_post("twotone_post.py", "twotone", tmp_path,
+                             swap=("twotone_out.txt", "twotone_half_out.txt")))
     assert found["im4_rejection_db"] == pytest.approx(27.604, abs=0.01)
     assert found["im4_step_change_db"] == pytest.approx(1.938, abs=0.01)
 
