@@ -1010,7 +1010,8 @@ response at 15 MHz.
 impedance must be 10 MΩ or more (a cascoded PMOS mirror, for example), and
 every bench drives it through 10 MΩ. The source must hold its current with
 the pin at its highest level and VDD at 1.08 V. The table gives the pin's
-level at zero input, from the headroom bench's operating point, and the room
+level at zero input, from the headroom bench's operating point (extracted
+core, bias, OTA and amplifier from their schematics), and the room
 that it leaves the source below VDD at each corner and crossing. The pin
 stands highest with ss transistors and wcs passives, and at 1.08 V that leaves
 the least room, in which a cascoded PMOS mirror must fit two saturation

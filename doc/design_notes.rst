@@ -1332,7 +1332,11 @@ the 60 ns and 50 ns of the first runs and saves a quarter of each RF run.
 Two-tone lines and the time step
 --------------------------------
 
-The twotone bench ran its two tones over 1.25 µs at a maximum step of 25 ps,
+Every run in this section simulates the termination, the detector and the DAC
+from their extracted netlists, and the bias, the OTA and the amplifier from
+their schematics, except that the model bench's detector-node run puts the
+amplifier's resistors around an ideal amplifier in place of the OTA. The twotone bench ran its two tones over 1.25 µs at a
+maximum step of 25 ps,
 and read 2fm over 4fm as 75.14 dB at tt. The same deck at half that step,
 over the same window, read 58.04 dB: the 4fm line grew from 8.3 to 59.8 µV,
 while the 2fm line moved from 47.42 to 47.71 mV (``signoff sim signoff/scord.toml twotone

@@ -965,7 +965,8 @@ Findings on the landed design
 -----------------------------
 
 D15 quotes ``signoff sim signoff/scord.toml twotone --corner tt`` on commit
-3a3db7d. D16 names no run.
+3a3db7d, on the extracted core with the bias, the OTA and the amplifier from
+their schematics. D16 names no run.
 
 .. list-table::
    :header-rows: 1
